@@ -1,0 +1,68 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from aucgmc import magic, render
+from aucgmc.primitives import bank
+from aucgmc.primitives.centroid import CentroidError
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "aucgmc" / "params"
+CODES = (0, 64, 127)
+BANK_BENCH = dict(vcas=1.45, iref_at_3v3="0.8u", vout=1.35, codes=CODES)
+
+
+def kit_models() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"), "libs.tech/combined/sky130.lib.spice")
+
+
+def bank_bench(cell: str, netlist: Path | None = None, corner: str = "tt", temp: float = 27, vdd: float = 3.3) -> str:
+    """The bank bench as signoff runs it, or with models and netlist of its own when netlist is given."""
+    if netlist is None:
+        return render.render("benches/bank.sp.j2", cell=cell, standalone=False, **BANK_BENCH)
+    return render.render("benches/bank.sp.j2", cell=cell, standalone=True, models=kit_models(), corner=corner,
+                         netlist=Path(netlist).resolve(), temp=temp, vdd=vdd, **BANK_BENCH)
+
+
+def build_bank(name: str, out: Path, layout: bool = True) -> None:
+    params = bank.BankParams.load(PARAMS / f"{name}.toml")
+
+    # NETLIST
+    render.write(out / "spice" / f"{name}.spice", "bank_n.sp.j2", name=params.name, ports=bank.PORTS,
+                 devices=bank.devices(params), model=bank.DEVICE)
+
+    # BENCH
+    (out / "bench").mkdir(parents=True, exist_ok=True)
+    (out / "bench" / "bank.sp").write_text(bank_bench(name))
+
+    # LAYOUT
+    if layout:
+        cell = bank.layout(params)
+        mag_dir, gds = out / "mag", out / "gds" / f"{name}.gds"
+        mag_dir.mkdir(parents=True, exist_ok=True)
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        script = cell.tcl(mag_dir.resolve(), gds.resolve())
+        magic.run(script, out / "magic" / name, [mag_dir / f"{name}.mag", gds])
+        box = cell.bbox()
+        (out / "reports").mkdir(parents=True, exist_ok=True)
+        (out / "reports" / f"{name}.size").write_text(
+            f"{name} {box.width / 1000:.3f} x {box.height / 1000:.3f} um, "
+            f"{box.width * box.height / 1e6:.1f} um2\n")
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m aucgmc.build")
+    parser.add_argument("what", choices=["netlists", "all"])
+    parser.add_argument("--out", default="build", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        build_bank("prim_bank_n", args.out, layout=args.what == "all")
+    except (bank.ParameterError, CentroidError, magic.MagicError, render.RenderError) as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,253 @@
+import tomllib
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+from aucgmc import rules as r
+from aucgmc.geometry import GeometryError, Rect, nm
+from aucgmc.magic import Layout
+from aucgmc.primitives import guard_ring, mos_array
+from aucgmc.primitives.centroid import place
+from aucgmc.primitives.mos_array import Row, Segment, TRACK_PITCH, VIA
+
+# WEIGHT TABLE
+# group: (cells, live fingers per cell, finger width as a share of the unit finger, drain node,
+#         cascode gate, cascode drain)
+# The half-width cell is one of the two fingers of a unit cell, and the quarter-width cell one finger
+# of half width; the other finger of their slots is an off dummy. Fingers narrower than the unit
+# fall in another width bin of the model, so bit 0 carries a systematic error of several percent.
+GROUPS = {
+    "ref": (9, 2, Fraction(1), "nref", "CASREF", "REF"),
+    "base": (18, 2, Fraction(1), "nbase", "CASBASE", "OUT"),
+    "b6": (16, 2, Fraction(1), "n6", "CAS6", "OUT"),
+    "b5": (8, 2, Fraction(1), "n5", "CAS5", "OUT"),
+    "b4": (4, 2, Fraction(1), "n4", "CAS4", "OUT"),
+    "b3": (2, 2, Fraction(1), "n3", "CAS3", "OUT"),
+    "b2": (1, 2, Fraction(1), "n2", "CAS2", "OUT"),
+    "b1": (1, 1, Fraction(1), "n1", "CAS1", "OUT"),
+    "b0": (1, 1, Fraction(1, 2), "n0", "CAS0", "OUT"),
+}
+PORTS = ["G", "REF", "OUT", "CASREF", "CASBASE", "CAS6", "CAS5", "CAS4", "CAS3", "CAS2", "CAS1", "CAS0", "VSS"]
+FINGERS = 2  # a unit cell is two fingers that share their drain
+DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class BankParams:
+    name: str
+    finger_width_um: float
+    length_um: float
+    cascode_width_um: float
+    cascode_length_um: float
+    stack: int
+    rows: int
+    columns: int
+
+    @classmethod
+    def load(cls, path: Path) -> "BankParams":
+        try:
+            table = tomllib.loads(Path(path).read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise ParameterError(f"{path}: not valid TOML ({error})") from None
+        return cls.from_dict(table, str(path))
+
+    @classmethod
+    def from_dict(cls, table: dict, where: str = "bank parameters") -> "BankParams":
+        fields = cls.__dataclass_fields__
+        unknown = sorted(set(table) - set(fields))
+        if unknown:
+            raise ParameterError(f"{where}: unknown parameter {unknown[0]}")
+        values = {}
+        for key, spec in fields.items():
+            if key not in table:
+                raise ParameterError(f"{where}: parameter {key} is missing")
+            value = table[key]
+            if spec.type in (str, "str"):
+                if not isinstance(value, str) or not value.isidentifier():
+                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a cell name")
+            elif spec.type in (int, "int"):
+                least = 1 if key == "stack" else 2
+                if not isinstance(value, int) or isinstance(value, bool) or value < least:
+                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a whole number of at least {least}")
+                if key in ("rows", "columns") and value % 2:
+                    raise ParameterError(f"{where}: parameter {key} = {value} is odd; the centroid grid needs an even count")
+            else:
+                if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a positive length in um")
+                try:
+                    nm(value)
+                except GeometryError as error:
+                    raise ParameterError(f"{where}: parameter {key}: {error}") from None
+            values[key] = value
+        params = cls(**values)
+        params.widths()
+        return params
+
+    def widths(self) -> dict:
+        """Finger width of every group in nm, checked against the device's smallest width."""
+        unit = nm(self.finger_width_um)
+        widths = {}
+        for group, (_, _, share, *_rest) in GROUPS.items():
+            width = unit * share
+            if width.denominator != 1 or width % r.GRID:
+                raise ParameterError(f"finger width of {group} ({float(width) / 1000} um) is off the {r.GRID} nm grid")
+            if width < r.G5V0D10V5_W_MIN:
+                raise ParameterError(f"finger width of {group} is {float(width) / 1000:.3f} um, below the "
+                                     f"{r.G5V0D10V5_W_MIN / 1000:.2f} um of nfet_g5v0d10v5")
+            widths[group] = int(width)
+        for key in ("length_um", "cascode_length_um"):
+            if nm(getattr(self, key)) < r.POLY_13_MV_GATE_LENGTH:
+                raise ParameterError(f"parameter {key} = {getattr(self, key)} is below the "
+                                     f"{r.POLY_13_MV_GATE_LENGTH / 1000} um of a thick-oxide gate")
+        if nm(self.cascode_width_um) < r.G5V0D10V5_W_MIN:
+            raise ParameterError(f"parameter cascode_width_um = {self.cascode_width_um} is below the "
+                                 f"{r.G5V0D10V5_W_MIN / 1000:.2f} um of nfet_g5v0d10v5")
+        return widths
+
+    def cascode_widths(self) -> dict:
+        """Cascode width of every group, scaled with its current from the reference cascode's, so that
+        every cell sees the same drain voltage, and held at the device's smallest width."""
+        widths = {}
+        for group, (cells, fingers, share, *_rest) in GROUPS.items():
+            current = Fraction(cells * fingers, 2) * share / GROUPS["ref"][0]
+            width = int(round(nm(self.cascode_width_um) * current / r.GRID)) * r.GRID
+            widths[group] = max(width, r.G5V0D10V5_W_MIN)
+        return widths
+
+    def grid(self):
+        return place({group: spec[0] for group, spec in GROUPS.items()}, self.rows, self.columns)
+
+
+# NETLIST
+def devices(params: BankParams) -> list[dict]:
+    """Every transistor of the bank, from the weight table alone."""
+    widths = params.widths()
+    cascodes = params.cascode_widths()
+    found = []
+    for group, (cells, fingers, _, node, cascode_gate, cascode_drain) in GROUPS.items():
+        for cell in range(cells):
+            for finger in range(FINGERS):
+                gate = "G" if finger < fingers else "VSS"
+                chain = ["VSS"] + [f"{node}_{cell}_{finger}_{k}" for k in range(1, params.stack)] + [node]
+                for k in range(params.stack):
+                    found.append(dict(name=f"{group}_{cell}_{finger}_{k}", drain=chain[k + 1], gate=gate,
+                                      source=chain[k], w=widths[group] / 1000, l=params.length_um))
+        found.append(dict(name=f"cas_{group}", drain=cascode_drain, gate=cascode_gate, source=node,
+                          w=cascodes[group] / 1000, l=params.cascode_length_um))
+    return found
+
+
+# LAYOUT
+def _array_row(params: BankParams, slots: list) -> Row:
+    widths = params.widths()
+    unit = nm(params.finger_width_um)
+    inner = [None] * (params.stack - 1)
+    strips, fingers, gates = ["VSS", "VSS"], [unit], ["VSS"]
+    for group in slots:
+        if group is None:
+            raise bank_error("spare slots")
+        live = GROUPS[group][1]
+        strips += inner + [GROUPS[group][3]] + inner + ["VSS"]
+        fingers += [widths[group]] * FINGERS * params.stack
+        gates += ["G"] * (live * params.stack) + ["VSS"] * ((FINGERS - live) * params.stack)
+    strips.append("VSS")
+    fingers.append(unit)
+    gates.append("VSS")
+    nets = [GROUPS[group][3] for group in GROUPS if group in slots]
+    return Row([Segment(strips, fingers, gates)], nm(params.length_um), True, ["VSS"] + nets, tap=True)
+
+
+def bank_error(what: str) -> ParameterError:
+    return ParameterError(f"the bank layout has no drawing for {what}; choose rows and columns that the cells fill")
+
+
+def _cascode_row(params: BankParams) -> Row:
+    widths = params.cascode_widths()
+    order = list(GROUPS)
+    segments = [Segment([GROUPS["ref"][3], "REF"], [widths["ref"]], [GROUPS["ref"][4]])]
+    outputs = order[1:]
+    for left, right in zip(outputs[0::2], outputs[1::2]):
+        segments.append(Segment([GROUPS[left][3], "OUT", GROUPS[right][3]], [widths[left], widths[right]],
+                                [GROUPS[left][4], GROUPS[right][4]]))
+    tracks = [GROUPS[group][3] for group in order] + ["OUT", "REF"]
+    return Row(segments, nm(params.cascode_length_um), False, tracks, track_offset=100)
+
+
+def layout(params: BankParams) -> Layout:
+    cell = Layout(params.name)
+    grid = params.grid()
+    unit = nm(params.finger_width_um)
+
+    # ROWS, BOTTOM UP: dummy row, the grid, dummy row, cascodes
+    array = [_array_row(params, line) for line in grid]
+    count = round(array[0].width / (nm(params.length_um) + mos_array.STRIP))
+    dummy = Row([Segment(["VSS"] * (count + 1), [unit] * count, ["VSS"] * count)], nm(params.length_um), True,
+                ["VSS"], tap=True, strap_net="VSS")
+    rows = [dummy] + array + [dummy]
+    pitch = max(row.height for row in rows) + 300
+    cascodes = _cascode_row(params)
+
+    x0 = 0
+    bus_x0 = x0 + rows[0].width + 800
+    buses = {GROUPS[group][3]: bus_x0 + k * (VIA + r.MET2_2_SPACE) for k, group in enumerate(GROUPS)}
+    track_ends = {net: (x0, x + VIA // 2 + 30) for net, x in buses.items()}
+
+    drawn = []
+    for index, row in enumerate(rows):
+        drawn.append(mos_array.draw_row(cell, row, x0, index * pitch, track_ends))
+    top = drawn[-1]
+    cascode_y = len(rows) * pitch
+    drawn_cascodes = mos_array.draw_row(cell, cascodes, x0, cascode_y, track_ends)
+
+    # GROUP BUSES ON METAL2
+    half = VIA // 2
+    for net, x in buses.items():
+        ys = []
+        for part in drawn + [drawn_cascodes]:
+            if net in part.tracks:
+                track = part.tracks[net]
+                cy = int(track.cy) // r.GRID * r.GRID
+                ys.append(cy)
+                cell.paint("metal1", Rect(x - half - 30, cy - half, x + half + 30, cy + half))
+                cell.paint("via1", Rect(x - half, cy - half, x + half, cy + half))
+        cell.paint("metal2", Rect(x - half, min(ys) - half - 30, x + half, max(ys) + half + 30))
+
+    # GATE LINE ON METAL2
+    gate_x = x0 - mos_array.STRAP_CONTACT - 145 - 400 - half
+    ys = []
+    for row, part in zip(rows, drawn):
+        pad = part.gate_contacts["strap"]
+        if row.strap_net == "VSS":
+            cell.paint("metal1", Rect(pad.x1, pad.y1, pad.x2, part.tracks["VSS"].y2))
+            continue
+        cy = int(pad.cy) // r.GRID * r.GRID
+        ys.append(cy)
+        cell.paint("metal1", Rect(gate_x - half - 30, cy - half, pad.x2, cy + half))
+        cell.paint("via1", Rect(gate_x - half, cy - half, gate_x + half, cy + half))
+    gate_bus = cell.paint("metal2", Rect(gate_x - half, min(ys) - half - 30, gate_x + half, max(ys) + half + 30))
+    cell.label("G", "metal2", Rect(gate_x - half, int(gate_bus.cy) // 5 * 5 - 50, gate_x + half, int(gate_bus.cy) // 5 * 5 + 50))
+
+    # CASCODE PORTS
+    for net, pad in drawn_cascodes.gate_contacts.items():
+        cell.label(net, "metal1", pad.grow(-45))
+    for net in ("OUT", "REF"):
+        track = drawn_cascodes.tracks[net]
+        cy = int(track.cy) // r.GRID * r.GRID
+        cell.label(net, "metal1", Rect(track.x1, cy - 50, track.x1 + 200, cy + 50))
+
+    # GUARD RING, WITH EVERY VSS TRACK RUN INTO IT
+    content = cell.bbox()
+    for part in drawn:
+        content = content.union(Rect(content.x1, part.tap[0], content.x2, part.tap[1]))
+    inner = content.grow(500)
+    outer = guard_ring.draw(cell, inner)
+    ring_left, ring_right = outer.x1 + guard_ring.TAP // 2, outer.x2 - guard_ring.TAP // 2
+    for part in drawn:
+        track = part.tracks["VSS"]
+        cell.paint("metal1", Rect(ring_left, track.y1, ring_right, track.y2))
+        guard_ring.stripe(cell, inner.x1, inner.x2, part.tap[0])
+    return cell

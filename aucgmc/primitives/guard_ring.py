@@ -1,0 +1,67 @@
+from aucgmc import rules as r
+from aucgmc.geometry import Rect
+from aucgmc.magic import Layout
+
+TAP = r.LICON_1_SIZE + 2 * r.LICON_7_TAP_ENCLOSURE_ONE_WAY
+METAL = r.MCON_1_SIZE + 2 * r.MET1_4_ENCLOSURE
+PITCH = 400  # one licon and one mcon every 0.4 um along the ring
+END = 60  # li and metal1 stop this far inside the tap's outer corner
+
+
+def sides(inner: Rect) -> list[Rect]:
+    """The four tap bars of a ring whose tap starts at inner's edge: bottom, top, left, right."""
+    outer = inner.grow(TAP)
+    return [Rect(outer.x1, outer.y1, outer.x2, inner.y1), Rect(outer.x1, inner.y2, outer.x2, outer.y2),
+            Rect(outer.x1, inner.y1, inner.x1, inner.y2), Rect(inner.x2, inner.y1, outer.x2, inner.y2)]
+
+
+def _cuts(start: int, stop: int) -> list[int]:
+    count = (stop - start - r.LICON_1_SIZE) // PITCH + 1
+    used = (count - 1) * PITCH + r.LICON_1_SIZE
+    first = start + ((stop - start - used) // 2 // r.GRID) * r.GRID
+    return [first + k * PITCH for k in range(count)]
+
+
+def draw(layout: Layout, inner: Rect, net: str = "VSS", label: bool = True) -> Rect:
+    """A p+ tap ring around inner, contacted on li and metal1; returns its outer edge."""
+    outer = inner.grow(TAP)
+    half = r.LICON_1_SIZE // 2
+    bottom, top, left, right = sides(inner)
+    for bar in (bottom, top, left, right):
+        layout.paint("mvpsd", bar)
+
+    # HORIZONTAL BARS
+    for bar in (bottom, top):
+        cy = bar.y1 + TAP // 2
+        layout.paint("locali", Rect(outer.x1 + END, cy - half, outer.x2 - END, cy + half))
+        layout.paint("metal1", Rect(outer.x1 + END, cy - METAL // 2, outer.x2 - END, cy + METAL // 2))
+        for x in _cuts(inner.x1, inner.x2):
+            cut = Rect(x, cy - half, x + r.LICON_1_SIZE, cy + half)
+            layout.paint("mvpsc", cut)
+            layout.paint("mcon", cut)
+
+    # VERTICAL BARS
+    for bar in (left, right):
+        cx = bar.x1 + TAP // 2
+        layout.paint("locali", Rect(cx - half, outer.y1 + END, cx + half, outer.y2 - END))
+        layout.paint("metal1", Rect(cx - METAL // 2, outer.y1 + END, cx + METAL // 2, outer.y2 - END))
+        for y in _cuts(inner.y1, inner.y2):
+            cut = Rect(cx - half, y, cx + half, y + r.LICON_1_SIZE)
+            layout.paint("mvpsc", cut)
+            layout.paint("mcon", cut)
+
+    if label:
+        cy = bottom.y1 + TAP // 2
+        layout.label(net, "metal1", Rect(inner.x1, cy - 50, inner.x1 + 200, cy + 50))
+    return outer
+
+
+def stripe(layout: Layout, x1: int, x2: int, y1: int) -> Rect:
+    """A contacted p+ tap stripe from x1 to x2, TAP tall, with li along it."""
+    half = r.LICON_1_SIZE // 2
+    bar = layout.paint("mvpsd", Rect(x1, y1, x2, y1 + TAP))
+    cy = y1 + TAP // 2
+    layout.paint("locali", Rect(x1 + END, cy - half, x2 - END, cy + half))
+    for x in _cuts(x1 + TAP, x2 - TAP):
+        layout.paint("mvpsc", Rect(x, cy - half, x + r.LICON_1_SIZE, cy + half))
+    return bar

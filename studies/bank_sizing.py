@@ -1,0 +1,44 @@
+"""Monte Carlo of the NMOS bank's K(64) on the schematic, for a choice of cell size.
+
+Usage: python studies/bank_sizing.py FINGER_WIDTH_UM LENGTH_UM STACK [SAMPLES]
+"""
+import statistics
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from aucgmc import build, ngspice, render
+from aucgmc.primitives import bank
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) not in (3, 4):
+        print(__doc__, file=sys.stderr)
+        return 2
+    width, length, stack = float(argv[0]), float(argv[1]), int(argv[2])
+    samples = int(argv[3]) if len(argv) == 4 else 30
+    params = bank.BankParams("prim_bank_n", width, length, 1.0, 1.0, stack, 30, 2)
+    folder = Path("build/studies/bank_sizing") / f"w{width}_l{length}_s{stack}"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "prim_bank_n.spice"
+    netlist.write_text(render.render("bank_n.sp.j2", name=params.name, ports=bank.PORTS,
+                                     devices=bank.devices(params), model=bank.DEVICE))
+
+    # One run folder and one thread per sample, seeds 1 to N, three runs at a time.
+    def sample(seed: int) -> float:
+        deck = build.bank_bench("prim_bank_n", netlist, corner="tt_mm")
+        deck = deck.replace(".temp 27", f".temp 27\n.option seed={seed}")
+        return ngspice.run(deck, folder / f"seed{seed}", expect=["k64"])["k64"]
+
+    with ThreadPoolExecutor(3) as pool:
+        values = list(pool.map(sample, range(1, samples + 1)))
+    mean = statistics.mean(values)
+    gate_area = sum(device["w"] * device["l"] for device in bank.devices(params) if device["gate"] == "G")
+    print(f"finger {width} x {length} um, stack {stack}: K(64) mean {mean:.5f}, "
+          f"sigma/mean {100 * statistics.stdev(values) / mean:.3f} % over {samples} samples, "
+          f"live gate area {gate_area:.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,42 @@
+from pathlib import Path
+
+import pytest
+
+from aucgmc import build, ngspice, render
+from aucgmc.primitives import bank
+
+PARAMS = build.PARAMS / "prim_bank_n.toml"
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    params = bank.BankParams.load(PARAMS)
+    path = tmp_path_factory.mktemp("bank") / "prim_bank_n.spice"
+    path.write_text(render.render("bank_n.sp.j2", name=params.name, ports=bank.PORTS,
+                                  devices=bank.devices(params), model=bank.DEVICE))
+    return path
+
+
+def test_ratio_matches_cell_count(netlist, tmp_path):
+    # K(g) = (72 + g) / 36 from the cell counts; a swapped reference and output gives 1 / K and a
+    # lost finger per cell a factor of 2, both far outside 0.5 %
+    values = ngspice.run(build.bank_bench("prim_bank_n", netlist), tmp_path / "tt", expect=["k0", "k64", "k127"])
+    for code in build.CODES:
+        assert values[f"k{code}"] == pytest.approx((72 + code) / 36, rel=5e-3)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(build.bank_bench("prim_bank_n", tmp_path / "absent.spice"), tmp_path / "run", expect=["k64"])
+
+
+def test_unknown_cell_fails(netlist, tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(build.bank_bench("prim_bank_missing", netlist), tmp_path / "run", expect=["k64"])
+
+
+def test_signoff_deck_has_no_models_or_corner():
+    # signoff supplies models, temperature and vdd; the deck must still use {vdd}
+    deck = build.bank_bench("prim_bank_n")
+    assert ".lib" not in deck and ".temp" not in deck and ".param vdd" not in deck
+    assert "{vdd}" in deck and "(vdd - 0.9)" in deck
