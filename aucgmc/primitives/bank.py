@@ -8,7 +8,11 @@ from aucgmc.geometry import GeometryError, Rect, nm
 from aucgmc.magic import Layout
 from aucgmc.primitives import guard_ring, mos_array
 from aucgmc.primitives.centroid import place
-from aucgmc.primitives.mos_array import Row, Segment, TRACK_PITCH, VIA
+from aucgmc.primitives.mos_array import PAD_HALF, Row, Segment, VIA, VIA_EXTRA
+
+ROW_SPACE = 300  # between one row's top and the next row's tap stripe, past poly.2 and li.3
+BUS_SPACE = 800  # from the last diffusion to the first metal2 bus
+RING_SPACE = 500  # from everything drawn to the ring's tap, past difftap.15b
 
 # WEIGHT TABLE
 # group: (cells, live fingers per cell, finger width as a share of the unit finger, drain node,
@@ -188,13 +192,13 @@ def layout(params: BankParams) -> Layout:
     dummy = Row([Segment(["VSS"] * (count + 1), [unit] * count, ["VSS"] * count)], nm(params.length_um), True,
                 ["VSS"], tap=True, strap_net="VSS")
     rows = [dummy] + array + [dummy]
-    pitch = max(row.height for row in rows) + 300
+    pitch = max(row.height for row in rows) + ROW_SPACE
     cascodes = _cascode_row(params)
 
     x0 = 0
-    bus_x0 = x0 + rows[0].width + 800
+    bus_x0 = x0 + rows[0].width + BUS_SPACE
     buses = {GROUPS[group][3]: bus_x0 + k * (VIA + r.MET2_2_SPACE) for k, group in enumerate(GROUPS)}
-    track_ends = {net: (x0, x + VIA // 2 + 30) for net, x in buses.items()}
+    track_ends = {net: (x0, x + VIA // 2 + VIA_EXTRA) for net, x in buses.items()}
 
     drawn = []
     for index, row in enumerate(rows):
@@ -212,12 +216,12 @@ def layout(params: BankParams) -> Layout:
                 track = part.tracks[net]
                 cy = int(track.cy) // r.GRID * r.GRID
                 ys.append(cy)
-                cell.paint("metal1", Rect(x - half - 30, cy - half, x + half + 30, cy + half))
+                cell.paint("metal1", Rect(x - half - VIA_EXTRA, cy - half, x + half + VIA_EXTRA, cy + half))
                 cell.paint("via1", Rect(x - half, cy - half, x + half, cy + half))
-        cell.paint("metal2", Rect(x - half, min(ys) - half - 30, x + half, max(ys) + half + 30))
+        cell.paint("metal2", Rect(x - half, min(ys) - half - VIA_EXTRA, x + half, max(ys) + half + VIA_EXTRA))
 
     # GATE LINE ON METAL2
-    gate_x = x0 - mos_array.STRAP_CONTACT - 145 - 400 - half
+    gate_x = x0 - mos_array.STRAP_CONTACT - PAD_HALF - 400 - half
     ys = []
     for row, part in zip(rows, drawn):
         pad = part.gate_contacts["strap"]
@@ -226,14 +230,14 @@ def layout(params: BankParams) -> Layout:
             continue
         cy = int(pad.cy) // r.GRID * r.GRID
         ys.append(cy)
-        cell.paint("metal1", Rect(gate_x - half - 30, cy - half, pad.x2, cy + half))
+        cell.paint("metal1", Rect(gate_x - half - VIA_EXTRA, cy - half, pad.x2, cy + half))
         cell.paint("via1", Rect(gate_x - half, cy - half, gate_x + half, cy + half))
-    gate_bus = cell.paint("metal2", Rect(gate_x - half, min(ys) - half - 30, gate_x + half, max(ys) + half + 30))
+    gate_bus = cell.paint("metal2", Rect(gate_x - half, min(ys) - half - VIA_EXTRA, gate_x + half, max(ys) + half + VIA_EXTRA))
     cell.label("G", "metal2", Rect(gate_x - half, int(gate_bus.cy) // 5 * 5 - 50, gate_x + half, int(gate_bus.cy) // 5 * 5 + 50))
 
     # CASCODE PORTS
     for net, pad in drawn_cascodes.gate_contacts.items():
-        cell.label(net, "metal1", pad.grow(-45))
+        cell.label(net, "metal1", pad.grow(-r.MET1_5_ENCLOSURE_ONE_WAY))
     for net in ("OUT", "REF"):
         track = drawn_cascodes.tracks[net]
         cy = int(track.cy) // r.GRID * r.GRID
@@ -243,7 +247,7 @@ def layout(params: BankParams) -> Layout:
     content = cell.bbox()
     for part in drawn:
         content = content.union(Rect(content.x1, part.tap[0], content.x2, part.tap[1]))
-    inner = content.grow(500)
+    inner = content.grow(RING_SPACE)
     outer = guard_ring.draw(cell, inner)
     ring_left, ring_right = outer.x1 + guard_ring.TAP // 2, outer.x2 - guard_ring.TAP // 2
     for part in drawn:

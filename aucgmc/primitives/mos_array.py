@@ -10,11 +10,13 @@ CONTACT_PITCH = r.LICON_1_SIZE + r.LICON_2_SPACE
 TRACK = r.MCON_1_SIZE + 2 * r.MET1_4_ENCLOSURE
 # a via1 landing on a track is 260 nm tall, so tracks keep 170 nm apart to leave it 140 nm
 TRACK_PITCH = TRACK + 170
-MIN_TRACK = 400
+MIN_TRACK = 400  # long enough for met1.6 at the track's width
+PAD_HALF = r.MCON_1_SIZE // 2 + r.MET1_5_ENCLOSURE_ONE_WAY  # metal1 over an mcon, long way
+VIA_EXTRA = r.VIA_5A_MET1_ENCLOSURE_ONE_WAY - r.VIA_4A_MET1_ENCLOSURE  # metal past Magic's via1, one way
 STRAP = r.LICON_1_SIZE + 2 * r.LICON_8A_POLY_ENCLOSURE_ONE_WAY
 STRAP_GAP = 350  # an off dummy's poly stops 130 nm under the diffusion and 210 nm over the strap
 SEGMENT_GAP = 400  # between diffusion islands of one row
-VIA = 260  # Magic draws via1 with its 55 nm of metal1 enclosure
+VIA = r.VIA_1A_SIZE + 2 * r.VIA_4A_MET1_ENCLOSURE  # Magic draws via1 with its enclosure
 TAP_STRIPE = r.LICON_1_SIZE + 2 * r.LICON_7_TAP_ENCLOSURE_ONE_WAY
 TAP_GAP = 200  # tap stripe to the strap, so its contact keeps 0.235 um (licon.9 + psdm.5a)
 STRAP_CONTACT = 600
@@ -217,7 +219,8 @@ def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Dr
         layout.paint("pc", contact)
         layout.paint("locali", Rect(cx - half, y0, cx + half, y0 + STRAP))
         layout.paint("mcon", contact)
-        gate_contacts["strap"] = layout.paint("metal1", Rect(cx - 145, contact.y1 - 45, cx + 145, contact.y2 + 45))
+        gate_contacts["strap"] = layout.paint("metal1", Rect(cx - PAD_HALF, contact.y1 - (VIA - r.LICON_1_SIZE) // 2, cx + PAD_HALF,
+                                                            contact.y2 + (VIA - r.LICON_1_SIZE) // 2))
     else:
         for net, gx, width in gates:
             cx = gx + length // 2
@@ -227,7 +230,8 @@ def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Dr
             pad = Rect(cx - half, contact.y1 - r.LI_5_ENCLOSURE_ONE_WAY, cx + half, contact.y2 + r.LI_5_ENCLOSURE_ONE_WAY)
             layout.paint("locali", pad)
             layout.paint("mcon", Rect(cx - half, contact.y1, cx + half, contact.y2))
-            metal = Rect(cx - 145, contact.y1 - 60, cx + 145, contact.y2 + 60)
+            metal = Rect(cx - PAD_HALF, contact.y1 - r.MET1_5_ENCLOSURE_ONE_WAY, cx + PAD_HALF,
+                         contact.y2 + r.MET1_5_ENCLOSURE_ONE_WAY)
             layout.paint("metal1", metal)
             gate_contacts[net] = metal
 
@@ -250,7 +254,7 @@ def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Dr
     drawn_tracks = {}
     for net, (low, high) in tracks.items():
         xs = [cx for name, cx, _, _ in strips if name == net]
-        left, right = min(xs) - 145, max(xs) + 145
+        left, right = min(xs) - PAD_HALF, max(xs) + PAD_HALF
         if right - left < MIN_TRACK:  # met1.6 area
             left, right = (left + right) // 2 - MIN_TRACK // 2, (left + right) // 2 + MIN_TRACK // 2
         if net in track_ends:
