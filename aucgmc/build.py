@@ -17,6 +17,11 @@ def kit_models() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"), "libs.tech/combined/sky130.lib.spice")
 
 
+def bank_netlist(params: bank.BankParams) -> str:
+    return render.render("bank_n.sp.j2", name=params.name, ports=bank.PORTS, devices=bank.devices(params),
+                         model=bank.DEVICE)
+
+
 def bank_bench(cell: str, netlist: Path | None = None, corner: str = "tt", temp: float = 27, vdd: float = 3.3) -> str:
     """The bank bench as signoff runs it, or with models and netlist of its own when netlist is given."""
     if netlist is None:
@@ -29,8 +34,8 @@ def build_bank(name: str, out: Path, layout: bool = True) -> None:
     params = bank.BankParams.load(PARAMS / f"{name}.toml")
 
     # NETLIST
-    render.write(out / "spice" / f"{name}.spice", "bank_n.sp.j2", name=params.name, ports=bank.PORTS,
-                 devices=bank.devices(params), model=bank.DEVICE)
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "spice" / f"{name}.spice").write_text(bank_netlist(params))
 
     # BENCH
     (out / "bench").mkdir(parents=True, exist_ok=True)

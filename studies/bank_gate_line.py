@@ -29,14 +29,18 @@ print cgate
 """
 
 
+def measure(netlist: Path, corner: str = "tt") -> float:
+    deck = DECK.format(models=build.kit_models(), corner=corner, netlist=Path(netlist).resolve(), vgs=0.86)
+    return ngspice.run(deck, Path("build/studies/bank_gate_line") / corner, expect=["cgate"])["cgate"]
+
+
 def main(argv: list[str]) -> int:
     if len(argv) not in (1, 2):
         print(__doc__, file=sys.stderr)
         return 2
     netlist = Path(argv[0]).resolve()
     corner = argv[1] if len(argv) == 2 else "tt"
-    deck = DECK.format(models=build.kit_models(), corner=corner, netlist=netlist, vgs=0.86)
-    value = ngspice.run(deck, Path("build/studies/bank_gate_line") / corner, expect=["cgate"])["cgate"]
+    value = measure(netlist, corner)
     print(f"{netlist.name} at {corner}: gate line {value * 1e12:.2f} pF")
     return 0 if math.isfinite(value) else 1
 

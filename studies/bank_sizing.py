@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from aucgmc import build, ngspice, render
+from aucgmc import build, ngspice
 from aucgmc.primitives import bank
 
 
@@ -21,8 +21,7 @@ def main(argv: list[str]) -> int:
     folder = Path("build/studies/bank_sizing") / f"w{width}_l{length}_s{stack}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "prim_bank_n.spice"
-    netlist.write_text(render.render("bank_n.sp.j2", name=params.name, ports=bank.PORTS,
-                                     devices=bank.devices(params), model=bank.DEVICE))
+    netlist.write_text(build.bank_netlist(params))
 
     # One run folder and one thread per sample, seeds 1 to N, three runs at a time.
     def sample(seed: int) -> float:

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from aucgmc import build, ngspice, render
+from aucgmc import build, ngspice
 from aucgmc.primitives import bank
 
 PARAMS = build.PARAMS / "prim_bank_n.toml"
@@ -12,8 +12,7 @@ PARAMS = build.PARAMS / "prim_bank_n.toml"
 def netlist(tmp_path_factory):
     params = bank.BankParams.load(PARAMS)
     path = tmp_path_factory.mktemp("bank") / "prim_bank_n.spice"
-    path.write_text(render.render("bank_n.sp.j2", name=params.name, ports=bank.PORTS,
-                                  devices=bank.devices(params), model=bank.DEVICE))
+    path.write_text(build.bank_netlist(params))
     return path
 
 

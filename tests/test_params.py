@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from aucgmc import build, render
+from aucgmc import build
 from aucgmc.build import PARAMS
 from aucgmc.primitives import bank
 from aucgmc.primitives.bank import BankParams, ParameterError
@@ -99,7 +99,7 @@ def test_devices_follow_the_weight_table(stack):
 def test_netlist_has_no_multiplier():
     params = BankParams.load(PARAMS / "prim_bank_n.toml")
     devices = bank.devices(params)
-    text = render.render("bank_n.sp.j2", name=params.name, ports=bank.PORTS, devices=devices, model=bank.DEVICE)
+    text = build.bank_netlist(params)
 
     lines = [line for line in text.splitlines() if line.startswith("XM")]
     assert len(lines) == len(devices)

@@ -70,7 +70,9 @@ be sized for it in the unit design, where the loop pole, the hand-over settling 
 all depend on it.
 
 The output node stays small. The eight output cascodes share four drain strips, and the extracted
-wiring on OUT is 3.9 fF, so Cpar of the bank is well under the 0.1 pF of a unit output.
+wiring on OUT is 3.9 fF (`python studies/node_capacitance.py build/signoff/prims/netlists/prim_bank_n.spice OUT`),
+so with the drain junctions of four strips the bank adds a few femtofarads of the 0.1 pF that a
+unit output may carry. The same reading gives 1.68 pF of wiring on the gate line.
 
 ## Layout
 
