@@ -13,6 +13,9 @@ from aucgmc.primitives.mos_array import PAD_HALF, Row, Segment, VIA, VIA_EXTRA
 ROW_SPACE = 300  # between one row's top and the next row's tap stripe, past poly.2 and li.3
 BUS_SPACE = 800  # from the last diffusion to the first metal2 bus
 RING_SPACE = 500  # from everything drawn to the ring's tap, past difftap.15b
+# A row-end dummy only has to give the outer cell the same poly and diffusion edge within a few um,
+# so it is short instead of a full 20 um finger.
+END_DUMMY = 2000
 
 # WEIGHT TABLE
 # group: (cells, live fingers per cell, finger width as a share of the unit finger, drain node,
@@ -161,8 +164,10 @@ def _array_row(params: BankParams, slots: list) -> Row:
     strips.append("VSS")
     fingers.append(unit)
     gates.append("VSS")
+    lengths = [nm(params.length_um)] * len(gates)
+    lengths[0] = lengths[-1] = min(lengths[0], END_DUMMY)
     nets = [GROUPS[group][3] for group in GROUPS if group in slots]
-    return Row([Segment(strips, fingers, gates)], nm(params.length_um), True, ["VSS"] + nets, tap=True)
+    return Row([Segment(strips, fingers, gates, lengths)], nm(params.length_um), True, ["VSS"] + nets)
 
 
 def bank_error(what: str) -> ParameterError:
@@ -186,26 +191,36 @@ def layout(params: BankParams) -> Layout:
     grid = params.grid()
     unit = nm(params.finger_width_um)
 
-    # ROWS, BOTTOM UP: dummy row, the grid, dummy row, cascodes
+    # ROWS, BOTTOM UP: dummy row, pairs of grid rows that share a strap, dummy row, cascodes
     array = [_array_row(params, line) for line in grid]
-    count = round(array[0].width / (nm(params.length_um) + mos_array.STRIP))
-    dummy = Row([Segment(["VSS"] * (count + 1), [unit] * count, ["VSS"] * count)], nm(params.length_um), True,
-                ["VSS"], tap=True, strap_net="VSS")
-    rows = [dummy] + array + [dummy]
-    pitch = max(row.height for row in rows) + ROW_SPACE
+    lengths = array[0].segments[0].lengths
+    dummy = Row([Segment(["VSS"] * (len(lengths) + 1), [unit] * len(lengths), ["VSS"] * len(lengths), lengths)],
+                nm(params.length_um), True, ["VSS"], tap=True, strap_net="VSS")
+    height = max(row.height for row in array)
     cascodes = _cascode_row(params)
 
     x0 = 0
-    bus_x0 = x0 + rows[0].width + BUS_SPACE
+    bus_x0 = x0 + array[0].width + BUS_SPACE
     buses = {GROUPS[group][3]: bus_x0 + k * (VIA + r.MET2_2_SPACE) for k, group in enumerate(GROUPS)}
     track_ends = {net: (x0, x + VIA // 2 + VIA_EXTRA) for net, x in buses.items()}
 
-    drawn = []
-    for index, row in enumerate(rows):
-        drawn.append(mos_array.draw_row(cell, row, x0, index * pitch, track_ends))
-    top = drawn[-1]
-    cascode_y = len(rows) * pitch
-    drawn_cascodes = mos_array.draw_row(cell, cascodes, x0, cascode_y, track_ends)
+    # Each pair has a tap stripe below it, and the top dummy row brings its own.
+    drawn, stripes, straps = [], [], []
+    drawn.append(mos_array.draw_row(cell, dummy, x0, 0, track_ends))
+    stripes.append(drawn[-1].tap[0])
+    straps.append((dummy, drawn[-1]))
+    top = dummy.height
+    for lower, upper in zip(array[0::2], array[1::2]):
+        stripes.append(top + ROW_SPACE)
+        base = stripes[-1] + mos_array.TAP_STRIPE + ROW_SPACE + height - mos_array.STRAP
+        drawn.append(mos_array.draw_row_flipped(cell, lower, x0, base, track_ends))
+        drawn.append(mos_array.draw_row(cell, upper, x0, base, track_ends))
+        straps.append((upper, drawn[-1]))
+        top = base + height
+    drawn.append(mos_array.draw_row(cell, dummy, x0, top + ROW_SPACE, track_ends))
+    stripes.append(drawn[-1].tap[0])
+    straps.append((dummy, drawn[-1]))
+    drawn_cascodes = mos_array.draw_row(cell, cascodes, x0, top + ROW_SPACE + dummy.height + ROW_SPACE, track_ends)
 
     # GROUP BUSES ON METAL2
     half = VIA // 2
@@ -223,7 +238,7 @@ def layout(params: BankParams) -> Layout:
     # GATE LINE ON METAL2
     gate_x = x0 - mos_array.STRAP_CONTACT - PAD_HALF - 400 - half
     ys = []
-    for row, part in zip(rows, drawn):
+    for row, part in straps:
         pad = part.gate_contacts["strap"]
         if row.strap_net == "VSS":
             cell.paint("metal1", Rect(pad.x1, pad.y1, pad.x2, part.tracks["VSS"].y2))
@@ -245,13 +260,14 @@ def layout(params: BankParams) -> Layout:
 
     # GUARD RING, WITH EVERY VSS TRACK RUN INTO IT
     content = cell.bbox()
-    for part in drawn:
-        content = content.union(Rect(content.x1, part.tap[0], content.x2, part.tap[1]))
+    for stripe in stripes:
+        content = content.union(Rect(content.x1, stripe, content.x2, stripe + mos_array.TAP_STRIPE))
     inner = content.grow(RING_SPACE)
     outer = guard_ring.draw(cell, inner)
     ring_left, ring_right = outer.x1 + guard_ring.TAP // 2, outer.x2 - guard_ring.TAP // 2
     for part in drawn:
         track = part.tracks["VSS"]
         cell.paint("metal1", Rect(ring_left, track.y1, ring_right, track.y2))
-        guard_ring.stripe(cell, inner.x1, inner.x2, part.tap[0])
+    for stripe in stripes:
+        guard_ring.stripe(cell, inner.x1, inner.x2, stripe)
     return cell

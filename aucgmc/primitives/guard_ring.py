@@ -6,6 +6,7 @@ TAP = r.LICON_1_SIZE + 2 * r.LICON_7_TAP_ENCLOSURE_ONE_WAY
 METAL = r.MCON_1_SIZE + 2 * r.MET1_4_ENCLOSURE
 PITCH = 400  # one licon and one mcon every 0.4 um along the ring
 END = 60  # li and metal1 stop this far inside the tap's outer corner
+CORNER = 100  # cuts keep this far from the inner corner, so the two bars' cuts stay 0.19 um apart (mcon.2)
 
 
 def sides(inner: Rect) -> list[Rect]:
@@ -35,7 +36,7 @@ def draw(layout: Layout, inner: Rect, net: str = "VSS", label: bool = True) -> R
         cy = bar.y1 + TAP // 2
         layout.paint("locali", Rect(outer.x1 + END, cy - half, outer.x2 - END, cy + half))
         layout.paint("metal1", Rect(outer.x1 + END, cy - METAL // 2, outer.x2 - END, cy + METAL // 2))
-        for x in _cuts(inner.x1, inner.x2):
+        for x in _cuts(inner.x1 + CORNER, inner.x2 - CORNER):
             cut = Rect(x, cy - half, x + r.LICON_1_SIZE, cy + half)
             layout.paint("mvpsc", cut)
             layout.paint("mcon", cut)
@@ -45,7 +46,7 @@ def draw(layout: Layout, inner: Rect, net: str = "VSS", label: bool = True) -> R
         cx = bar.x1 + TAP // 2
         layout.paint("locali", Rect(cx - half, outer.y1 + END, cx + half, outer.y2 - END))
         layout.paint("metal1", Rect(cx - METAL // 2, outer.y1 + END, cx + METAL // 2, outer.y2 - END))
-        for y in _cuts(inner.y1, inner.y2):
+        for y in _cuts(inner.y1 + CORNER, inner.y2 - CORNER):
             cut = Rect(cx - half, y, cx + half, y + r.LICON_1_SIZE)
             layout.paint("mvpsc", cut)
             layout.paint("mcon", cut)

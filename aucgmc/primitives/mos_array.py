@@ -37,10 +37,13 @@ class Segment:
     strips: list[str | None]
     widths: list[int]
     gates: list[str]
+    lengths: list[int] | None = None  # per gate, where they differ from the row's length
 
     def __post_init__(self):
         if len(self.strips) != len(self.widths) + 1 or len(self.gates) != len(self.widths):
             raise LayoutError("a segment needs one strip more than it has gates")
+        if self.lengths is not None and len(self.lengths) != len(self.widths):
+            raise LayoutError("a segment needs one length for each gate")
         for width in self.widths:
             if width < r.G5V0D10V5_W_MIN:
                 raise GeometryError(f"finger width {width / 1000:.3f} um is below the {r.G5V0D10V5_W_MIN / 1000:.2f} um "
@@ -60,11 +63,12 @@ class Row:
     tap: bool = False  # a p+ tap stripe under the row, so that no diffusion is 15 um from a tap (LU.2)
 
     def __post_init__(self):
-        if self.length < r.POLY_13_MV_GATE_LENGTH:
-            raise GeometryError(f"gate length {self.length / 1000:.3f} um is below the "
-                                f"{r.POLY_13_MV_GATE_LENGTH / 1000:.2f} um of a thick-oxide gate")
-        if self.length % r.GRID:
-            raise GeometryError(f"gate length {self.length} nm is off the grid")
+        for length in [self.length] + [value for segment in self.segments for value in segment.lengths or []]:
+            if length < r.POLY_13_MV_GATE_LENGTH:
+                raise GeometryError(f"gate length {length / 1000:.3f} um is below the "
+                                    f"{r.POLY_13_MV_GATE_LENGTH / 1000:.2f} um of a thick-oxide gate")
+            if length % r.GRID:
+                raise GeometryError(f"gate length {length} nm is off the grid")
         nets = {net for segment in self.segments for net in segment.strips if net is not None}
         missing = sorted(nets - set(self.tracks))
         if missing:
@@ -72,9 +76,9 @@ class Row:
 
     @property
     def width(self) -> int:
-        fingers = sum(len(segment.widths) for segment in self.segments)
+        gates = sum(sum(segment.lengths or [self.length] * len(segment.widths)) for segment in self.segments)
         strips = sum(STRIP if net else INTERNAL_STRIP for segment in self.segments for net in segment.strips)
-        return fingers * self.length + strips + (len(self.segments) - 1) * SEGMENT_GAP
+        return gates + strips + (len(self.segments) - 1) * SEGMENT_GAP
 
     @property
     def diffusion_height(self) -> int:
@@ -111,7 +115,7 @@ class Drawn:
     diffusion: Rect
     tap: tuple | None  # y range of the tap stripe, which the level above draws across the whole ring
     strips: list  # (net, x centre, y centre)
-    gates: list  # (gate net, x centre, width)
+    gates: list  # (gate net, x of the left edge, width, length)
 
 
 def contact_column(x: int, y1: int, y2: int) -> list[Rect]:
@@ -124,6 +128,27 @@ def contact_column(x: int, y1: int, y2: int) -> list[Rect]:
     start = y1 + ((y2 - y1 - span) // 2 // r.GRID) * r.GRID
     return [Rect(x - size // 2 - 0, start + k * CONTACT_PITCH, x + size // 2, start + k * CONTACT_PITCH + size)
             for k in range(count)]
+
+
+def draw_row_flipped(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Drawn:
+    """As draw_row, mirrored top to bottom about the centre of the row's strap, so that a row drawn
+    at the same place shares that strap. The strips keep their unflipped y."""
+    if not row.strap or row.tap:
+        raise LayoutError("only a strap row without a tap stripe can share its strap")
+    scratch = Layout(layout.name)
+    drawn = draw_row(scratch, row, x0, y0, track_ends)
+    twice = 2 * y0 + STRAP
+
+    def flip(rect: Rect) -> Rect:
+        return Rect(rect.x1, twice - rect.y2, rect.x2, twice - rect.y1)
+
+    for layer, rect in scratch.paints:
+        layout.paint(layer, flip(rect))
+    for label in scratch.labels:
+        layout.label(label.text, label.layer, flip(label.rect), label.port)
+    return Drawn({net: flip(track) for net, track in drawn.tracks.items()}, flip(drawn.strap),
+                 {net: flip(pad) for net, pad in drawn.gate_contacts.items()}, flip(drawn.diffusion), None,
+                 drawn.strips, drawn.gates)
 
 
 def _nearest_vss(strips: list, gate: int) -> int:
@@ -149,7 +174,6 @@ def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Dr
     stripe = (y0, y0 + TAP_STRIPE) if row.tap else None
     yb = y0 + row.gate_zone
     y0 += row.tap_zone
-    length = row.length
     half = r.LICON_1_SIZE // 2
     tracks = {}
     for index, net in enumerate(row.tracks):
@@ -184,15 +208,16 @@ def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Dr
             x += span
             if index < len(segment.widths):
                 width = segment.widths[index]
+                length = segment.lengths[index] if segment.lengths else row.length
                 layout.paint("mvndiff", Rect(x, yb, x + length, yb + width))
-                gates.append((segment.gates[index], x, width))
+                gates.append((segment.gates[index], x, width, length))
                 x += length
         x += SEGMENT_GAP
     x_end = x - SEGMENT_GAP
 
     # POLY
     raised = {}  # strip index -> top of its li column, for strips that tie an off dummy's gate
-    for index, (net, gx, width) in enumerate(gates):
+    for index, (net, gx, width, length) in enumerate(gates):
         if row.strap and net != row.strap_net:
             if net != "VSS":
                 raise LayoutError(f"gate net {net} is neither the strap's nor VSS")
@@ -222,7 +247,7 @@ def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Dr
         gate_contacts["strap"] = layout.paint("metal1", Rect(cx - PAD_HALF, contact.y1 - (VIA - r.LICON_1_SIZE) // 2, cx + PAD_HALF,
                                                             contact.y2 + (VIA - r.LICON_1_SIZE) // 2))
     else:
-        for net, gx, width in gates:
+        for net, gx, width, length in gates:
             cx = gx + length // 2
             contact = Rect(cx - half, y0 + r.LICON_8A_POLY_ENCLOSURE_ONE_WAY, cx + half,
                            y0 + r.LICON_8A_POLY_ENCLOSURE_ONE_WAY + r.LICON_1_SIZE)

@@ -63,7 +63,7 @@ Both lines come from `python studies/bank_sizing.py W L STACK` on the schematic 
 estimate, which is about 13 % of the value.
 
 The price is the gate line. The plan counted on at least 1.8 pF, while this bank loads it with
-10.8 pF on the schematic and 12.6 pF after extraction, at tt with every bit on
+10.8 pF on the schematic and 12.0 pF after extraction, at tt with every bit on
 (`python studies/bank_gate_line.py NETLIST`, on build/spice/prim_bank_n.spice and on the extracted
 build/signoff/prims/netlists/prim_bank_n.spice). The source follower M4 that drives this line must
 be sized for it in the unit design, where the loop pole, the hand-over settling and the supply row
@@ -72,7 +72,7 @@ all depend on it.
 The output node stays small. The eight output cascodes share four drain strips, and the extracted
 wiring on OUT is 3.9 fF (`python studies/node_capacitance.py build/signoff/prims/netlists/prim_bank_n.spice OUT`),
 so with the drain junctions of four strips the bank adds a few femtofarads of the 0.1 pF that a
-unit output may carry. The same reading gives 1.68 pF of wiring on the gate line.
+unit output may carry. The same reading gives 1.04 pF of wiring on the gate line.
 
 ## Layout
 
@@ -81,17 +81,19 @@ array centre, and the four groups with an odd count (reference, bit 2, bit 1 and
 four slots next to the centre. Every group's centroid is therefore at the centre, and the four odd
 ones lie half a slot pitch off it on each axis. A dummy finger closes every row end, and a dummy
 row lies above and below the array. Every dummy is gated off, so the gate line carries only the
-live cells.
+live cells. The row-end dummies are 2 um long, which gives the outer cells the same poly and
+diffusion edge nearby at a tenth of the area of a full finger.
 
-Each row has a poly strap under its gates, a p+ tap stripe under the strap, and metal1 tracks over
-its diffusion, one for VSS and one for each drain group in the row. The stripes join the guard ring,
-so that no diffusion lies more than 15 um from a tap (LU.2). The group tracks end on metal2 buses at
-the right of the array, which carry the drain nodes up to the cascode row. The gate line is a
-metal2 bus at the left that takes every strap.
+Rows come in mirrored pairs that share one poly strap between their diffusions, and a p+ tap stripe
+lies under every pair. The stripes join the guard ring, so that no diffusion lies more than 15 um
+from a tap (LU.2). Metal1 tracks run over each row's diffusion, one for VSS and one for each drain
+group in the row. The group tracks end on metal2 buses at the right of the array, which carry the
+drain nodes up to the cascode row. The gate line is a metal2 bus at the left that takes every
+strap.
 
-The bank measures 211.2 x 103.6 um in the build report (build/reports/prim_bank_n.size), and
-signoff gives its area as 21988 um2. The gate area is a fifth of that, because every row carries a
-tap stripe, a strap and its tracks.
+The bank measures 175.0 x 85.8 um in the build report (build/reports/prim_bank_n.size), and signoff
+gives its area as 15122 um2. The live gate area is less than a third of that, because every row
+carries its strap share, its tracks and the contacts of its off dummies.
 
 ## Results
 
@@ -104,7 +106,9 @@ From `signoff run signoff/prims.toml`, on the extracted netlist, with the refere
 | K(64) | 3.7778 | 3.7782 | 3.7792 | 3.7778 |
 | K(127) | 5.5278 | 5.5325 | 5.5310 | 5.5335 |
 
-The Monte Carlo row reads 0.361 % sigma over mean at tt over 30 samples. K(127) sits about 0.1 %
+The Monte Carlo row reads 0.337 % sigma over mean at tt over 30 samples. The draw follows the
+order of the devices in the extracted netlist. At commit 32e85e4, whose array held the same cells
+in single rows, the same row read 0.361 %, which is the spread to expect of a 30-sample estimate. K(127) sits about 0.1 %
 high. Bits 4 to 0 carry that error, because their cascodes are held at the smallest width and bit 0
 uses 0.5 um fingers, which fall in another width bin of the model. The two causes were not
 separated. The unit tests compare the bench with the hand values at tt on the schematic, within
