@@ -113,3 +113,16 @@ high. Bits 4 to 0 carry that error, because their cascodes are held at the small
 uses 0.5 um fingers, which fall in another width bin of the model. The two causes were not
 separated. The unit tests compare the bench with the hand values at tt on the schematic, within
 0.5 %.
+
+## Crossings
+
+The bench was also run once outside CI at the supply ends that the corners leave out, on the
+extracted netlist (`signoff sim signoff/prims.toml bank --corner ff_hot --at vdd=2.7`, and
+`--corner ss_cold --at vdd=4.2`). The bank has no passives, so the passive crossing does not apply.
+
+| Crossing | K(0) | K(64) | K(127) | K(64) sigma/mean, 30 samples |
+|---|---|---|---|---|
+| ff, 125 C, 2.7 V | 2.0006 | 3.7782 | 5.5335 | 0.307 % |
+| ss, -40 C, 4.2 V | 2.0019 | 3.7811 | 5.5344 | 0.358 % |
+
+Both meet the rows of the three sign-off corners.
