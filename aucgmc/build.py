@@ -9,7 +9,7 @@ from aucgmc.primitives.centroid import CentroidError
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "aucgmc" / "params"
-CODES = (0, 64, 127)
+CODES = (0, 1, 2, 64, 127)
 BANK_BENCH = dict(vcas=1.45, iref_at_3v3="0.8u", vout=1.35, codes=CODES)
 
 

@@ -19,7 +19,8 @@ def netlist(tmp_path_factory):
 def test_ratio_matches_cell_count(netlist, tmp_path):
     # K(g) = (72 + g) / 36 from the cell counts; a swapped reference and output gives 1 / K and a
     # lost finger per cell a factor of 2, both far outside 0.5 %
-    values = ngspice.run(build.bank_bench("prim_bank_n", netlist), tmp_path / "tt", expect=["k0", "k64", "k127"])
+    codes = [f"k{code}" for code in build.CODES]
+    values = ngspice.run(build.bank_bench("prim_bank_n", netlist), tmp_path / "tt", expect=codes)
     for code in build.CODES:
         assert values[f"k{code}"] == pytest.approx((72 + code) / 36, rel=5e-3)
 

@@ -21,8 +21,8 @@ END_DUMMY = 2000
 # group: (cells, live fingers per cell, finger width as a share of the unit finger, drain node,
 #         cascode gate, cascode drain)
 # The half-width cell is one of the two fingers of a unit cell, and the quarter-width cell one finger
-# of half width; the other finger of their slots is an off dummy. Fingers narrower than the unit
-# fall in another width bin of the model, so bit 0 carries a systematic error of several percent.
+# of half width; the other finger of their slots is an off dummy. The half-width fingers fall in
+# another width bin of the model, which puts bit 0 up to a sixth of an LSB high.
 GROUPS = {
     "ref": (9, 2, Fraction(1), "nref", "CASREF", "REF"),
     "base": (18, 2, Fraction(1), "nbase", "CASBASE", "OUT"),
@@ -156,7 +156,8 @@ def _array_row(params: BankParams, slots: list) -> Row:
     strips, fingers, gates = ["VSS", "VSS"], [unit], ["VSS"]
     for group in slots:
         if group is None:
-            raise bank_error("spare slots")
+            raise ParameterError("the bank layout has no drawing for spare slots; choose rows and columns "
+                                 "that the cells fill")
         live = GROUPS[group][1]
         strips += inner + [GROUPS[group][3]] + inner + ["VSS"]
         fingers += [widths[group]] * FINGERS * params.stack
@@ -168,10 +169,6 @@ def _array_row(params: BankParams, slots: list) -> Row:
     lengths[0] = lengths[-1] = min(lengths[0], END_DUMMY)
     nets = [GROUPS[group][3] for group in GROUPS if group in slots]
     return Row([Segment(strips, fingers, gates, lengths)], nm(params.length_um), True, ["VSS"] + nets)
-
-
-def bank_error(what: str) -> ParameterError:
-    return ParameterError(f"the bank layout has no drawing for {what}; choose rows and columns that the cells fill")
 
 
 def _cascode_row(params: BankParams) -> Row:
