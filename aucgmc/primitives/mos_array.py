@@ -19,9 +19,9 @@ SEGMENT_GAP = 400  # between diffusion islands of one row
 VIA = r.VIA_1A_SIZE + 2 * r.VIA_4A_MET1_ENCLOSURE  # Magic draws via1 with its enclosure
 TAP_STRIPE = r.LICON_1_SIZE + 2 * r.LICON_7_TAP_ENCLOSURE_ONE_WAY
 TAP_GAP = 200  # tap stripe to the strap, so its contact keeps 0.235 um (licon.9 + psdm.5a)
-STRAP_CONTACT = 600
+STRAP_CONTACT = 600  # strap contact centre left of the diffusion, past licon.14
 OFF_CONTACT = r.LICON_14_POLY_CONTACT_TO_DIFF  # off dummy's contact above its diffusion
-OFF_TOP = OFF_CONTACT + r.LICON_1_SIZE + r.LICON_8A_POLY_ENCLOSURE_ONE_WAY  # strap contact centre left of the diffusion, past licon.14
+OFF_TOP = OFF_CONTACT + r.LICON_1_SIZE + r.LICON_8A_POLY_ENCLOSURE_ONE_WAY
 
 
 class LayoutError(ValueError):
@@ -111,10 +111,10 @@ class Drawn:
     """Where a drawn row put the things that the level above connects to."""
     tracks: dict  # net -> metal1 track rectangle
     strap: Rect | None
-    gate_contacts: dict  # gate net -> metal1 pad, for rows without a strap
+    gate_contacts: dict  # gate net -> metal1 pad; "strap" for a strap row
     diffusion: Rect
     tap: tuple | None  # y range of the tap stripe, which the level above draws across the whole ring
-    strips: list  # (net, x centre, y centre)
+    strips: list  # (net, x centre, diffusion bottom, contacted height)
     gates: list  # (gate net, x of the left edge, width, length)
 
 
@@ -216,6 +216,8 @@ def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Dr
     x_end = x - SEGMENT_GAP
 
     # POLY
+    if row.off_gates and len(row.segments) > 1:
+        raise LayoutError("off dummies are drawn only in a row of one segment")
     raised = {}  # strip index -> top of its li column, for strips that tie an off dummy's gate
     for index, (net, gx, width, length) in enumerate(gates):
         if row.strap and net != row.strap_net:
