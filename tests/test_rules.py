@@ -108,3 +108,19 @@ def test_row_tracks_keep_their_pitch():
     low, high = drawn.tracks["VSS"], drawn.tracks["n0"]
     assert low.height == high.height == mos_array.TRACK
     assert high.y1 - low.y1 == mos_array.TRACK_PITCH
+
+
+def test_flipped_row_mirrors_about_its_strap():
+    plain, flipped = Layout("plain"), Layout("flipped")
+    normal = mos_array.draw_row(plain, row(500), 0, 0, {})
+    mirrored = mos_array.draw_row_flipped(flipped, row(500), 0, 0, {})
+    assert mirrored.strap == normal.strap
+    assert mirrored.diffusion.y2 == mos_array.STRAP - normal.diffusion.y1
+    assert sorted((layer, rect.x1, rect.x2, mos_array.STRAP - rect.y2) for layer, rect in plain.paints) == \
+        sorted((layer, rect.x1, rect.x2, rect.y1) for layer, rect in flipped.paints)
+
+
+def test_flipped_row_needs_a_strap_and_no_tap():
+    with pytest.raises(mos_array.LayoutError):
+        mos_array.draw_row_flipped(Layout("row"), mos_array.Row(row(500).segments, 500, True, ["VSS", "n0"], tap=True),
+                                   0, 0, {})

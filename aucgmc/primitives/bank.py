@@ -245,7 +245,8 @@ def layout(params: BankParams) -> Layout:
         cell.paint("metal1", Rect(gate_x - half - VIA_EXTRA, cy - half, pad.x2, cy + half))
         cell.paint("via1", Rect(gate_x - half, cy - half, gate_x + half, cy + half))
     gate_bus = cell.paint("metal2", Rect(gate_x - half, min(ys) - half - VIA_EXTRA, gate_x + half, max(ys) + half + VIA_EXTRA))
-    cell.label("G", "metal2", Rect(gate_x - half, int(gate_bus.cy) // 5 * 5 - 50, gate_x + half, int(gate_bus.cy) // 5 * 5 + 50))
+    cy = int(gate_bus.cy) // r.GRID * r.GRID
+    cell.label("G", "metal2", Rect(gate_x - half, cy - 50, gate_x + half, cy + 50))
 
     # CASCODE PORTS
     for net, pad in drawn_cascodes.gate_contacts.items():
