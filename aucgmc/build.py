@@ -17,9 +17,10 @@ def kit_models() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"), "libs.tech/combined/sky130.lib.spice")
 
 
-def bank_netlist(params: bank.BankParams) -> str:
-    return render.render("bank_n.sp.j2", name=params.name, ports=bank.PORTS, devices=bank.devices(params),
-                         model=bank.DEVICE)
+def bank_netlist(params: bank.BankParams, polarity: str = "n", name: str | None = None) -> str:
+    return render.render("bank.sp.j2", name=name or params.name, params=params.name, ports=bank.ports(polarity),
+                         devices=bank.devices(params, polarity), model=bank.DEVICES[polarity],
+                         rail=bank.RAILS[polarity])
 
 
 def bank_bench(cell: str, netlist: Path | None = None, corner: str = "tt", temp: float = 27, vdd: float = 3.3) -> str:
@@ -56,6 +57,13 @@ def build_bank(name: str, out: Path, layout: bool = True) -> None:
             f"{box.width * box.height / 1e6:.1f} um2\n")
 
 
+def build_unit(out: Path) -> None:
+    from aucgmc import unit
+
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "spice" / f"{unit.NAME}.spice").write_text(unit.netlist())
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m aucgmc.build")
     parser.add_argument("what", choices=["netlists", "all"])
@@ -63,7 +71,8 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     try:
         build_bank("prim_bank_n", args.out, layout=args.what == "all")
-    except (bank.ParameterError, CentroidError, magic.MagicError, render.RenderError) as error:
+        build_unit(args.out)
+    except (bank.ParameterError, CentroidError, magic.MagicError, render.RenderError, ValueError) as error:
         print(f"build: {error}", file=sys.stderr)
         return 1
     return 0

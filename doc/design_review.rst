@@ -1,11 +1,16 @@
 Design review
 =============
 
-The table keeps every case that a review of the plan found, with its severity, the fix or the
-reason for none, and the test or run that covers it. Cases R1 to R3 come from a second reading of
-the plan and the specification. No simulation stands behind them yet, because the blocks they
-concern are not built. Each holds for the plan as written, so each is kept as our own rows in
-signoff/gmc_lpf.toml and stays on signoff/pending until its bench exists.
+The table keeps every case that a review of the plan found, with its severity, the fix or the reason
+for none, and the test or run that covers it. Cases DR1 to DR13 come from the review of the plan
+made before any design work, by readers who had only the requirements and the plan, and the plan was
+changed for each. Cases U1 to U5 come from a review of the transconductor unit's schematic by a
+reader who had no part in its design and worked cases on its netlist and testbench; the fixes are
+in the unit, and doc/unit_characterisation.md gives the figures after them. Cases R1 to R3 come from
+a second reading of the plan and the specification. No
+simulation stands behind them yet, because the blocks they concern are not built. Each holds for the
+plan as written, so each is kept as our own rows in signoff/gmc_lpf.toml and stays on
+signoff/pending until its bench exists.
 
 .. list-table::
    :header-rows: 1
@@ -16,6 +21,123 @@ signoff/gmc_lpf.toml and stays on signoff/pending until its bench exists.
      - Severity
      - Fix
      - Covered by
+   * - DR1
+     - The plan wrote OUT = VREF + G * (INP - INN), but the transfer inverts. At tt with g = 64 and
+       b = 128, a +20 mV step on INP - INN sinks 25 nA more through the sink bank and OUT falls by
+       0.2 V, a gain of -9.96 V/V.
+     - blocks gain
+     - The transfer is stated as inverting, as in the reference, where Vo (0.85 V) lies below Vref
+       (1.35 V). The step bench takes the gain as -dOUT / d(INP - INN), so a wrong sense reads as a
+       negative gain and fails the row.
+     - unit bench: gm sign, -dI_out / d(INP - INN); row gain and the sign test of its measurement
+       not run yet, added with the step bench
+   * - DR2
+     - At ff_hot with b = 0 (tau_RC = 12 us), X went live and Y left OUT at the same step. X's
+       current could rise only as fast as the sink-bank gate line settled, 230 ns for 1.8 pF with
+       M4 at Ib, and this added 9.7 mV of glitch to the charge sharing.
+     - blocks glitch
+     - The hand-over is a cross-fade. At step 3 X goes live and Y goes to auto-zero while both stay
+       on OUT, and Y leaves OUT 1 us later. The gate line now measures 12.0 pF extracted (10.8 pF on
+       the schematic) for the first sink bank, not 1.8 pF. M4, the loop crossover and the step 4
+       delay are set again from that figure in the unit design.
+     - unit bench: sink-bank gate-line pole and current step; rows glitch and glitch_mc at b = 0 not
+       run yet, added with the pingpong bench
+   * - DR3
+     - With one thin cascode per cell, about 100 drains (0.16 pF) sit on each unit output. At
+       ff_hot with dV of 0.7 to 0.85 V, charge sharing alone gave 7 to 9 mV of glitch.
+     - blocks glitch at 3 sigma
+     - One cascode per bit group, 8 per bank. Cpar is held to 0.1 pF after extraction, the glitch
+       budget is recomputed at ff_hot with cap low and the load, and a locked glitch_mc row runs
+       30 samples.
+     - row glitch_mc not run yet, added with the pingpong bench; the glitch equation study on
+       extracted Cpar is not done yet, because the filter is not extracted
+   * - DR4
+     - The glitch bench set OUT exactly 0.5 V from VREF. Residual offset and gain error then left
+       one unit and sign at 0.4998 V, under the glitch_step limit.
+     - blocks glitch_step
+     - INP is set from the gain measured in the same run, so that OUT sits 0.52 V from VREF, and
+       glitch_step_v is the smallest of the four hand-overs (two signs, two units).
+     - row glitch_step not run yet, added with the pingpong bench
+   * - DR5
+     - In silicon R * C is 1.55 times nominal at ss_cold. With 17 fixed segments, 52 kOhm of
+       switches and the 2 pF load that the specification allows, fc(0) came to 4.8 to 4.9 kHz.
+       ngspice-45 ignores the xhigh_po tc1 and tc2 (a segment reads 54.94 kOhm at -40, 27 and
+       125 C), so the sign-off corner would print about 6 kHz and hide the shortfall.
+     - blocks bw_fastest
+     - 14 fixed segments, which give fc(0) = 5.8 kHz at ss_cold and fc(255) = 0.85 kHz at ff_hot
+       with the silicon coefficient. A CI run of our own scales the segment lengths for temperature
+       on the extracted netlist and holds the same limits.
+     - row bw_fastest not run yet, added with the step bench; the segment-length scale and one
+       segment against the model card's hand value at -40 C and 125 C in tests/test_segments.py;
+       the temperature-scaled CI run on the extracted filter not built yet
+   * - DR6
+     - M4 drove at least 1.8 pF of bank gates and had no line in the supply budget. With every
+       current drawn from (VDD - Vgs) / Rb, which rises 2.1 times at ff_hot, the total came to 62
+       to 72 uA against the 60 uA limit. The sign-off corner lacks the resistor coefficient and
+       would read about 8 uA low.
+     - blocks supply
+     - M3 and M4 have their own lines. A1, M3, M4 and the aux tails are fed from a Vgs / Rb branch,
+       which rises only 1.2 to 1.3 times at ff_hot. The order of cuts is written down, and the
+       temperature-scaled run holds supply. The gate line now measures 12.0 pF extracted (10.8 pF
+       on the schematic), not 1.8 pF, so M4, the loop crossover and the step 4 delay are set again
+       from that figure in the unit design.
+     - unit bench: supply breakdown at g = 127; row supply not run yet, added with the supply
+       bench; the temperature-scaled run not run yet
+   * - DR7
+     - After power-up Ch is at 0 V, so a- sits about 1 V below VREF. A current-cancelling quad with
+       equal tails gives no current at full steer, and in about half the samples the bank imbalance
+       holds the hold node near 0.3 V for good, which leaves up to 17 mV (1 sigma) of raw offset.
+       Every bench started from a DC point with the loop closed, so none could show it.
+     - blocks offset in silicon
+     - The quad has unequal tails, so its full-steer current keeps its sign and exceeds the
+       3 sigma bank imbalance. The unit bench sweeps a- at DC, and a powerup bench starts with both
+       hold nodes at 0 V under a locked startup row.
+     - unit bench: a- sweep; row startup not run yet, added with the powerup bench
+   * - DR8
+     - spec:offset runs without mismatch, so a unit with swapped hold-switch phases shows only its
+       systematic offset. A well-matched design keeps that below 1 mV, and the fault could pass.
+     - fault not caught
+     - The fault entry must fail spec:offset_mc, where the patched unit shows its raw offset in
+       almost every sample.
+     - [[fault]] swapped_hold_phases not run yet, added with hold switch S1 and the pingpong bench
+   * - DR9
+     - With CLK held after one auto-zero, the gain of only one unit was measured, so a mis-sized
+       reference cell in the other unit went unseen. The fault also rails the unit (0.3 uA of DC
+       imbalance) instead of moving its gain by 10 %.
+     - fault caught by chance
+     - The step bench measures both units and reports the one farther from 10 V/V. The patch
+       comment states that the unit rails.
+     - row gain not run yet, added with the step bench; [[fault]] missized_mirror_unit not run yet,
+       added with the sink bank template and layout of the filter
+   * - DR10
+     - With three fault copies, each rebuilt and re-extracted, the plan's own stage times came to
+       79 minutes on two cores before the primitives and unit tests, against a 60 minute limit.
+     - blocks CI
+     - A two-core time table lists every stage. Fault builds remake only the filter, the ring fault
+       stops at its GDS and the KLayout check, and a bench run takes at most 30 s and a Monte Carlo
+       run at most 20 s.
+     - CI time reported by every issue that changes the filter; not measured yet, because the
+       filter stages are not built
+   * - DR11
+     - At ff_hot and 4.2 V the raw offset is 70 mV at 3 sigma, Vs sits 0.33 V off VREF and
+       dV = 0.83 V. With Cpar = 0.2 pF the glitch reached 9.9 mV.
+     - degrades margin
+     - Cpar is held to 0.1 pF, the aux range is sized at 4.2 V and 125 C, and glitch_mc is a locked
+       row.
+     - row glitch_mc not run yet, added with the pingpong bench
+   * - DR12
+     - Cascoded cells simulate at 22 to 37 GOhm at ff_hot, so 34 cells in parallel give 0.35 to
+       0.5 GOhm rather than 5 GOhm. That is 1.5 % of gain error and 0.2 mV of offset.
+     - minor
+     - The budgets take the simulated Ro (gain about 3.3 %, offset about 0.35 mV).
+     - unit bench: Ro of both banks at ff_hot
+   * - DR13
+     - A minimum gate as S_r1 is 0.73 % of R1' at ss_cold, while S_r2 is below 0.2 % of R1, which
+       leaves about 0.1 mV of A1 offset.
+     - minor
+     - S_r1 is an exact copy of S_r2.
+     - unit template: S_r1 is an exact copy of S_r2; rows offset and offset_mc not run yet, added
+       with the pingpong bench
    * - R1
      - Every bench holds INN at 1.0 V, while the port allows 0.8 V to VDD - 1.6 V. At ff_hot the
        A1 input pair and the Ib source into node 2 then see 3.2 V of headroom instead of 1.6 V.
@@ -47,3 +169,45 @@ signoff/gmc_lpf.toml and stays on signoff/pending until its bench exists.
      - Power-up with mismatch samples at ff_hot, from both hold nodes at 0 V and at VDD
        (hold_start = 0 and 1), both units held to 1 mV.
      - row startup_mc_hot; not run yet, added with the powerup bench
+   * - U1
+     - Offset after auto-zero at the crossing ss_cold_4v2 (ss, 4.2 V, -40 C), g = 127. Six of six
+       mismatch seeds left 1.2 to 3.9 mV, and one with -154 mV of raw offset pushed the hold node to
+       0.49 V, past the aux range. The hold voltage sat far below VREF (U2), and gma Ro was about 19.
+     - blocks offset at a crossing
+     - U2 and U3 fixed. After them the same case reads -0.27 mV nominal and at most -1.46 mV over
+       nine of ten seeds (seed 3, raw offset -89 mV); tt, ss_cold and ff_hot read at most 0.30 mV.
+     - unit study, offset after auto-zero; the crossing case stays over the limit and is listed in
+       doc/unit_characterisation.md
+   * - U2
+     - I3 was returned out of REF by an NMOS unit with its drain at REF (0.46 V) while its twin fed
+       the PMOS diode at 2.85 V, and the PMOS source and diode differed as much. 18 to 23 nA stayed
+       in REF at 4.2 V, which K(127) made -120 nA of output, about -75 mV at the input.
+     - degrades margin
+     - A copy of M3 cascodes the units that feed the diode, and the PMOS diode and source are
+       cascoded from a long diode. The nominal output current at INP = INN is now below 3.5 nA at
+       every corner of the study.
+     - unit study, gm table (I_out at INP = INN) and offset after auto-zero
+   * - U3
+     - Both banks together gave 148 MOhm at ss_cold and 57 MOhm at ss_cold_4v2, g = 127, so the gain
+       lost 5.7 % at ss_cold against the 1.5 % of the budget.
+     - degrades gain margin
+     - VCN raised and VCP lowered, so that the cells of both banks have more drain voltage. At ff_hot
+       with scaled segments both banks give 0.44 GOhm at g = 64 and 0.32 GOhm at g = 127.
+     - unit study, Ro at ff_hot; ss_cold not run yet
+   * - U4
+     - REF followed VCN, which rose with Ib to 0.79 V at ff_hot, so MX had about 20 mV of Vds with
+       INN at 0.8 V and node 2 sat up to 13 mV off INN.
+     - degrades margin
+     - VCN and the new M3 gate bias VB3 come from the Ia branch, which stays flat at ff_hot. An
+       operating-point run outside the study, not kept, put REF at 0.64 V there.
+     - not covered by a row of the study; the bench's check that node 2 is within 50 mV of INN
+       holds at INN = 1.0 V only
+   * - U5
+     - The DC solver reached false points with node 2 at -0.82 V or 5.2 V, and R1's inner nodes at
+       kilovolts, because the xhigh_po body's voltage coefficient turns negative across about
+       120 V. One such point read -28.9 uA of output with no error.
+     - minor
+     - The bench starts every R1 node, node 2, REF and the gate line near their values, and every
+       run fails when node 2 ends more than 50 mV from INN or gm lies outside half to twice K / R1.
+       False points still occur in about one run in twenty and are listed as failed.
+     - tests/test_unitbench.py (false points fail); the start from a supply ramp is not built yet

@@ -38,6 +38,15 @@ PORTS = ["G", "REF", "OUT", "CASREF", "CASBASE", "CAS6", "CAS5", "CAS4", "CAS3",
 FINGERS = 2  # a unit cell is two fingers that share their drain
 DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
 
+# POLARITIES
+# The source bank is the same array of pfets, with VDD as rail, body and off-gate level.
+DEVICES = {"n": DEVICE, "p": "sky130_fd_pr__pfet_g5v0d10v5"}
+RAILS = {"n": "VSS", "p": "VDD"}
+
+
+def ports(polarity: str = "n") -> list[str]:
+    return PORTS[:-1] + [RAILS[polarity]]
+
 
 class ParameterError(ValueError):
     pass
@@ -130,16 +139,19 @@ class BankParams:
 
 
 # NETLIST
-def devices(params: BankParams) -> list[dict]:
+def devices(params: BankParams, polarity: str = "n") -> list[dict]:
     """Every transistor of the bank, from the weight table alone."""
+    if polarity not in RAILS:
+        raise ParameterError(f"bank polarity is n or p, not {polarity!r}")
+    rail = RAILS[polarity]
     widths = params.widths()
     cascodes = params.cascode_widths()
     found = []
     for group, (cells, fingers, _, node, cascode_gate, cascode_drain) in GROUPS.items():
         for cell in range(cells):
             for finger in range(FINGERS):
-                gate = "G" if finger < fingers else "VSS"
-                chain = ["VSS"] + [f"{node}_{cell}_{finger}_{k}" for k in range(1, params.stack)] + [node]
+                gate = "G" if finger < fingers else rail
+                chain = [rail] + [f"{node}_{cell}_{finger}_{k}" for k in range(1, params.stack)] + [node]
                 for k in range(params.stack):
                     found.append(dict(name=f"{group}_{cell}_{finger}_{k}", drain=chain[k + 1], gate=gate,
                                       source=chain[k], w=widths[group] / 1000, l=params.length_um))

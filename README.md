@@ -53,4 +53,5 @@ nearest packages for the others are older (netgen-lvs 1.5.133, ngspice 44.2, kla
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | views/ | netlists rendered from the templates, held equal to the build |
 | tests/ | pytest, with cases/ for inputs we write and fixtures/ for files from elsewhere |
-| doc/ | design notes and the review table |
+| studies/ | sizing and characterisation runs outside CI, such as studies/unit_characterisation.py |
+| doc/ | design notes, the unit characterisation and the review table |

@@ -1,0 +1,331 @@
+# Transconductor unit
+
+One unit of the ping-pong filter converts INP - INN into an output current through R1 and a pair of
+programmable mirrors, as in "A Continuous, Low-Glitch, Low-Offset, Programmable Gain and Bandwidth
+Gm-C Filter" (section IV.A, Fig. 7 to 9). The unit and its bias cell are schematics rendered from
+aucgmc/params/gmc_unit.toml by aucgmc/unit.py into views/gmc_unit.spice. Nothing of the unit is
+laid out yet, apart from the sink bank prim_bank_n.
+
+## Circuit
+
+Node 2 is held at INN by A1, and the current (INP - INN) / R1 flows into it through R1 and S_r2. A
+copy of the source bank's nine reference cells sources Ib into node 2 as well. All of it leaves node
+2 through MX, the second stage of A1, into REF, the input of the sink bank. The M1 loop holds REF
+near 0.5 V and drives the sink bank's gate line. The sink bank returns K(g) (Ib + I_R1), and the
+source bank, whose reference diode carries the same Ib, returns K(g) Ib, so the unit's output
+current is -K(g) I_R1 plus what the auxiliary path adds.
+
+| Block | Devices | Notes |
+|---|---|---|
+| A1 | PMOS pair, NMOS mirror load, MX, Miller capacitor with a series segment string | MX is the second stage; its source sits on REF |
+| M1 loop | M3 (common gate on REF, gate at VB3), M4 (source follower onto the gate line), Cc on the M3 drain | M3's current I3 is taken out of REF again by NMOS units that match the ones feeding its PMOS source; cascodes hold each matched pair at one drain voltage |
+| sink bank | prim_bank_n | reference on REF, gate line from M4 |
+| source bank | gmc_bank_p (aucgmc/params/gmc_bank_p.toml), the same weight table in pfets | reference diode through its cascode, sunk by one Ib unit |
+| node 2 source | nine cells equal to the source bank's reference, with a cascode at VCP | the current into node 2 equals the source bank's reference by matching |
+| auxiliary path | quad Na to Nd with tails of two and one units, sources PA and PB, cascodes P1 and P2, an NMOS mirror | the difference of the quad's two sides is added to REF, so gma = K(g) gmad |
+| switches | S_r2, S_rd, S_r1 (the S_r2 cell), S1, S_out | transmission gates sized in studies/switch_ron.py |
+| Ch | 4 cap_mim_m3_1 units of 22.21 um | plate to the hold node, bottom plate to VREF |
+| code selectors | one per bit and bank | a cascode gate goes to VCN or VCP when its bit is set, to the rail when clear |
+| bias cell | Ib from VDD through 54 segments and an NMOS diode; Ia from the Vgs of MA across 29 segments; VCN and VB3 from long NMOS diodes at Ia, VCP from a long PMOS diode at Ib | a small pull from the PA diode starts the Ia loop |
+
+## Changes against the plan
+
+Five points differ from "Transconductor unit" and "Bias" of the plan. Each was forced by a case
+that the plan's form failed in simulation, by the device's threshold, or by a finding of the review
+of the unit (U1 to U5 in doc/design_review.rst).
+
+- The pass device between node 2 and the mirror is an NMOS (MX), and it is A1's second stage. A
+  PMOS follower from node 2 cannot conduct with node 2 at 0.8 V, because the pfet_g5v0d10v5
+  threshold with body effect is about 1.0 V and its gate would have to go below VSS. With MX as
+  the inverting second stage, the pair's pins are taken so that INN is still the non-inverting
+  input of the two stages together and node 2 the inverting one.
+- Node 2 is fed by a copy of the source bank's reference cells instead of a separate Ib source, and
+  the auxiliary current is added at REF instead of in the source bank's reference branch. The raw
+  offset is then set by matching within the two arrays and not by a PMOS source against an NMOS
+  sink, and gma is still K(g) gmad.
+- A2 is rendered (gmc_a2) but not placed. With A2 holding the P2 drain at REF, its sink took current
+  out of REF, and the loop through the M1 loop's slow REF node was a positive path that oscillated
+  rail to rail at tt with a 0.5 V input step. The P2 current now returns through a diode and its
+  mirror into REF. Their drains differ by about 0.4 V, which moves the 58 nA they carry by well
+  under the aux range.
+- The quad's two sides both reach REF (through P1 directly and through P2 and the mirror), so the
+  auxiliary current is bipolar without a standing current, and it keeps its sign at both ends of a-.
+- The cascode bias of the sink bank (VCN) and the gate of M3 (VB3) come from the Ia branch, not from
+  Ib. REF is VB3 less the Vgs of M3, and it must lie between the reference cascode's source and
+  0.8 V less the Vds that MX needs. Taken from Ib, both rose with Ib at ff_hot, and REF reached
+  0.79 V there, which left MX in triode with INN at 0.8 V (U4).
+
+## Testbench
+
+The testbench aucgmc/templates/benches/unit.sp.j2 holds one unit and one bias cell, with VREF at
+1.35 V, INN at 1.0 V and OUT held at VREF by a source that reads the unit's current. aucgmc/unitbench.py
+renders it for one analysis and corner and turns what ngspice prints into figures, and
+studies/unit_characterisation.py runs every analysis below, seven at a time, each in a folder of
+its own under build/unit/ with one ngspice thread. Mismatch runs use the kit's mismatch models with
+seeds 1 to 30 (raw offset) or 1 to 10 (offset after auto-zero). "Scaled" means that every
+xhigh_po segment length carries the body temperature factor of the model card, which ngspice-45
+leaves out (aucgmc/segments.py; one segment is held to the hand value at -40 C and 125 C in
+tests/test_segments.py).
+
+The unit has false DC solutions, in which node 2 sits at a rail or beyond it and R1's inner nodes
+far outside the rails. The bench sets a start point for node 2, REF, the gate line and every R1
+node, and every analysis that solves a DC point fails when node 2 ends more than 50 mV from INN or
+when gm lies outside half to twice K / R1. Such runs are listed below as failed. They are solver
+states and not states that the circuit reaches from a supply ramp (the review's start-up run from a
+10 us ramp at ss_cold settled in about 60 us), but the bench does not yet prove that for each
+failed sample.
+
+Every figure below comes from one run of `python studies/unit_characterisation.py --workers 7` on
+the schematic of this commit (build/unit/results.json, tables in build/unit/report.md).
+
+## Results
+
+### Transconductance and sign
+
+gm is -dI_out / d(INP - INN) from INP = INN -+ 20 mV at the hold node held at VREF, so a positive
+figure is the inverting sense of the filter.
+
+| Corner | Segments | gm(0) (uS) | gm(64) (uS) | gm(127) (uS) | gm(64) / (K / R1) | I_out at INP = INN, g = 64 (nA) |
+|---|---|---|---|---|---|---|
+| tt | as simulated | 0.6754 | 1.276 | 1.869 | 1.0018 | -1.19 |
+| tt | scaled | 0.6787 | 1.282 | 1.878 | 1.0018 | -1.16 |
+| ss_cold | as simulated | 0.5876 | 1.110 | 1.625 | 1.0021 | 0.16 |
+| ss_cold | scaled | 0.4979 | 0.9405 | 1.377 | 1.0030 | -0.93 |
+| ff_hot | as simulated | 0.7942 | 1.500 | 2.200 | 1.0009 | 0.87 |
+| ff_hot | scaled | 0.998 | 1.885 | 2.763 | 1.0006 | 3.5 |
+
+K / R1 is the hand value with R1 taken from the model card for 54 segments at the corner. The mirror
+ratio error against it is at most 0.3 %.
+
+### Raw offset, auto-zero off
+
+Thirty samples at g = 64, hold node at VREF, INP = INN, output current referred to the input by the
+corner's gm (ff_hot with scaled segments). One sample at each corner was a false DC point (tt seed 6,
+ff_hot seed 28) and is left out.
+
+| Corner | Samples | Mean (mV) | Sigma (mV) | Largest (mV) | 3 sigma of the output current (nA) |
+|---|---|---|---|---|---|
+| tt | 29 | -4.09 | 32.4 | -61.0 | 124 |
+| ff_hot | 29 | -0.97 | 25.1 | 43.7 | 142 |
+
+### Auxiliary current against the hold node (DR7)
+
+A DC sweep of a- from 0 V to VDD in 50 mV steps at g = 64 and INP = INN. The unit must source at
+a- = 0 and sink at a- = VDD, and both ends must exceed the 3 sigma spread of the output current
+above.
+
+| Corner | Segments | Zero at a- (V) | I_out at a- = 0 (nA) | I_out at a- = VDD (nA) | gma (uS) | gma / gm1 | False points dropped |
+|---|---|---|---|---|---|---|---|
+| tt | as simulated | 1.346 | 165 | -203 | 0.307 | 0.24 | 0 |
+| tt | scaled | 1.346 | 165 | -204 | 0.307 | 0.24 | 0 |
+| ss_cold | as simulated | 1.351 | 121 | -144 | 0.321 | 0.29 | 1 |
+| ss_cold | scaled | 1.347 | 107 | -123 | 0.324 | 0.34 | 0 |
+| ff_hot | as simulated | 1.353 | 215 | -268 | 0.305 | 0.20 | 0 |
+| ff_hot | scaled | 1.363 | 231 | -337 | 0.270 | 0.14 | 2 |
+
+The current keeps its correcting sense at both ends at every corner. At tt and ff_hot both ends
+exceed the 3 sigma spread (124 and 142 nA). The spread was not measured at ss_cold, where the ends
+are 107 and 123 nA with scaled segments.
+
+### Offset after auto-zero
+
+A static figure: the hold voltage that the auto-zero loop settles to at DC, held in signal mode with
+OUT at VREF, and the output current left there referred to the input. It holds the output-resistance
+and finite-gain terms of the offset budget and none of S1's injection or the hold droop, which need
+the pingpong bench.
+
+| Corner | Code | Nominal (mV) | Samples | Worst sample (mV) | Raw offset of the worst raw sample (mV) | Lowest hold voltage (V) |
+|---|---|---|---|---|---|---|
+| tt | 64 | -0.008 | 8 of 10 | -0.159 | -61.0 | 1.191 |
+| tt | 127 | -0.007 | 10 of 10 | -0.151 | -61.5 | 1.190 |
+| ss_cold | 64 | -0.002 | 10 of 10 | -0.154 | -70.3 | 1.198 |
+| ss_cold | 127 | 0.005 | 8 of 10 | -0.141 | -69.2 | 1.200 |
+| ff_hot | 64 | 0.012 | 9 of 10 | -0.302 | -43.0 | 1.150 |
+| ff_hot | 127 | 0.002 | 7 of 10 | -0.286 | -44.7 | 1.145 |
+| ss_cold_4v2 | 64 | failed | 9 of 10 | | | |
+| ss_cold_4v2 | 127 | -0.266 | 9 of 10 | -1.460 | -89.3 | 1.167 |
+
+The samples not counted were false DC points. At the crossing ss_cold_4v2 (ss, 4.2 V, -40 C), seed 3
+leaves 1.46 mV at g = 127, over the 1 mV limit of the offset rows. Its raw offset is -89 mV, and at
+that corner the output resistance of the sink bank is lowest (see U1 and U3 in the review table).
+
+### Auto-zero settling
+
+The unit in auto-zero at g = 0 and 127. "Settled" starts from the hold voltage that the DC solution
+gives, with the unit output at VREF - 0.52 V when S1 closes at 1 us. "Empty" holds the hold node at
+0 V by a bench switch that opens at 1 us. Settling is to 1 mV of the final hold voltage.
+
+| Corner | Code | Start | Final hold (V) | Settles (us) | Time constant (us) | Largest excursion (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0 | settled | 1.3455 | 0 | | 0.92 |
+| tt | 0 | empty | 1.3455 | 170 | 16.0 | |
+| tt | 127 | settled | 1.3470 | 2.8 | | 2.5 |
+| tt | 127 | empty | 1.3470 | 56.5 | 5.5 | |
+| ss_cold | 0 | settled | 1.3496 | 0 | | 0.90 |
+| ss_cold | 0 | empty | 1.3496 | 217 | 22.9 | |
+| ss_cold | 127 | settled | 1.3584 | 3.2 | | 2.4 |
+| ss_cold | 127 | empty | 1.3584 | 72.8 | 8.1 | |
+| ff_hot | 0 | settled | 1.3518 | 0 | | 0.94 |
+| ff_hot | 0 | empty | 1.3518 | 145 | 13.4 | |
+| ff_hot | 127 | settled | 1.3457 | 2.9 | | 2.7 |
+| ff_hot | 127 | empty | 1.3457 | 47.9 | 4.3 | |
+
+Every case settles inside one 0.5 ms half period. At g = 0 and ss_cold the loop's time constant is
+22.9 us, so a half period holds 22 of them.
+
+### Current step when node r joins node 2 (DR2)
+
+The unit starts in auto-zero with INP - INN = +-0.5 V (I_R1 about 0.17 uA, so that K(64) I_R1 is
+close to the 0.68 uA that a hand-over carries at b = 0). At 1 us node r moves from INN to node 2.
+
+| Corner | Sense | Output step (nA) | Time constant (ns) | Settles to 1 % (us) |
+|---|---|---|---|---|
+| tt | sinking | -638 | 763 | 4.55 |
+| tt | sourcing | 637 | 961 | 5.41 |
+| ss_cold | sinking | -556 | 954 | 5.43 |
+| ss_cold | sourcing | 554 | 1363 | 7.15 |
+| ff_hot | sinking | failed (false DC point at the start) | | |
+| ff_hot | sourcing | 750 | 671 | 4.18 |
+
+The sink-bank gate line is driven by M4, whose gm (two devices) reads 76, 88 and 65 uS at tt,
+ss_cold and ff_hot in the supply runs. With the 12.0 pF that the first bank measured after
+extraction, the line's pole is gm4 / (2 pi 12.0 pF) = 1.0, 1.2 and 0.86 MHz, five to ten times the
+loop's own 1 / (2 pi tau) of 117 to 237 kHz.
+
+### Output resistance and Cpar
+
+| Figure | Run | Value |
+|---|---|---|
+| Ro of both banks, g = 64 | ff_hot, scaled, OUT at VREF -+ 0.1 V | 0.441 GOhm |
+| Ro of both banks, g = 127 | same | 0.319 GOhm |
+| Cpar of the unit output, S1 and S_out open | tt / ss_cold / ff_hot, AC at 100 kHz, output at VREF - 0.5 V | 13.2 / 12.2 / 18.2 fF |
+
+Cpar comes from the schematic devices alone (bank cascode drains and the two switches). The wiring
+comes with the layout.
+
+### Supply at g = 127
+
+Per unit, from the drain currents of the devices that carry each item. "Scaled" is the silicon
+figure that the plan's budget uses.
+
+| Item | tt | tt scaled | ss_cold | ss_cold scaled | ff_hot | ff_hot scaled |
+|---|---|---|---|---|---|---|
+| source bank, K(127) Ib | 4.15 | 4.17 | 2.61 | 2.23 | 6.83 | 8.43 |
+| node 2 source and source-bank reference | 1.50 | 1.51 | 0.95 | 0.81 | 2.47 | 3.05 |
+| A1 (first stage; MX carries the node 2 current) | 0.63 | 0.63 | 0.56 | 0.47 | 0.72 | 0.92 |
+| M3 and M4 | 5.18 | 5.21 | 4.56 | 3.83 | 5.99 | 7.65 |
+| auxiliary quad sources | 0.54 | 0.54 | 0.38 | 0.32 | 0.72 | 0.91 |
+| not itemised (selectors, leakage) | 0.11 | 0.11 | 0.09 | 0.08 | 0.14 | 0.18 |
+| unit, all of VDD | 12.1 | 12.2 | 9.16 | 7.75 | 16.9 | 21.1 |
+| bias cell | 5.43 | 5.46 | 4.27 | 3.61 | 7.31 | 9.19 |
+| two units and the bias cell | 29.7 | 29.8 | 22.6 | 19.1 | 41.1 | 51.5 |
+
+The clock generator and the code drivers are not built and are not in these figures.
+
+### Switches
+
+From `python studies/switch_ron.py`, worst Ron over each switch's range against its rule.
+
+| Switch | W/L (um), both devices | ss_cold | tt | ff_hot | Rule |
+|---|---|---|---|---|---|
+| S_r2, S_rd, S_r1 | 2.0/0.5 | 3.12 k | 3.05 k | 2.80 k | below 0.2 % of R1 (4.0 k at ff_hot) |
+| S1 | 0.42/0.5 | 115 k | 21.3 k | 8.8 k | Ron Ch below 1 us (250 k) |
+| S_out | 2.0/0.5 in the study | 31.7 k | 4.28 k | 1.93 k | K I_R1 Ron below 0.1 V (32.5 k at ss_cold) |
+
+S_out has only 2.4 % of margin at 2.0 um, so the unit takes 2.5 um. The study was not run again
+at 2.5 um.
+
+## Budgets against the plan
+
+Each line of the plan's budgets that the unit bears on, with the plan's value and the measured one
+from the run above. Lines that need the filter (bandwidth, area of the whole, the glitch and offset
+rows themselves) are not measured here.
+
+### Supply (limit 60 uA, g = 127)
+
+| Item | Plan, tt | Measured, tt | Plan, ff_hot silicon | Measured, ff_hot scaled |
+|---|---|---|---|---|
+| source banks, two | 8.7 | 8.3 | 18.2 | 16.9 |
+| node 2 sources and bank references, two | 3.2 | 3.0 | 6.6 | 6.1 |
+| A1, two | 8 | 1.3 | 10 | 1.8 |
+| M3 and M4, two | 7.5 | 10.4 | 9.4 | 15.3 |
+| A2 and aux tails, two | 1.6 | 1.1 | 2 | 1.8 |
+| bias cell | 2.5 | 5.4 | 4.5 | 9.2 |
+| clock generator and code drivers | below 0.2 | not built | below 0.5 | not built |
+| total | about 32 | 29.7 | about 51 | 51.5 |
+
+The total is within the plan's and 8.5 uA under the limit at ff_hot, but it sits 0.5 uA under the
+52 uA at which the plan starts its cut order, before the clock generator is added. M3 and M4 are
+5.9 uA over their line and the bias cell 4.7 uA over, while A1 is 8 uA under, because MX carries
+the node 2 current that the plan gave A1 an output stage for. Of M3 and M4, I4 is about 3 uA per
+unit at tt and I3 with its return is 1 uA. The bias cell runs seven branches of 0.55 to 0.75 uA
+at tt (Ib, the PB diode, VCP, VCN, VB3, the Ia loop and the NA diode). We propose to cut in this
+order before the plan's own order: VCN and VB3 from one Ia branch with stacked diodes (about
+0.55 uA at tt), the PB and VCP branches at half of Ib (about 0.75 uA), then I4 by a third with Cc
+raised to keep the line's pole at twice the crossover at ss_cold. None of these was simulated.
+
+### Hand-over glitch (limit 10 mV)
+
+| Term | Plan | Now |
+|---|---|---|
+| charge sharing, Cpar / (C + Cpar) dV | 3.8 mV with Cpar = 0.1 pF | Cpar of the devices 12 to 18 fF, the wiring not known until layout; hold voltages lie within 0.21 V of VREF at every measured sample, so dV stays near the plan's 0.7 V |
+| crossover residual at step 3 | 1.4 mV from 32 ns responses | 6 mV at tt and 10 mV at ss_cold (estimate below) |
+| switch charge into OUT | 0.2 mV | not measured |
+
+The crossover residual is the charge that OUT misses while one unit's current rises and the other's
+falls, I (tau_falling - tau_rising) for two first-order responses. The incoming unit and the
+outgoing unit move in opposite senses, so their time constants are the two rows of one corner in
+the current-step table. With 0.64 uA at tt the difference of 0.20 us gives 0.13 pC, 6.1 mV on 21 pF.
+With 0.55 uA at ss_cold the difference of 0.41 us gives 0.23 pC, 9.6 mV on 23.5 pF (C at cap high
+and the load). The estimate alone reaches the limit at ss_cold, so the glitch rows will fail unless
+the two senses are made to settle alike or the loop is made faster. The asymmetry comes from the
+M1 loop, whose M3 drain is pulled up by I3 (0.34 uA at tt) but down by M3 itself. We propose to
+take the sink bank with narrower fingers (the plan's 0.42 x 20 um cell has 1,982 um2 of live gate
+against 4,700 um2), which cuts the gate line, Cc and the time constants by about 2.4, and to raise
+I3 so that a 0.7 uA step no longer reaches its limit. Step 4 must also move from 1.1 us to about
+8 us after the edge, since the slowest response settles to 1 % in 7.2 us.
+
+### Input-referred offset (limit 1 mV)
+
+| Term | Plan | Now |
+|---|---|---|
+| output resistance and finite auto-zero gain, static | 0.22 mV | at most 0.30 mV over 7 to 10 samples at tt, ss_cold and ff_hot; 1.46 mV at the ss_cold_4v2 crossing |
+| raw offset to cancel, 3 sigma at 4.2 V | 70 mV | 3 sigma of 97 mV at tt and 75 mV at ff_hot (sigma 32 and 25 mV over 29 samples); largest sample -89 mV at ss_cold_4v2 |
+| S1 injection, R1 against R1', hold droop | 0.14 mV | not measured, they need the pingpong bench |
+
+The raw offset is larger than planned because the source bank and the node 2 source add their own
+spread to the sink bank's. The aux range still covers it at tt and ff_hot (full steer 165 and
+215 nA against a 3 sigma of 124 and 142 nA), and the hold voltage stayed within 0.21 V of VREF in
+every sample.
+
+### Gain at mid-scale (limit 10 V/V within 5 %)
+
+| Term | Plan | Now |
+|---|---|---|
+| mirror ratio, systematic | 0.5 % | gm(64) within 0.3 % of K / R1 at every corner |
+| bank output resistance against R(128) | 1.5 % with 0.5 GOhm | 0.44 GOhm at ff_hot, g = 64, scaled; R(128) of 5.3 MOhm there gives 1.2 %; ss_cold was not part of this run |
+
+### Auto-zero and the M1 loop
+
+| Item | Plan | Now |
+|---|---|---|
+| gma | about gm1 / 5 | gm1 / 7 to gm1 / 3 |
+| auto-zero loop | about 10 kHz, 20 time constants in a half period | time constant 13 to 23 us at g = 0, 22 of them in a half period at ss_cold |
+| gate-line pole against the loop crossover | twice, at ss_cold | five times at ss_cold, 12.0 pF line |
+| step 4 delay | 1.1 us, ten loop time constants | time constants 0.67 to 1.36 us; settling to 1 % takes up to 7.2 us |
+| A1 GBW | at least 5 MHz | not measured by the study; see below |
+
+The Miller capacitor (1.8 pF) and the six segments in series with it were chosen in AC runs of the
+node 2 follower that are not kept in the project. With 0.4 pF and no segments the follower peaked
+about four times near 4 MHz at tt, and a 0.5 V input step then left node 2 wandering by 0.3 V for
+tens of microseconds. The chosen values lower A1's bandwidth well below 5 MHz, because MX carries
+only 0.13 Ib at INP = 0 with INN at VDD - 1.6 V and its pole falls with it. The bandwidth that the
+switch-node input later needs is not known yet, so this is a miss against the plan to be measured
+with the linearity and pingpong benches.
+
+## Not done
+
+- No layout of the unit, as the issue says. The source bank and the node 2 source are schematics.
+- The false DC points listed above are not yet replaced by a start from a supply ramp.
+- The ss_cold corner of Ro, the switch-charge and hold-droop terms, and the crossings other than
+  ss_cold_4v2 were not part of this run.
