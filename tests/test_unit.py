@@ -65,3 +65,12 @@ def test_gm_matches_k_over_r1_and_inverts(netlist, tmp_path):
     figures = unitbench.gm_figures(values, 64, 54 * segments.segment_ohms(27, "nom", body_tc=False))
     assert figures["gm"] > 0
     assert figures["gm_ratio"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_source_bank_ties_its_off_dummies_to_vdd():
+    from aucgmc.primitives import bank
+    params = bank.BankParams.load(unit.PARAMS.parent / "gmc_bank_p.toml")
+    devices = bank.devices(params, "p")
+    assert {d["gate"] for d in devices if not d["name"].startswith("cas_")} == {"G", "VDD"}
+    with pytest.raises(bank.ParameterError, match="nokit"):
+        bank.devices(params, "nokit")

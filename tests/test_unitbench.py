@@ -2,7 +2,7 @@ import numpy
 
 import pytest
 
-from aucgmc import measure, unitbench
+from aucgmc import measure, unit, unitbench
 
 
 def test_gm_figures_sign_and_hand_value():
@@ -93,3 +93,38 @@ def test_hold_sweep_with_many_false_points_fails():
     currents = [150e-9, 150e-9, 50e-9, -50e-9, -200e-9, -200e-9]
     with pytest.raises(measure.MeasureError, match="false operating points"):
         unitbench.hold_sweep_figures(sweep(currents, [1.0, 5.2, 1.0, 1.0, 1.0, 1.0]), 35e-9)
+
+
+def stand_in(tmp_path, farads):
+    # resistors to VSS on every port, a known capacitor on UOUT, and the inner nodes that the bench
+    # starts from, so that its .nodeset lines find them
+    segments = unit.load()["strings"]["r1"]
+    lines = [".subckt stand_in_string a b sub"]
+    lines += [f"R{k} {'a' if k == 0 else f'a_{k}'} {'b' if k == segments - 1 else f'a_{k + 1}'} 1k" for k in range(segments)]
+    lines += [".ends stand_in_string", ".subckt stand_in_inner x", "Rnb nb x 1k", "Rd2 d2 x 1k", "Rtail tail x 1k",
+              ".ends stand_in_inner"]
+    lines += [f".subckt {unit.BIAS} {' '.join(unit.BIAS_PORTS)} seg_scale=1"]
+    lines += [f"R{name} {name} VSS 1meg" for name in unit.BIAS_PORTS if name != "VSS"] + [f".ends {unit.BIAS}"]
+    lines += [f".subckt {unit.NAME} {' '.join(unit.PORTS)} seg_scale=1"]
+    lines += [f"R{name} {name} VSS 1meg" for name in unit.PORTS if name not in ("VSS", "UOUT")]
+    lines += ["XR1 INP nr VSS stand_in_string", "XR1P INN nrp VSS stand_in_string", "XLOOP g stand_in_inner",
+              "XA1 g stand_in_inner"]
+    lines += [f"R{node} {node} VSS 1meg" for node in ("n2", "ref", "g", "pref")]
+    lines += [f"CPAR UOUT VSS {farads}", "RUOUT UOUT VSS 1g", f".ends {unit.NAME}"]
+    path = tmp_path / "stand_in.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_cpar_reads_a_known_capacitor(tmp_path):
+    # a stand-in unit with 100 fF on its output: the AC reading must give 100 fF, not 2 pi times more
+    # nor a negative value
+    value = unitbench.run(tmp_path / "cpar", "cpar", stand_in(tmp_path, "100f"), ["cpar"],
+                          phases=dict(live=True, az=False, s1on=False, sout=False))["cpar"]
+    assert value == pytest.approx(100e-15, rel=1e-3)
+
+
+def test_cpar_missing_netlist_fails(tmp_path):
+    from aucgmc import ngspice
+    with pytest.raises(ngspice.SimulationError):
+        unitbench.run(tmp_path / "cpar", "cpar", tmp_path / "absent.spice", ["cpar"])
