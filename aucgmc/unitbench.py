@@ -13,10 +13,6 @@ GM_PLAUSIBLE = (0.5, 2.0)  # gm over K / R1 outside this is a false operating po
 SIGNAL = dict(live=True, az=False, s1on=False, sout=True)
 AUTO_ZERO = dict(live=False, az=True, s1on=True, sout=False)
 
-# SUPPLY PROBES AT G = 127
-# Each item of the supply table, read as the drain currents of the devices that carry it.
-DEVICE_CURRENT = "@m.{path}.msky130_fd_pr__{kind}_g5v0d10v5[id]"
-
 
 def scale(corner: corners.Corner | str, temperature_scaled: bool) -> float:
     """The segment-length scale that carries the body temperature coefficient, or 1."""
@@ -50,8 +46,8 @@ def run(folder: Path, analysis: str, netlist: Path, expect: list[str] = (), **op
                                        f"a false operating point")
     data = Path(folder) / options.get("data", "data.txt")
     if analysis in ("hold_sweep", "current_step", "az_settle"):
-        names = {"hold_sweep": "iaux", "current_step": "iout", "az_settle": "vh"}[analysis]
-        values["table"] = measure.read_wrdata(data, [names, "vn2"])
+        name = {"hold_sweep": "iaux", "current_step": "iout", "az_settle": "vh"}[analysis]
+        values["table"] = measure.read_wrdata(data, [name, "vn2"])
         if analysis != "hold_sweep" and abs(values["table"]["vn2"][-1] - inn) > NODE2_TOLERANCE:
             raise measure.MeasureError(f"{folder}: node 2 ends at {values['table']['vn2'][-1]:.3f} V with INN at "
                                        f"{inn} V, a false operating point")
