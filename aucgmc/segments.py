@@ -23,11 +23,9 @@ CAP_SIDE_MAX_UM = 30.0  # the PDK's Magic device limits for cap_mim_m3_1
 CAP_AREA_F_PER_UM2 = {"nom": 2.0e-15, "high": 2.23e-15, "low": 1.78e-15}
 CAP_GROWTH_UM = {"nom": 0.15, "high": 0.245, "low": 0.055}  # sw_cap_mim_dw, added to W and to L
 
-# HOLD AND FILTER CAPACITORS
+# MIM UNIT
 # Ch and C use the same 1 pF unit, so their ratio is a count.
 CAP_UNIT_UM = 22.21
-HOLD_UNITS = 4
-FILTER_UNITS = 20
 
 
 class ParameterError(ValueError):

@@ -10,17 +10,17 @@ the sign-off run meet the rule.
 """
 import math
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-from aucgmc import build, ngspice, segments, switches
+from aucgmc import corners, ngspice, segments, switches, unit
+from aucgmc.corners import CORNERS
 
 SENSE = 0.01
 STEP = 0.01
-R1_SEGMENTS = 54
+R1_SEGMENTS = unit.load()["strings"]["r1"]
 HOLD_FARADS = 4e-12
 HOLD_TIME = 1e-6
-K_MAX = 5.53
+K_MAX = (72 + 127) / 36
 OFFSET_MAX = 0.1  # V, K * I_R1 * Ron of S_out
 R1_SHARE = 0.002  # of R1, series switches of R1 and R1'
 INN_LOW = 0.8
@@ -30,24 +30,10 @@ OUT_SPAN = (0.8, 1.9)
 FOLDER = Path("build/studies/switch_ron")
 
 
-@dataclass(frozen=True)
-class Corner:
-    process: str
-    vdd: float
-    temp: float
-    res: str
-
-
-CORNERS = {
-    "ss_cold": Corner("ss", 2.7, -40, "high"),
-    "tt": Corner("tt", 3.3, 27, "nom"),
-    "ff_hot": Corner("ff", 4.2, 125, "low"),
-}
+SIGN_OFF = ("ss_cold", "tt", "ff_hot")
 
 DECK = """* transmission gate on-resistance
-.lib {models} {process}
-.temp {temp}
-.include {netlist}
+{header}.include {netlist}
 VDD vdd 0 {vdd}
 VCM cm 0 {low}
 VHIGH a cm {half}
@@ -101,7 +87,7 @@ def measure(netlist: Path, cell: str, corner: str, low: float, high: float, fold
     if not low <= high:
         raise ValueError(f"empty range {low} to {high} V")
     spec = CORNERS[corner]
-    deck = DECK.format(models=build.kit_models(), process=spec.process, temp=spec.temp, vdd=spec.vdd,
+    deck = DECK.format(header=corners.header(corner), vdd=spec.vdd,
                        netlist=Path(netlist).resolve(), cell=cell, low=low, high=high, step=STEP,
                        half=SENSE / 2, sense=SENSE)
     values = ngspice.run(deck, Path(folder) / cell / corner, expect=["ron_max", "ron_min"])
@@ -125,7 +111,7 @@ def main(argv: list[str]) -> int:
         netlist = FOLDER / f"{name}.spice"
         netlist.write_text(switches.tg_netlist(name, gate))
         size = f"{gate.fingers} x n {gate.wn}/{gate.ln} p {gate.wp}/{gate.lp}"
-        for corner in CORNERS:
+        for corner in SIGN_OFF:
             low, high = span(name, corner)
             ron = measure(netlist, name, corner, low, high)
             verdict = "pass" if meets(name, corner, ron) else "FAIL"

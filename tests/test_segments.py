@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from aucgmc import build, ngspice, segments
+from aucgmc import build, ngspice, segments, unit
 
 # MODEL CARD BY HAND
 # res_xhigh_po at w = 0.69 um: weff = 0.634 um, leff = l - 0.0592 um, head = 188.2 / (weff + 1.41)
@@ -116,8 +116,8 @@ def hand_mim(units: int, side_um: float) -> float:
 def test_mim_arrays_measure_hand_value(tmp_path):
     deck = f"""* MIM array capacitance
 .lib {build.kit_models()} tt
-{segments.mim_netlist("c_hold", segments.HOLD_UNITS)}
-{segments.mim_netlist("c_filter", segments.FILTER_UNITS)}
+{segments.mim_netlist("c_hold", unit.load()["hold"]["units"])}
+{segments.mim_netlist("c_filter", 20)}
 VHOLD hold 0 dc 0 ac 1
 VFILTER filter 0 dc 0 ac 1
 XHOLD hold 0 c_hold

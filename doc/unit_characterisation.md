@@ -224,16 +224,16 @@ The clock generator and the code drivers are not built and are not in these figu
 
 ### Switches
 
-From `python studies/switch_ron.py`, worst Ron over each switch's range against its rule.
+From `python studies/switch_ron.py` on this commit, worst Ron over each switch's range against its
+rule.
 
-| Switch | W/L (um), both devices | ss_cold | tt | ff_hot | Rule |
+| Switch | W/L (um), both devices | ss_cold | tt | ff_hot | Rule (ss_cold / tt / ff_hot) |
 |---|---|---|---|---|---|
-| S_r2, S_rd, S_r1 | 2.0/0.5 | 3.12 k | 3.05 k | 2.80 k | below 0.2 % of R1 (4.0 k at ff_hot) |
-| S1 | 0.42/0.5 | 115 k | 21.3 k | 8.8 k | Ron Ch below 1 us (250 k) |
-| S_out | 2.0/0.5 in the study | 31.7 k | 4.28 k | 1.93 k | K I_R1 Ron below 0.1 V (32.5 k at ss_cold) |
+| S_r2, S_rd, S_r1 | 2.0/0.5 | 3.12 k | 3.05 k | 2.80 k | below 0.2 % of R1: 6.82 / 5.90 / 4.01 k |
+| S1 | 0.42/0.5 | 115 k | 21.3 k | 8.8 k | Ron Ch below 1 us: 250 k |
+| S_out | 2.5/0.5 | 25.9 k | 3.41 k | 1.55 k | K I_R1 Ron below 0.1 V: 32.5 / 21.4 / 10.7 k |
 
-S_out has only 2.4 % of margin at 2.0 um, so the unit takes 2.5 um. The study was not run again
-at 2.5 um.
+At 2.0 um S_out read 31.7 k at ss_cold, 2.4 % under its limit, so the unit takes 2.5 um.
 
 ## Budgets against the plan
 
