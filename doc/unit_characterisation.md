@@ -222,6 +222,10 @@ figure that the plan's budget uses.
 
 The clock generator and the code drivers are not built and are not in these figures.
 
+As a hand check of the itemising, the node 2 source and the source-bank reference carry 2 Ib, so
+Ib is 0.75 uA at tt, and K(127) Ib = 199 / 36 x 0.75 uA = 4.15 uA, the source bank's reading. The
+items add up to the whole VDD current within 0.11 uA at tt.
+
 ### Switches
 
 From `python studies/switch_ron.py` on this commit, worst Ron over each switch's range against its
