@@ -10,7 +10,8 @@ in the unit, and doc/unit_characterisation.md gives the figures after them. Case
 a second reading of the plan and the specification. No
 simulation stands behind them yet, because the blocks they concern are not built. Each holds for the
 plan as written, so each is kept as our own rows in signoff/gmc_lpf.toml and stays on
-signoff/pending until its bench exists.
+signoff/pending until its bench exists. Case B1 comes from the first review of the cells that have
+landed, and its fix is in the mirror bank.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +212,14 @@ signoff/pending until its bench exists.
        run fails when node 2 ends more than 50 mV from INN or gm lies outside half to twice K / R1.
        False points still occur in about one run in twenty and are listed as failed.
      - tests/test_unitbench.py (false points fail); the start from a supply ramp is not built yet
+   * - B1
+     - Bit 0 of the sink bank was one leg of two 0.5 um fingers, in another width bin of the models
+       than every other finger. K(1) - K(0) read 11 %, 1 % and 17 % above 1/36 at tt, ss_cold and
+       ff_hot on the extracted bank, which moves the gain step at every carry by as much.
+     - degrades the gain step
+     - Bit 0 is a full 1.0 um leg whose current two matched 2.0 x 20 um cascodes split between OUT
+       and DUMP. Four 1.0 um fingers in series read 3.6 % to 5.1 % low and were not taken
+       ("NMOS mirror bank", section "Bit 0"). Both lowest steps are now within 1.2 % of 1/36 at
+       every corner.
+     - rows bank_step1, bank_step2 and the stretch rows bank_step1_fine, bank_step2_fine on
+       prim_bank_n; tests/test_bank_bench.py

@@ -2,7 +2,8 @@
 
 Usage: python studies/bank_gate_line.py NETLIST [CORNER]
 
-The gate line is held at the reference Vgs by a source with a 1 V AC part, every bit on, and the
+The gate line is held at the reference Vgs by a source with a 1 V AC part, every bit on, bit 0's
+dump half at 3.3 V, and the
 capacitance is read from the AC current at 10 kHz.
 """
 import math
@@ -19,7 +20,8 @@ VG G 0 dc {vgs} ac 1
 VREF REF 0 {vgs}
 VOUT OUT 0 1.35
 VCAS CAS 0 1.45
-XDUT G REF OUT CAS CAS CAS CAS CAS CAS CAS CAS CAS 0 prim_bank_n
+VDUMP DUMP 0 3.3
+XDUT G REF OUT CAS CAS CAS CAS CAS CAS CAS CAS CAS CAS DUMP 0 prim_bank_n
 .control
 ac lin 1 10k 10k
 let cgate = -imag(i(vg)) / (2 * 3.14159265358979 * 10e3)

@@ -25,6 +25,17 @@ def test_ratio_matches_cell_count(netlist, tmp_path):
         assert values[f"k{code}"] == pytest.approx((72 + code) / 36, rel=5e-3)
 
 
+def test_lowest_steps_match_one_lsb(netlist, tmp_path):
+    # K(1) - K(0) and K(2) - K(1) are both 1/36 by hand. Codes 1 and 2 swapped in the bench, or CAS0
+    # and CAS1 swapped, give 2/36 and -1/36; the half-width bit 0 of 327f33f read 11 % high here.
+    values = ngspice.run(build.bank_bench("prim_bank_n", netlist), tmp_path / "tt", expect=["dk1", "dk2"])
+    assert values["dk1"] == pytest.approx(1 / 36, rel=0.02)
+    assert values["dk2"] == pytest.approx(1 / 36, rel=0.02)
+    # each step is the difference of the printed ratios, which carry five digits
+    assert values["dk1"] == pytest.approx(values["k1"] - values["k0"], abs=2e-4)
+    assert values["dk2"] == pytest.approx(values["k2"] - values["k1"], abs=2e-4)
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(build.bank_bench("prim_bank_n", tmp_path / "absent.spice"), tmp_path / "run", expect=["k64"])

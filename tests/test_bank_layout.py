@@ -50,3 +50,15 @@ def test_tcl_uses_only_bank_layers(tmp_path, layout):
     assert painted and painted <= LAYERS
     assert labelled <= LAYERS
     assert script.count("\nport make ") == len(bank.PORTS)
+
+
+def test_split_cascodes_are_mirror_images_about_their_source(params):
+    # OUT, bit 0's drain strip and DUMP in a row, with the two gates of one size either side
+    row = bank._cascode_row(params)
+    (segment,) = [segment for segment in row.segments if bank.SPLIT[2] in segment.strips]
+    node = bank.GROUPS[bank.SPLIT[0]][3]
+    at = segment.strips.index(node)
+    assert segment.strips[at - 1:at + 2] == ["OUT", node, bank.SPLIT[2]]
+    assert segment.gates[at - 1:at + 1] == [bank.GROUPS[bank.SPLIT[0]][4], bank.SPLIT[1]]
+    assert segment.widths[at - 1] == segment.widths[at] == round(params.split_width_um * 1000)
+    assert segment.lengths[at - 1] == segment.lengths[at] == round(params.split_length_um * 1000)

@@ -38,6 +38,8 @@ def test_unknown_parameter_is_named():
     ("finger_width_um", True),
     ("cascode_width_um", -1.0),
     ("cascode_length_um", 0),
+    ("split_width_um", "2"),
+    ("split_length_um", -20.0),
     ("rows", 30.0),
     ("columns", "2"),
     ("rows", 1),
@@ -92,8 +94,22 @@ def test_devices_follow_the_weight_table(stack):
         assert end in nodes and length == stack
 
     for group, (_, _, _, node, cascode_gate, cascode_drain) in bank.GROUPS.items():
+        if group == bank.SPLIT[0]:
+            continue
         (cascode,) = by_source[node]
         assert (cascode["gate"], cascode["drain"]) == (cascode_gate, cascode_drain)
+
+
+def test_split_leg_has_two_matched_cascodes():
+    # bit 0 is one full leg, shared by two cascodes of one size: CAS0 to OUT and CASD to DUMP
+    params = BankParams.load(PARAMS / "prim_bank_n.toml")
+    group, gate, drain = bank.SPLIT
+    _, fingers, share, node, cascode_gate, cascode_drain = bank.GROUPS[group]
+    assert (fingers, share) == (1, 1)
+    cascodes = [device for device in bank.devices(params) if device["source"] == node]
+    assert sorted((device["gate"], device["drain"]) for device in cascodes) == sorted(
+        [(cascode_gate, cascode_drain), (gate, drain)])
+    assert {(device["w"], device["l"]) for device in cascodes} == {(params.split_width_um, params.split_length_um)}
 
 
 def test_netlist_has_no_multiplier():

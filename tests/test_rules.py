@@ -25,15 +25,17 @@ def test_finger_below_device_minimum_is_refused():
 
 
 def test_narrow_cell_finger_is_refused_through_params():
-    with pytest.raises(ParameterError, match=r"finger width of b0\b.*0\.410 um"):
-        with_value(finger_width_um=0.82)
-    assert with_value(finger_width_um=0.84).widths()["b0"] == 420
+    # every live finger is a unit finger, so the first group of the table is named
+    with pytest.raises(ParameterError, match=r"finger width of ref\b.*0\.410 um"):
+        with_value(finger_width_um=0.41)
+    assert with_value(finger_width_um=0.42).widths()["b0"] == 420
 
 
-def test_cascode_below_device_minimum_is_refused():
-    with pytest.raises(ParameterError, match="cascode_width_um"):
-        with_value(cascode_width_um=0.415)
-    with_value(cascode_width_um=0.42)
+@pytest.mark.parametrize("key", ["cascode_width_um", "split_width_um"])
+def test_cascode_below_device_minimum_is_refused(key):
+    with pytest.raises(ParameterError, match=key):
+        with_value(**{key: 0.415})
+    with_value(**{key: 0.42})
 
 
 # GATE LENGTH
@@ -47,7 +49,7 @@ def test_short_gate_is_refused():
     assert row(500).length == 500
 
 
-@pytest.mark.parametrize("key", ["length_um", "cascode_length_um"])
+@pytest.mark.parametrize("key", ["length_um", "cascode_length_um", "split_length_um"])
 def test_short_gate_is_refused_through_params(key):
     with pytest.raises(ParameterError, match=key):
         with_value(**{key: 0.495})

@@ -20,9 +20,10 @@ END_DUMMY = 2000
 # WEIGHT TABLE
 # group: (cells, live fingers per cell, finger width as a share of the unit finger, drain node,
 #         cascode gate, cascode drain)
-# The half-width cell is one of the two fingers of a unit cell, and the quarter-width cell one finger
-# of half width; the other finger of their slots is an off dummy. The half-width fingers fall in
-# another width bin of the model, which puts bit 0 up to a sixth of an LSB high.
+# Bits 1 and 0 each hold one leg of a unit cell, and the other leg of their slots is an off dummy, so
+# every live finger is 1.0 um wide and in one width bin of the model. Bit 0's leg carries two LSB,
+# and two matched cascodes split it: one to OUT, gated by CAS0, and one to DUMP, whose gate CASD
+# always sits at the cascode bias.
 GROUPS = {
     "ref": (9, 2, Fraction(1), "nref", "CASREF", "REF"),
     "base": (18, 2, Fraction(1), "nbase", "CASBASE", "OUT"),
@@ -32,9 +33,11 @@ GROUPS = {
     "b3": (2, 2, Fraction(1), "n3", "CAS3", "OUT"),
     "b2": (1, 2, Fraction(1), "n2", "CAS2", "OUT"),
     "b1": (1, 1, Fraction(1), "n1", "CAS1", "OUT"),
-    "b0": (1, 1, Fraction(1, 2), "n0", "CAS0", "OUT"),
+    "b0": (1, 1, Fraction(1), "n0", "CAS0", "OUT"),
 }
-PORTS = ["G", "REF", "OUT", "CASREF", "CASBASE", "CAS6", "CAS5", "CAS4", "CAS3", "CAS2", "CAS1", "CAS0", "VSS"]
+SPLIT = ("b0", "CASD", "DUMP")  # group whose leg two cascodes share, the second cascode's gate and drain
+PORTS = ["G", "REF", "OUT", "CASREF", "CASBASE", "CAS6", "CAS5", "CAS4", "CAS3", "CAS2", "CAS1", "CAS0", "CASD", "DUMP",
+         "VSS"]
 FINGERS = 2  # a unit cell is two fingers that share their drain
 DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
 
@@ -59,6 +62,8 @@ class BankParams:
     length_um: float
     cascode_width_um: float
     cascode_length_um: float
+    split_width_um: float
+    split_length_um: float
     stack: int
     rows: int
     columns: int
@@ -115,20 +120,25 @@ class BankParams:
                 raise ParameterError(f"finger width of {group} is {float(width) / 1000:.3f} um, below the "
                                      f"{r.G5V0D10V5_W_MIN / 1000:.2f} um of nfet_g5v0d10v5")
             widths[group] = int(width)
-        for key in ("length_um", "cascode_length_um"):
+        for key in ("length_um", "cascode_length_um", "split_length_um"):
             if nm(getattr(self, key)) < r.POLY_13_MV_GATE_LENGTH:
                 raise ParameterError(f"parameter {key} = {getattr(self, key)} is below the "
                                      f"{r.POLY_13_MV_GATE_LENGTH / 1000} um of a thick-oxide gate")
-        if nm(self.cascode_width_um) < r.G5V0D10V5_W_MIN:
-            raise ParameterError(f"parameter cascode_width_um = {self.cascode_width_um} is below the "
-                                 f"{r.G5V0D10V5_W_MIN / 1000:.2f} um of nfet_g5v0d10v5")
+        for key in ("cascode_width_um", "split_width_um"):
+            if nm(getattr(self, key)) < r.G5V0D10V5_W_MIN:
+                raise ParameterError(f"parameter {key} = {getattr(self, key)} is below the "
+                                     f"{r.G5V0D10V5_W_MIN / 1000:.2f} um of nfet_g5v0d10v5")
         return widths
 
     def cascode_widths(self) -> dict:
         """Cascode width of every group, scaled with its current from the reference cascode's, so that
-        every cell sees the same drain voltage, and held at the device's smallest width."""
+        every cell sees the same drain voltage, and held at the device's smallest width. The two
+        cascodes of the split leg have a width of their own."""
         widths = {}
         for group, (cells, fingers, share, *_rest) in GROUPS.items():
+            if group == SPLIT[0]:
+                widths[group] = nm(self.split_width_um)
+                continue
             current = Fraction(cells * fingers, 2) * share / GROUPS["ref"][0]
             width = int(round(nm(self.cascode_width_um) * current / r.GRID)) * r.GRID
             widths[group] = max(width, r.G5V0D10V5_W_MIN)
@@ -155,8 +165,12 @@ def devices(params: BankParams, polarity: str = "n") -> list[dict]:
                 for k in range(params.stack):
                     found.append(dict(name=f"{group}_{cell}_{finger}_{k}", drain=chain[k + 1], gate=gate,
                                       source=chain[k], w=widths[group] / 1000, l=params.length_um))
+        length = params.split_length_um if group == SPLIT[0] else params.cascode_length_um
         found.append(dict(name=f"cas_{group}", drain=cascode_drain, gate=cascode_gate, source=node,
-                          w=cascodes[group] / 1000, l=params.cascode_length_um))
+                          w=cascodes[group] / 1000, l=length))
+        if group == SPLIT[0]:
+            found.append(dict(name=f"cas_{group}_dump", drain=SPLIT[2], gate=SPLIT[1], source=node,
+                              w=cascodes[group] / 1000, l=length))
     return found
 
 
@@ -188,11 +202,21 @@ def _cascode_row(params: BankParams) -> Row:
     order = list(GROUPS)
     segments = [Segment([GROUPS["ref"][3], "REF"], [widths["ref"]], [GROUPS["ref"][4]])]
     outputs = order[1:]
+    length, split = nm(params.cascode_length_um), nm(params.split_length_um)
     for left, right in zip(outputs[0::2], outputs[1::2]):
-        segments.append(Segment([GROUPS[left][3], "OUT", GROUPS[right][3]], [widths[left], widths[right]],
-                                [GROUPS[left][4], GROUPS[right][4]]))
-    tracks = [GROUPS[group][3] for group in order] + ["OUT", "REF"]
-    return Row(segments, nm(params.cascode_length_um), False, tracks, track_offset=100)
+        if left == SPLIT[0]:
+            raise ParameterError("the split leg's cascodes are drawn only as the right group of a pair")
+        strips = [GROUPS[left][3], "OUT", GROUPS[right][3]]
+        widths_here, gates, lengths = [widths[left], widths[right]], [GROUPS[left][4], GROUPS[right][4]], [length, length]
+        if right == SPLIT[0]:
+            # the two cascodes of the split leg share its drain strip, mirrored about it
+            strips.append(SPLIT[2])
+            widths_here.append(widths[right])
+            gates.append(SPLIT[1])
+            lengths[1:] = [split, split]
+        segments.append(Segment(strips, widths_here, gates, lengths))
+    tracks = [GROUPS[group][3] for group in order] + ["OUT", "REF", SPLIT[2]]
+    return Row(segments, length, False, tracks, track_offset=100)
 
 
 def layout(params: BankParams) -> Layout:
@@ -263,7 +287,7 @@ def layout(params: BankParams) -> Layout:
     # CASCODE PORTS
     for net, pad in drawn_cascodes.gate_contacts.items():
         cell.label(net, "metal1", pad.grow(-r.MET1_5_ENCLOSURE_ONE_WAY))
-    for net in ("OUT", "REF"):
+    for net in ("OUT", "REF", SPLIT[2]):
         track = drawn_cascodes.tracks[net]
         cy = int(track.cy) // r.GRID * r.GRID
         cell.label(net, "metal1", Rect(track.x1, cy - 50, track.x1 + 200, cy + 50))

@@ -14,10 +14,10 @@ XA1 INN n2 n2 ref PA VDD VSS {{ cells.a1 }}
 XLOOP ref g VB3 NA PA VDD VSS {{ cells.loop }}
 
 * SINK BANK
-XBN g ref UOUT VCN VCN {% for bit in range(6, -1, -1) %}cn{{ bit }} {% endfor %}VSS {{ cells.bank_n }}
+XBN g ref UOUT VCN VCN {% for bit in range(6, -1, -1) %}cn{{ bit }} {% endfor %}VCN VDD VSS {{ cells.bank_n }}
 
 * SOURCE BANK, ITS REFERENCE DIODE SUNK BY IB
-XBP pref pref UOUT VCP VCP {% for bit in range(6, -1, -1) %}cp{{ bit }} {% endfor %}VDD {{ cells.bank_p }}
+XBP pref pref UOUT VCP VCP {% for bit in range(6, -1, -1) %}cp{{ bit }} {% endfor %}VCP VSS VDD {{ cells.bank_p }}
 {% for k in range(ib_stack) %}
 XMIB{{ k }} {{ 'pref' if k == ib_stack - 1 else 'ib_%d' % (k + 1) }} NB {{ 'VSS' if k == 0 else 'ib_%d' % k }} VSS {{ n }} W={{ ib.wn }} L={{ ib.ln }}
 {% endfor %}

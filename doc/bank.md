@@ -19,6 +19,8 @@ when it is clear. The test cell is prim_bank_n, built from aucgmc/params/prim_ba
 | OUT | drains of the eight output cascodes |
 | CASREF, CASBASE | gates of the reference and base cascodes, always at the cascode bias |
 | CAS6 to CAS0 | gates of the bit cascodes |
+| CASD | gate of bit 0's dump cascode, always at the cascode bias |
+| DUMP | drain of bit 0's dump cascode; tied to VDD, it takes one LSB with bit 0 set and two with it clear |
 | VSS | sources, substrate and guard ring |
 
 ## Weight table
@@ -35,13 +37,51 @@ fingers in series.
 | bit 4 | 4 | 16 | 0.445 |
 | bit 3 | 2 | 8 | 0.42 |
 | bit 2 | 1 | 4 | 0.42 |
-| bit 1 | one leg (half width) | 2 | 0.42 |
-| bit 0 | one leg of 0.5 um fingers (quarter width) | 1 | 0.42 |
+| bit 1 | one leg | 2 | 0.42 |
+| bit 0 | one leg, half of it to OUT | 1 | two of 2.0 x 20 um |
 
 The other leg of the bit 1 and bit 0 slots is an off dummy with its gate at VSS, so every slot has
-the same outline. Each cascode is 1 um long, and its width follows its group current from the
-reference cascode's 1.0 um, so that every cell sees the same drain voltage. Cascodes below 0.42 um
-are held at that width, which raises the drain voltage of bits 3 to 0 a little.
+the same outline and every live finger is 1.0 um wide. The cascodes of bits 6 to 1 and of the reference and base groups are 1 um long, and their width
+follows the group current from the reference cascode's 1.0 um, so that every cell sees the same
+drain voltage. Cascodes below 0.42 um are held at that width, which raises the drain voltage of bits
+3 to 1 a little. Bit 0 is described next.
+
+## Bit 0
+
+Bit 0 carries one LSB, a quarter of a unit cell. Until 327f33f it was one leg of two 0.5 x 20 um
+fingers in series, which the models put in another width bin than the 1.0 um fingers of every other
+bit, and K(1) - K(0) read 11 %, 1 % and 17 % above 1/36 at tt, ss_cold and ff_hot. Now bit 0 is one
+leg of two 1.0 x 20 um fingers, as bit 1, and two matched cascodes share its drain: one goes to OUT
+with its gate on CAS0, and one goes to DUMP with its gate on CASD at the cascode bias. With bit 0
+set each cascode carries half the leg; with it clear the dump cascode carries all of it, so the leg
+runs at the same current in both states.
+
+The split is set by how well the two cascodes match, and its systematic error by their output
+conductance, because OUT sits near 1.35 V while DUMP is at VDD. Both fall with a longer cascode. The
+forms compared, from `python studies/bank_bit0.py` on the schematic (steps in LSB of 1/36; Monte
+Carlo at tt, seeds 1 to 30, with the kit's mismatch models through the project's corner header):
+
+| Bit 0 as | Step | tt | ss_cold | ff_hot | Monte Carlo mean | Monte Carlo sigma |
+|---|---|---|---|---|---|---|
+| two 0.5 x 20 um fingers (327f33f) | K(1) - K(0) | 1.1076 | 1.0100 | 1.1655 | 1.1116 | 0.0184 |
+| | K(2) - K(1) | 0.8981 | 0.9964 | 0.8388 | 0.8920 | 0.0322 |
+| four 1.0 x 20 um fingers in series | K(1) - K(0) | 0.9585 | 0.9495 | 0.9641 | 0.9612 | 0.0081 |
+| | K(2) - K(1) | 1.0472 | 1.0568 | 1.0402 | 1.0425 | 0.0285 |
+| split, cascodes 0.42 x 1 um | K(1) - K(0) | 0.9259 | 0.9445 | 0.9037 | 0.9064 | 0.1664 |
+| | K(2) - K(1) | 1.0798 | 1.0619 | 1.1006 | 1.0972 | 0.1652 |
+| split, cascodes 1 x 4 um | K(1) - K(0) | 0.9840 | 0.9875 | 0.9805 | 0.9791 | 0.0580 |
+| | K(2) - K(1) | 1.0216 | 1.0189 | 1.0238 | 1.0245 | 0.0608 |
+| split, cascodes 1 x 20 um | K(1) - K(0) | 0.9944 | 0.9957 | 0.9931 | 0.9944 | 0.0247 |
+| | K(2) - K(1) | 1.0113 | 1.0107 | 1.0112 | 1.0093 | 0.0343 |
+| split, cascodes 2 x 20 um (drawn) | K(1) - K(0) | 0.9942 | 0.9957 | 0.9930 | 0.9947 | 0.0221 |
+| | K(2) - K(1) | 1.0114 | 1.0107 | 1.0113 | 1.0089 | 0.0328 |
+
+The four-finger stack matches best, but it reads 3.6 % to 5.1 % low at the corners, past the 2.7 %
+of the stretch rows. The split with 2.0 x 20 um cascodes is within 0.7 % at every corner, and its
+random spread is that of the half-width leg. K(2) - K(1) carries bit 1's own error of about +0.5 %
+on top of bit 0's. The cascodes lie in the cascode row, which has width to spare, so the bank grew
+by 0.5 % in area. The price is the dump current, Ib / 36 to Ib / 18 (22 to 44 nA at Ib = 0.8 uA)
+from VDD, and two more ports. The source bank of the unit has the same split, with DUMP at VSS.
 
 ## Sizes
 
@@ -59,11 +99,16 @@ series.
 | 1.0 x 20 um, two in series | 0.337 % | 4700 um2 |
 
 Both lines come from `python studies/bank_sizing.py W L STACK` on the schematic at tt (seeds 1 to
-30). The series pair was chosen. It meets the row with margin for the spread of a 30-sample
+30), at commit 81f6b49, with bit 0 of half width. The series pair was chosen. On the bank with the
+split bit 0, `python studies/bank_sizing.py 1.0 20 2` gives K(64) sigma/mean 0.337 % over 30
+samples and a live gate area of 4720 um2, with K(1) - K(0) at a mean of 0.9996 LSB and a sigma of
+0.0185 LSB, and K(2) - K(1) at 1.0041 and 0.0289 LSB. This study runs the kit's tt_mm section and
+draws other values than the corner header of the study above, so its means differ by a few
+tenths of a percent. It meets the row with margin for the spread of a 30-sample
 estimate, which is about 13 % of the value.
 
 The price is the gate line. The plan counted on at least 1.8 pF, while this bank loads it with
-10.8 pF on the schematic and 12.0 pF after extraction, at tt with every bit on
+10.9 pF on the schematic and 12.0 pF after extraction, at tt with every bit on
 (`python studies/bank_gate_line.py NETLIST`, on build/spice/prim_bank_n.spice and on the extracted
 build/signoff/prims/netlists/prim_bank_n.spice). The source follower M4 that drives this line must
 be sized for it in the unit design, where the loop pole, the hand-over settling and the supply row
@@ -91,43 +136,53 @@ group in the row. The group tracks end on metal2 buses at the right of the array
 drain nodes up to the cascode row. The gate line is a metal2 bus at the left that takes every
 strap.
 
-The bank measures 175.0 x 85.8 um in the build report (build/reports/prim_bank_n.size), and signoff
-gives its area as 15122 um2. The live gate area is less than a third of that, because every row
+The cascode row holds the reference cascode and four pairs that share an OUT strip. The last pair,
+bit 1 and bit 0, goes on into bit 0's dump cascode: OUT, bit 0's drain strip and DUMP lie in that
+order, so that the two cascodes of the split are mirror images about the strip they share.
+
+The bank measures 175.0 x 86.2 um in the build report (build/reports/prim_bank_n.size), and signoff
+gives its area as 15192 um2. The live gate area is less than a third of that, because every row
 carries its strap share, its tracks and the contacts of its off dummies.
 
 ## Results
 
-From `signoff run signoff/prims.toml`, on the extracted netlist, with the reference at
-0.8 uA x (VDD - 0.9 V) / 2.4 V, the cascode bias at 1.45 V and OUT at 1.35 V.
+From `signoff run signoff/prims.toml` and `signoff sim signoff/prims.toml bank` on the
+commit that split bit 0, on the extracted netlist, with the reference at 0.8 uA x (VDD - 0.9 V) / 2.4 V, the
+cascode bias at 1.45 V on every cascode gate that is on, DUMP at VDD and OUT at 1.35 V. K is
+printed to five digits and the steps to five significant digits.
 
 | Figure | Hand value | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | K(0) | 2 | 2.0003 | 2.0008 | 2.0002 |
-| K(1) | 2.0278 | 2.031 | 2.0289 | 2.0326 |
-| K(2) | 2.0556 | 2.056 | 2.0565 | 2.0559 |
+| K(1) | 2.0278 | 2.0279 | 2.0285 | 2.0278 |
+| K(2) | 2.0556 | 2.056 | 2.0565 | 2.0558 |
 | K(64) | 3.7778 | 3.7782 | 3.7792 | 3.7778 |
-| K(127) | 5.5278 | 5.5325 | 5.5310 | 5.5335 |
+| K(127) | 5.5278 | 5.5294 | 5.5306 | 5.5287 |
+| K(1) - K(0) | 0.027778 | 0.027618 | 0.027659 | 0.027589 |
+| K(2) - K(1) | 0.027778 | 0.028095 | 0.028074 | 0.028092 |
 
-K(1) and K(2) are printed by `signoff sim signoff/prims.toml bank` to five digits. From them bit 0
-reads 11 % high at tt, 1 % at ss_cold and 17 % at ff_hot, while bit 1 is within 0.3 %.
+K(1) - K(0) is 0.4 % to 0.7 % low and K(2) - K(1) 1.1 % high, so both step rows and both stretch
+step rows are met. K(127) sits 0.03 % to 0.05 % high; bits 4 to 1, whose cascodes are held at the
+smallest width, carry most of that.
 
-The Monte Carlo row reads 0.337 % sigma over mean at tt over 30 samples. The draw follows the
-order of the devices in the extracted netlist. At commit 32e85e4, whose array held the same cells
-in single rows, the same row read 0.361 %, which is the spread to expect of a 30-sample estimate. K(127) sits about 0.1 %
-high. Bits 4 to 0 carry that error. Their cascodes are held at the smallest width, and bit 0 uses
-0.5 um fingers, which fall in another width bin of the model. Bit 0 is off by at most a sixth of an
-LSB, which moves the gain step at a carry by the same amount. The unit tests compare the bench with the hand values at tt on the schematic, within
-0.5 %.
+The Monte Carlo row reads 0.373 % sigma over mean at tt over 30 samples, and the same 30 samples
+give a sigma of 0.000483 (1.7 % of an LSB) on K(1) - K(0) and 0.000706 (2.5 %) on K(2) - K(1). The
+draw follows the order of the devices in the extracted netlist, which the split changed; at
+commit 81f6b49, with bit 0 of half width, the row read 0.337 %, and at commit 32e85e4, whose array
+held the same cells in single rows, 0.361 %. That is the spread to expect of a 30-sample estimate,
+about 13 % of the value. The unit tests compare K with the hand values at tt on the schematic within
+0.5 %, and both steps with 1/36 within 2 %.
 
 ## Crossings
 
 The bench was also run once outside CI at the supply ends that the corners leave out, on the
-extracted netlist (`signoff sim signoff/prims.toml bank --corner ff_hot --at vdd=2.7`, and
-`--corner ss_cold --at vdd=4.2`). The bank has no passives, so the passive crossing does not apply.
+extracted netlist of the commit that split bit 0 (`signoff sim signoff/prims.toml bank --corner ff_hot
+--at vdd=2.7`, and `--corner ss_cold --at vdd=4.2`). The bank has no passives, so the passive
+crossing does not apply.
 
-| Crossing | K(0) | K(64) | K(127) | K(64) sigma/mean, 30 samples |
-|---|---|---|---|---|
-| ff, 125 C, 2.7 V | 2.0006 | 3.7782 | 5.5335 | 0.307 % |
-| ss, -40 C, 4.2 V | 2.0019 | 3.7811 | 5.5344 | 0.358 % |
+| Crossing | K(0) | K(64) | K(127) | K(1) - K(0) | K(2) - K(1) | K(64) sigma/mean, 30 samples |
+|---|---|---|---|---|---|---|
+| ff, 125 C, 2.7 V | 2.0005 | 3.7781 | 5.5284 | 0.027658 | 0.027931 | 0.344 % |
+| ss, -40 C, 4.2 V | 2.0019 | 3.7811 | 5.5341 | 0.027618 | 0.028290 | 0.380 % |
 
 Both meet the rows of the three sign-off corners.
