@@ -76,7 +76,10 @@ states and not states that the circuit reaches from a supply ramp (the review's 
 failed sample.
 
 Every figure below comes from one run of `python studies/unit_characterisation.py --workers 7` on
-the schematic of this commit (build/unit/results.json, tables in build/unit/report.md).
+the schematic of commit 81f6b49 (build/unit/results.json, tables in build/unit/report.md). Since
+then bit 0 of both banks is a full leg split by two cascodes, with its dump half on the other rail
+("NMOS mirror bank", section "Bit 0"), which adds 22 to 44 nA per bank at Ib = 0.8 uA to the
+supply and moves K(1) - K(0) by up to 17 %. The tables have not been rerun on that schematic yet.
 
 ## Results
 
