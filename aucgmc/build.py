@@ -10,7 +10,11 @@ from aucgmc.primitives.centroid import CentroidError
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "aucgmc" / "params"
 CODES = (0, 1, 2, 64, 127)
-BANK_BENCH = dict(vcas=1.45, iref_at_3v3="0.8u", vout=1.35, codes=CODES)
+# The cascode bias sits about where the unit's bias cell puts it at tt, VCN 1.45 V above VSS and VCP
+# 1.75 V below VDD, and OUT at the filter's VREF for both banks.
+BANK_BENCH = dict(iref_at_3v3="0.8u", vout=1.35, codes=CODES)
+BANK_BENCHES = {"n": "bank", "p": "bank_p"}
+BANK_CASCODE_BIAS = {"n": 1.45, "p": 1.75}
 
 
 def kit_models() -> Path:
@@ -23,28 +27,33 @@ def bank_netlist(params: bank.BankParams, polarity: str = "n", name: str | None 
                          rail=bank.RAILS[polarity])
 
 
-def bank_bench(cell: str, netlist: Path | None = None, corner: str = "tt", temp: float = 27, vdd: float = 3.3) -> str:
+def bank_bench(cell: str, netlist: Path | None = None, corner: str = "tt", temp: float = 27, vdd: float = 3.3,
+               polarity: str = "n") -> str:
     """The bank bench as signoff runs it, or with models and netlist of its own when netlist is given."""
+    if polarity not in bank.RAILS:
+        raise ValueError(f"bank polarity is n or p, not {polarity!r}")
+    common = dict(cell=cell, polarity=polarity, bench=BANK_BENCHES[polarity], vcas=BANK_CASCODE_BIAS[polarity],
+                  **BANK_BENCH)
     if netlist is None:
-        return render.render("benches/bank.sp.j2", cell=cell, standalone=False, **BANK_BENCH)
-    return render.render("benches/bank.sp.j2", cell=cell, standalone=True, models=kit_models(), corner=corner,
-                         netlist=Path(netlist).resolve(), temp=temp, vdd=vdd, **BANK_BENCH)
+        return render.render("benches/bank.sp.j2", standalone=False, **common)
+    return render.render("benches/bank.sp.j2", standalone=True, models=kit_models(), corner=corner,
+                         netlist=Path(netlist).resolve(), temp=temp, vdd=vdd, **common)
 
 
-def build_bank(name: str, out: Path, layout: bool = True) -> None:
+def build_bank(name: str, out: Path, layout: bool = True, polarity: str = "n") -> None:
     params = bank.BankParams.load(PARAMS / f"{name}.toml")
 
     # NETLIST
     (out / "spice").mkdir(parents=True, exist_ok=True)
-    (out / "spice" / f"{name}.spice").write_text(bank_netlist(params))
+    (out / "spice" / f"{name}.spice").write_text(bank_netlist(params, polarity))
 
     # BENCH
     (out / "bench").mkdir(parents=True, exist_ok=True)
-    (out / "bench" / "bank.sp").write_text(bank_bench(name))
+    (out / "bench" / f"{BANK_BENCHES[polarity]}.sp").write_text(bank_bench(name, polarity=polarity))
 
     # LAYOUT
     if layout:
-        cell = bank.layout(params)
+        cell = bank.layout(params, polarity)
         mag_dir, gds = out / "mag", out / "gds" / f"{name}.gds"
         mag_dir.mkdir(parents=True, exist_ok=True)
         gds.parent.mkdir(parents=True, exist_ok=True)
@@ -71,6 +80,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     try:
         build_bank("prim_bank_n", args.out, layout=args.what == "all")
+        build_bank("prim_bank_p", args.out, layout=args.what == "all", polarity="p")
         build_unit(args.out)
     except (bank.ParameterError, CentroidError, magic.MagicError, render.RenderError, ValueError) as error:
         print(f"build: {error}", file=sys.stderr)

@@ -17,7 +17,7 @@ CELLS = {
     "s_r2": "gmc_s_r2", "s_rd": "gmc_s_rd", "s1": "gmc_s1", "s_out": "gmc_s_out",
     "ch": "gmc_ch", "cm": "gmc_cm", "cc": "gmc_cc", "cref": "gmc_cref",
     "a1": "gmc_a1", "a2": "gmc_a2", "loop": "gmc_m1_loop", "aux": "gmc_aux",
-    "bank_n": "prim_bank_n", "bank_p": "gmc_bank_p", "sel_n": "gmc_sel_n", "sel_p": "gmc_sel_p",
+    "bank_n": "prim_bank_n", "bank_p": "prim_bank_p", "sel_n": "gmc_sel_n", "sel_p": "gmc_sel_p",
 }
 IB_STACK = 2  # the bias cell's Ib devices are two in series
 
@@ -49,7 +49,7 @@ def netlist(path: Path = PARAMS) -> str:
     """Every subcircuit of the unit and the bias cell, in one file."""
     p = load(path)
     bank_params = bank.BankParams.load(build.PARAMS / "prim_bank_n.toml")
-    source_params = bank.BankParams.load(build.PARAMS / "gmc_bank_p.toml")
+    source_params = bank.BankParams.load(build.PARAMS / "prim_bank_p.toml")
     strings, sw = p["strings"], p["switches"]
     parts = [
         "* gmc_unit and gmc_bias: one transconductor unit and the bias cell of the Gm-C filter\n"

@@ -52,13 +52,36 @@ def test_tcl_uses_only_bank_layers(tmp_path, layout):
     assert script.count("\nport make ") == len(bank.PORTS)
 
 
-def test_split_cascodes_are_mirror_images_about_their_source(params):
-    # OUT, bit 0's drain strip and DUMP in a row, with the two gates of one size either side
-    row = bank._cascode_row(params)
+def test_pmos_bank_is_drawn_in_pfets_with_an_n_well_ring():
+    # every diffusion p+, the ring and stripes n+ tap inside one n-well, and VDD as the rail port
+    params = bank.BankParams.load(PARAMS / "prim_bank_p.toml")
+    cell = bank.layout(params, "p")
+    painted = {layer for layer, _ in cell.paints}
+    assert {"mvpdiff", "mvpdc", "mvnsd", "mvnsc", "nwell"} <= painted
+    assert not painted & {"mvndiff", "mvndc", "mvpsd", "mvpsc"}
+    (well,) = [rect for layer, rect in cell.paints if layer == "nwell"]
+    for layer, rect in cell.paints:
+        if layer in ("mvpdiff", "mvnsd"):
+            assert well.union(rect.grow(330)) == well, (layer, rect)
+    assert Counter(label.text for label in cell.labels) == Counter(bank.ports("p"))
+
+
+def test_unknown_layout_polarity_is_refused(params):
+    with pytest.raises(bank.ParameterError, match="polarity"):
+        bank.layout(params, "x")
+
+
+@pytest.mark.parametrize("name, polarity", [("prim_bank_n", "n"), ("prim_bank_p", "p")])
+def test_split_cascodes_are_mirror_images_about_their_source(name, polarity):
+    # OUT, bit 0's drain strip and DUMP in a row, with the gates of one size either side
+    params = bank.BankParams.load(PARAMS / f"{name}.toml")
+    row = bank._cascode_row(params, polarity)
     (segment,) = [segment for segment in row.segments if bank.SPLIT[2] in segment.strips]
     node = bank.GROUPS[bank.SPLIT[0]][3]
+    stack = params.split_stack
     at = segment.strips.index(node)
-    assert segment.strips[at - 1:at + 2] == ["OUT", node, bank.SPLIT[2]]
-    assert segment.gates[at - 1:at + 1] == [bank.GROUPS[bank.SPLIT[0]][4], bank.SPLIT[1]]
-    assert segment.widths[at - 1] == segment.widths[at] == round(params.split_width_um * 1000)
-    assert segment.lengths[at - 1] == segment.lengths[at] == round(params.split_length_um * 1000)
+    inner = [None] * (stack - 1)
+    assert segment.strips[at - stack:at + stack + 1] == ["OUT"] + inner + [node] + inner + [bank.SPLIT[2]]
+    assert segment.gates[at - stack:at + stack] == [bank.GROUPS[bank.SPLIT[0]][4]] * stack + [bank.SPLIT[1]] * stack
+    assert set(segment.widths[at - stack:at + stack]) == {round(params.split_width_um * 1000)}
+    assert set(segment.lengths[at - stack:at + stack]) == {round(params.split_length_um * 1000)}

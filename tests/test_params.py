@@ -100,16 +100,35 @@ def test_devices_follow_the_weight_table(stack):
         assert (cascode["gate"], cascode["drain"]) == (cascode_gate, cascode_drain)
 
 
-def test_split_leg_has_two_matched_cascodes():
-    # bit 0 is one full leg, shared by two cascodes of one size: CAS0 to OUT and CASD to DUMP
-    params = BankParams.load(PARAMS / "prim_bank_n.toml")
+@pytest.mark.parametrize("name, polarity", [("prim_bank_n", "n"), ("prim_bank_p", "p")])
+def test_split_leg_has_two_matched_cascodes(name, polarity):
+    # bit 0 is one full leg, shared by two chains of split_stack cascodes of one size: CAS0 to OUT
+    # and CASD to DUMP
+    params = BankParams.load(PARAMS / f"{name}.toml")
     group, gate, drain = bank.SPLIT
     _, fingers, share, node, cascode_gate, cascode_drain = bank.GROUPS[group]
     assert (fingers, share) == (1, 1)
-    cascodes = [device for device in bank.devices(params) if device["source"] == node]
-    assert sorted((device["gate"], device["drain"]) for device in cascodes) == sorted(
-        [(cascode_gate, cascode_drain), (gate, drain)])
-    assert {(device["w"], device["l"]) for device in cascodes} == {(params.split_width_um, params.split_length_um)}
+    devices = bank.devices(params, polarity)
+    by_source = {}
+    for device in devices:
+        by_source.setdefault(device["source"], []).append(device)
+    ends = []
+    for first in by_source[node]:
+        chain = [first]
+        while chain[-1]["drain"] not in bank.PORTS:
+            (following,) = by_source[chain[-1]["drain"]]
+            chain.append(following)
+        assert len(chain) == params.split_stack
+        assert {device["gate"] for device in chain} == {chain[0]["gate"]}
+        assert {(device["w"], device["l"]) for device in chain} == {(params.split_width_um, params.split_length_um)}
+        ends.append((chain[0]["gate"], chain[-1]["drain"]))
+    assert sorted(ends) == sorted([(cascode_gate, cascode_drain), (gate, drain)])
+
+
+@pytest.mark.parametrize("key, value", [("split_stack", 0), ("split_stack", 1.5)])
+def test_split_stack_below_one_or_garbled_is_refused(key, value):
+    with pytest.raises(ParameterError, match=key):
+        BankParams.from_dict({**COMMITTED, key: value})
 
 
 def test_netlist_has_no_multiplier():

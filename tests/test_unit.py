@@ -69,7 +69,7 @@ def test_gm_matches_k_over_r1_and_inverts(netlist, tmp_path):
 
 def test_source_bank_ties_its_off_dummies_to_vdd():
     from aucgmc.primitives import bank
-    params = bank.BankParams.load(unit.PARAMS.parent / "gmc_bank_p.toml")
+    params = bank.BankParams.load(unit.PARAMS.parent / "prim_bank_p.toml")
     devices = bank.devices(params, "p")
     assert {d["gate"] for d in devices if not d["name"].startswith("cas_")} == {"G", "VDD"}
     with pytest.raises(bank.ParameterError, match="nokit"):

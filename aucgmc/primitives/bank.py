@@ -64,6 +64,7 @@ class BankParams:
     cascode_length_um: float
     split_width_um: float
     split_length_um: float
+    split_stack: int
     stack: int
     rows: int
     columns: int
@@ -91,7 +92,7 @@ class BankParams:
                 if not isinstance(value, str) or not value.isidentifier():
                     raise ParameterError(f"{where}: parameter {key} = {value!r} is not a cell name")
             elif spec.type in (int, "int"):
-                least = 1 if key == "stack" else 2
+                least = 1 if key in ("stack", "split_stack") else 2
                 if not isinstance(value, int) or isinstance(value, bool) or value < least:
                     raise ParameterError(f"{where}: parameter {key} = {value!r} is not a whole number of at least {least}")
                 if key in ("rows", "columns") and value % 2:
@@ -165,39 +166,44 @@ def devices(params: BankParams, polarity: str = "n") -> list[dict]:
                 for k in range(params.stack):
                     found.append(dict(name=f"{group}_{cell}_{finger}_{k}", drain=chain[k + 1], gate=gate,
                                       source=chain[k], w=widths[group] / 1000, l=params.length_um))
-        length = params.split_length_um if group == SPLIT[0] else params.cascode_length_um
-        found.append(dict(name=f"cas_{group}", drain=cascode_drain, gate=cascode_gate, source=node,
-                          w=cascodes[group] / 1000, l=length))
-        if group == SPLIT[0]:
-            found.append(dict(name=f"cas_{group}_dump", drain=SPLIT[2], gate=SPLIT[1], source=node,
-                              w=cascodes[group] / 1000, l=length))
+        if group != SPLIT[0]:
+            found.append(dict(name=f"cas_{group}", drain=cascode_drain, gate=cascode_gate, source=node,
+                              w=cascodes[group] / 1000, l=params.cascode_length_um))
+            continue
+        for name, drain, gate in ((f"cas_{group}", cascode_drain, cascode_gate), (f"cas_{group}_dump", SPLIT[2], SPLIT[1])):
+            chain = [node] + [f"{name}_{k}" for k in range(1, params.split_stack)] + [drain]
+            for k in range(params.split_stack):
+                found.append(dict(name=name + (f"_{k}" if k else ""), drain=chain[k + 1], gate=gate, source=chain[k],
+                                  w=cascodes[group] / 1000, l=params.split_length_um))
     return found
 
 
 # LAYOUT
-def _array_row(params: BankParams, slots: list) -> Row:
+def _array_row(params: BankParams, slots: list, polarity: str) -> Row:
+    rail = RAILS[polarity]
     widths = params.widths()
     unit = nm(params.finger_width_um)
     inner = [None] * (params.stack - 1)
-    strips, fingers, gates = ["VSS", "VSS"], [unit], ["VSS"]
+    strips, fingers, gates = [rail, rail], [unit], [rail]
     for group in slots:
         if group is None:
             raise ParameterError("the bank layout has no drawing for spare slots; choose rows and columns "
                                  "that the cells fill")
         live = GROUPS[group][1]
-        strips += inner + [GROUPS[group][3]] + inner + ["VSS"]
+        strips += inner + [GROUPS[group][3]] + inner + [rail]
         fingers += [widths[group]] * FINGERS * params.stack
-        gates += ["G"] * (live * params.stack) + ["VSS"] * ((FINGERS - live) * params.stack)
-    strips.append("VSS")
+        gates += ["G"] * (live * params.stack) + [rail] * ((FINGERS - live) * params.stack)
+    strips.append(rail)
     fingers.append(unit)
-    gates.append("VSS")
+    gates.append(rail)
     lengths = [nm(params.length_um)] * len(gates)
     lengths[0] = lengths[-1] = min(lengths[0], END_DUMMY)
     nets = [GROUPS[group][3] for group in GROUPS if group in slots]
-    return Row([Segment(strips, fingers, gates, lengths)], nm(params.length_um), True, ["VSS"] + nets)
+    return Row([Segment(strips, fingers, gates, lengths)], nm(params.length_um), True, [rail] + nets,
+               polarity=polarity)
 
 
-def _cascode_row(params: BankParams) -> Row:
+def _cascode_row(params: BankParams, polarity: str = "n") -> Row:
     widths = params.cascode_widths()
     order = list(GROUPS)
     segments = [Segment([GROUPS["ref"][3], "REF"], [widths["ref"]], [GROUPS["ref"][4]])]
@@ -210,27 +216,31 @@ def _cascode_row(params: BankParams) -> Row:
         widths_here, gates, lengths = [widths[left], widths[right]], [GROUPS[left][4], GROUPS[right][4]], [length, length]
         if right == SPLIT[0]:
             # the two cascodes of the split leg share its drain strip, mirrored about it
-            strips.append(SPLIT[2])
-            widths_here.append(widths[right])
-            gates.append(SPLIT[1])
-            lengths[1:] = [split, split]
+            inner = [None] * (params.split_stack - 1)
+            strips = [GROUPS[left][3], "OUT"] + inner + [GROUPS[right][3]] + inner + [SPLIT[2]]
+            widths_here = [widths[left]] + [widths[right]] * 2 * params.split_stack
+            gates = [GROUPS[left][4]] + [GROUPS[right][4]] * params.split_stack + [SPLIT[1]] * params.split_stack
+            lengths = [length] + [split] * 2 * params.split_stack
         segments.append(Segment(strips, widths_here, gates, lengths))
     tracks = [GROUPS[group][3] for group in order] + ["OUT", "REF", SPLIT[2]]
-    return Row(segments, length, False, tracks, track_offset=100)
+    return Row(segments, length, False, tracks, track_offset=100, polarity=polarity)
 
 
-def layout(params: BankParams) -> Layout:
+def layout(params: BankParams, polarity: str = "n") -> Layout:
+    if polarity not in RAILS:
+        raise ParameterError(f"bank polarity is n or p, not {polarity!r}")
+    rail = RAILS[polarity]
     cell = Layout(params.name)
     grid = params.grid()
     unit = nm(params.finger_width_um)
 
     # ROWS, BOTTOM UP: dummy row, pairs of grid rows that share a strap, dummy row, cascodes
-    array = [_array_row(params, line) for line in grid]
+    array = [_array_row(params, line, polarity) for line in grid]
     lengths = array[0].segments[0].lengths
-    dummy = Row([Segment(["VSS"] * (len(lengths) + 1), [unit] * len(lengths), ["VSS"] * len(lengths), lengths)],
-                nm(params.length_um), True, ["VSS"], tap=True, strap_net="VSS")
+    dummy = Row([Segment([rail] * (len(lengths) + 1), [unit] * len(lengths), [rail] * len(lengths), lengths)],
+                nm(params.length_um), True, [rail], tap=True, strap_net=rail, polarity=polarity)
     height = max(row.height for row in array)
-    cascodes = _cascode_row(params)
+    cascodes = _cascode_row(params, polarity)
 
     x0 = 0
     bus_x0 = x0 + array[0].width + BUS_SPACE
@@ -273,8 +283,8 @@ def layout(params: BankParams) -> Layout:
     ys = []
     for row, part in straps:
         pad = part.gate_contacts["strap"]
-        if row.strap_net == "VSS":
-            cell.paint("metal1", Rect(pad.x1, pad.y1, pad.x2, part.tracks["VSS"].y2))
+        if row.strap_net == rail:
+            cell.paint("metal1", Rect(pad.x1, pad.y1, pad.x2, part.tracks[rail].y2))
             continue
         cy = int(pad.cy) // r.GRID * r.GRID
         ys.append(cy)
@@ -292,16 +302,16 @@ def layout(params: BankParams) -> Layout:
         cy = int(track.cy) // r.GRID * r.GRID
         cell.label(net, "metal1", Rect(track.x1, cy - 50, track.x1 + 200, cy + 50))
 
-    # GUARD RING, WITH EVERY VSS TRACK RUN INTO IT
+    # GUARD RING, WITH EVERY RAIL TRACK RUN INTO IT
     content = cell.bbox()
     for stripe in stripes:
         content = content.union(Rect(content.x1, stripe, content.x2, stripe + mos_array.TAP_STRIPE))
     inner = content.grow(RING_SPACE)
-    outer = guard_ring.draw(cell, inner)
+    outer = guard_ring.draw(cell, inner, polarity=polarity)
     ring_left, ring_right = outer.x1 + guard_ring.TAP // 2, outer.x2 - guard_ring.TAP // 2
     for part in drawn:
-        track = part.tracks["VSS"]
+        track = part.tracks[rail]
         cell.paint("metal1", Rect(ring_left, track.y1, ring_right, track.y2))
     for stripe in stripes:
-        guard_ring.stripe(cell, inner.x1, inner.x2, stripe)
+        guard_ring.stripe(cell, inner.x1, inner.x2, stripe, polarity)
     return cell

@@ -7,6 +7,12 @@ METAL = r.MCON_1_SIZE + 2 * r.MET1_4_ENCLOSURE
 PITCH = 400  # one licon and one mcon every 0.4 um along the ring
 END = 60  # li and metal1 stop this far inside the tap's outer corner
 CORNER = 100  # cuts keep this far from the inner corner, so the two bars' cuts stay 0.19 um apart (mcon.2)
+NWELL = r.DIFFTAP_19_NWELL_MV_NTAP_ENCLOSURE
+
+# TAP OF EACH DEVICE POLARITY
+# p+ tap and its contact around nfets, n+ tap in the n-well around pfets
+TAPS = {"n": ("mvpsd", "mvpsc"), "p": ("mvnsd", "mvnsc")}
+RAILS = {"n": "VSS", "p": "VDD"}
 
 
 def sides(inner: Rect) -> list[Rect]:
@@ -23,13 +29,25 @@ def _cuts(start: int, stop: int) -> list[int]:
     return [first + k * PITCH for k in range(count)]
 
 
-def draw(layout: Layout, inner: Rect, net: str = "VSS", label: bool = True) -> Rect:
-    """A p+ tap ring around inner, contacted on li and metal1; returns its outer edge."""
+def _taps(polarity: str) -> tuple:
+    if polarity not in TAPS:
+        raise ValueError(f"ring polarity is n or p, not {polarity!r}")
+    return TAPS[polarity]
+
+
+def draw(layout: Layout, inner: Rect, net: str | None = None, label: bool = True, polarity: str = "n") -> Rect:
+    """A tap ring around inner for devices of the given polarity, contacted on li and metal1; a ring
+    around pfets also paints their n-well out to the ring's outer edge and past it. Returns the
+    ring's outer edge."""
+    tap, cut_layer = _taps(polarity)
+    net = net or RAILS[polarity]
     outer = inner.grow(TAP)
     half = r.LICON_1_SIZE // 2
     bottom, top, left, right = sides(inner)
     for bar in (bottom, top, left, right):
-        layout.paint("mvpsd", bar)
+        layout.paint(tap, bar)
+    if polarity == "p":
+        layout.paint("nwell", outer.grow(NWELL))
 
     # HORIZONTAL BARS
     for bar in (bottom, top):
@@ -38,7 +56,7 @@ def draw(layout: Layout, inner: Rect, net: str = "VSS", label: bool = True) -> R
         layout.paint("metal1", Rect(outer.x1 + END, cy - METAL // 2, outer.x2 - END, cy + METAL // 2))
         for x in _cuts(inner.x1 + CORNER, inner.x2 - CORNER):
             cut = Rect(x, cy - half, x + r.LICON_1_SIZE, cy + half)
-            layout.paint("mvpsc", cut)
+            layout.paint(cut_layer, cut)
             layout.paint("mcon", cut)
 
     # VERTICAL BARS
@@ -48,7 +66,7 @@ def draw(layout: Layout, inner: Rect, net: str = "VSS", label: bool = True) -> R
         layout.paint("metal1", Rect(cx - METAL // 2, outer.y1 + END, cx + METAL // 2, outer.y2 - END))
         for y in _cuts(inner.y1 + CORNER, inner.y2 - CORNER):
             cut = Rect(cx - half, y, cx + half, y + r.LICON_1_SIZE)
-            layout.paint("mvpsc", cut)
+            layout.paint(cut_layer, cut)
             layout.paint("mcon", cut)
 
     if label:
@@ -57,12 +75,13 @@ def draw(layout: Layout, inner: Rect, net: str = "VSS", label: bool = True) -> R
     return outer
 
 
-def stripe(layout: Layout, x1: int, x2: int, y1: int) -> Rect:
-    """A contacted p+ tap stripe from x1 to x2, TAP tall, with li along it."""
+def stripe(layout: Layout, x1: int, x2: int, y1: int, polarity: str = "n") -> Rect:
+    """A contacted tap stripe from x1 to x2, TAP tall, with li along it."""
+    tap, cut_layer = _taps(polarity)
     half = r.LICON_1_SIZE // 2
-    bar = layout.paint("mvpsd", Rect(x1, y1, x2, y1 + TAP))
+    bar = layout.paint(tap, Rect(x1, y1, x2, y1 + TAP))
     cy = y1 + TAP // 2
     layout.paint("locali", Rect(x1 + END, cy - half, x2 - END, cy + half))
     for x in _cuts(x1 + TAP, x2 - TAP):
-        layout.paint("mvpsc", Rect(x, cy - half, x + r.LICON_1_SIZE, cy + half))
+        layout.paint(cut_layer, Rect(x, cy - half, x + r.LICON_1_SIZE, cy + half))
     return bar

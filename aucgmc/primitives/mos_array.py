@@ -20,8 +20,13 @@ VIA = r.VIA_1A_SIZE + 2 * r.VIA_4A_MET1_ENCLOSURE  # Magic draws via1 with its e
 TAP_STRIPE = r.LICON_1_SIZE + 2 * r.LICON_7_TAP_ENCLOSURE_ONE_WAY
 TAP_GAP = 200  # tap stripe to the strap, so its contact keeps 0.235 um (licon.9 + psdm.5a)
 STRAP_CONTACT = 600  # strap contact centre left of the diffusion, past licon.14
-OFF_CONTACT = r.LICON_14_POLY_CONTACT_TO_DIFF  # off dummy's contact above its diffusion
-OFF_TOP = OFF_CONTACT + r.LICON_1_SIZE + r.LICON_8A_POLY_ENCLOSURE_ONE_WAY
+
+# POLARITIES
+# diffusion and its contact, and the rail that off dummies are tied to
+DIFFUSION = {"n": ("mvndiff", "mvndc"), "p": ("mvpdiff", "mvpdc")}
+RAILS = {"n": "VSS", "p": "VDD"}
+# a poly contact keeps this far from the device diffusion, which in a pfet is p+ (licon.9 + psdm.5a)
+POLY_CONTACT_GAP = {"n": r.LICON_14_POLY_CONTACT_TO_DIFF, "p": r.LICON_9_PSDM_5A_POLY_CONTACT_TO_PDIFF}
 
 
 class LayoutError(ValueError):
@@ -59,10 +64,13 @@ class Row:
     strap: bool = True  # one poly strap under the gates; otherwise each gate has its own contact below
     tracks: list[str] = field(default_factory=list)  # metal1 tracks, bottom up
     track_offset: int = 0
-    strap_net: str = "G"  # gates of another net in a strap row are off dummies, contacted above to a VSS strip
-    tap: bool = False  # a p+ tap stripe under the row, so that no diffusion is 15 um from a tap (LU.2)
+    strap_net: str = "G"  # gates of another net in a strap row are off dummies, contacted above to a rail strip
+    tap: bool = False  # a tap stripe under the row, so that no diffusion is 15 um from a tap (LU.2)
+    polarity: str = "n"
 
     def __post_init__(self):
+        if self.polarity not in DIFFUSION:
+            raise LayoutError(f"row polarity is n or p, not {self.polarity!r}")
         for length in [self.length] + [value for segment in self.segments for value in segment.lengths or []]:
             if length < r.POLY_13_MV_GATE_LENGTH:
                 raise GeometryError(f"gate length {length / 1000:.3f} um is below the "
@@ -73,6 +81,19 @@ class Row:
         missing = sorted(nets - set(self.tracks))
         if missing:
             raise LayoutError(f"row has no track for {', '.join(missing)}")
+
+    @property
+    def rail(self) -> str:
+        return RAILS[self.polarity]
+
+    @property
+    def off_contact(self) -> int:
+        """Gap from the diffusion to an off dummy's poly contact above it."""
+        return POLY_CONTACT_GAP[self.polarity]
+
+    @property
+    def off_top(self) -> int:
+        return self.off_contact + r.LICON_1_SIZE + r.LICON_8A_POLY_ENCLOSURE_ONE_WAY
 
     @property
     def width(self) -> int:
@@ -93,7 +114,7 @@ class Row:
         """Height from the row base to the bottom of the diffusion."""
         if self.strap:
             return self.tap_zone + STRAP + STRAP_GAP
-        return self.tap_zone + r.LICON_14_POLY_CONTACT_TO_DIFF + r.LICON_1_SIZE + r.LICON_8A_POLY_ENCLOSURE_ONE_WAY
+        return self.tap_zone + self.off_contact + r.LICON_1_SIZE + r.LICON_8A_POLY_ENCLOSURE_ONE_WAY
 
     @property
     def off_gates(self) -> bool:
@@ -101,7 +122,7 @@ class Row:
 
     @property
     def height(self) -> int:
-        top = max(self.diffusion_height + (OFF_TOP if self.off_gates else r.POLY_8_ENDCAP),
+        top = max(self.diffusion_height + (self.off_top if self.off_gates else r.POLY_8_ENDCAP),
                   self.track_offset + len(self.tracks) * TRACK_PITCH)
         return self.gate_zone + top
 
@@ -151,18 +172,18 @@ def draw_row_flipped(layout: Layout, row: Row, x0: int, y0: int, track_ends: dic
                  drawn.strips, drawn.gates)
 
 
-def _nearest_vss(strips: list, gate: int) -> int:
-    """Strip index of the VSS strip that an off gate's li can reach without crossing another contacted strip."""
+def _nearest_rail(strips: list, gate: int, rail: str) -> int:
+    """Strip index of the rail strip that an off gate's li can reach without crossing another contacted strip."""
     for step, start in ((1, gate + 1), (-1, gate)):
         index = start
         while 0 <= index < len(strips):
             net = strips[index][0]
-            if net == "VSS":
+            if net == rail:
                 return index
             if net is not None:
                 break
             index += step
-    raise LayoutError(f"off gate {gate} has no VSS strip within reach")
+    raise LayoutError(f"off gate {gate} has no {rail} strip within reach")
 
 
 def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Drawn:
@@ -175,6 +196,7 @@ def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Dr
     yb = y0 + row.gate_zone
     y0 += row.tap_zone
     half = r.LICON_1_SIZE // 2
+    diff, diff_contact = DIFFUSION[row.polarity]
     tracks = {}
     for index, net in enumerate(row.tracks):
         bottom = yb + row.track_offset + index * TRACK_PITCH
@@ -194,13 +216,13 @@ def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Dr
             if net is None and left != right:
                 raise LayoutError("gates in series must have the same width")
             if left == right or not left or not right:
-                layout.paint("mvndiff", Rect(x, yb, x + span, yb + tall))
+                layout.paint(diff, Rect(x, yb, x + span, yb + tall))
             elif left > right:
-                layout.paint("mvndiff", Rect(x, yb, x + span - r.POLY_4_TO_DIFF, yb + tall))
-                layout.paint("mvndiff", Rect(x, yb, x + span, yb + short))
+                layout.paint(diff, Rect(x, yb, x + span - r.POLY_4_TO_DIFF, yb + tall))
+                layout.paint(diff, Rect(x, yb, x + span, yb + short))
             else:
-                layout.paint("mvndiff", Rect(x + r.POLY_4_TO_DIFF, yb, x + span, yb + tall))
-                layout.paint("mvndiff", Rect(x, yb, x + span, yb + short))
+                layout.paint(diff, Rect(x + r.POLY_4_TO_DIFF, yb, x + span, yb + tall))
+                layout.paint(diff, Rect(x, yb, x + span, yb + short))
             centre = x + span // 2
             strips.append((net, centre, yb, short))
             piece = Rect(x, yb, x + span, yb + tall)
@@ -209,7 +231,7 @@ def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Dr
             if index < len(segment.widths):
                 width = segment.widths[index]
                 length = segment.lengths[index] if segment.lengths else row.length
-                layout.paint("mvndiff", Rect(x, yb, x + length, yb + width))
+                layout.paint(diff, Rect(x, yb, x + length, yb + width))
                 gates.append((segment.gates[index], x, width, length))
                 x += length
         x += SEGMENT_GAP
@@ -221,15 +243,16 @@ def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Dr
     raised = {}  # strip index -> top of its li column, for strips that tie an off dummy's gate
     for index, (net, gx, width, length) in enumerate(gates):
         if row.strap and net != row.strap_net:
-            if net != "VSS":
-                raise LayoutError(f"gate net {net} is neither the strap's nor VSS")
-            layout.paint("poly", Rect(gx, yb - r.POLY_8_ENDCAP, gx + length, yb + width + OFF_TOP))
+            if net != row.rail:
+                raise LayoutError(f"gate net {net} is neither the strap's nor {row.rail}")
+            layout.paint("poly", Rect(gx, yb - r.POLY_8_ENDCAP, gx + length, yb + width + row.off_top))
             cx = gx + length // 2
-            contact = Rect(cx - half, yb + width + OFF_CONTACT, cx + half, yb + width + OFF_CONTACT + r.LICON_1_SIZE)
+            contact = Rect(cx - half, yb + width + row.off_contact, cx + half,
+                           yb + width + row.off_contact + r.LICON_1_SIZE)
             layout.paint("pc", contact)
             layout.paint("locali", Rect(cx - half, contact.y1 - r.LI_5_ENCLOSURE_ONE_WAY, cx + half,
                                         contact.y2 + r.LI_5_ENCLOSURE_ONE_WAY))
-            side = _nearest_vss(strips, index)
+            side = _nearest_rail(strips, index, row.rail)
             sx = strips[side][1]
             layout.paint("locali", Rect(min(cx, sx) - half, contact.y1, max(cx, sx) + half, contact.y2))
             raised[side] = contact.y2
@@ -249,7 +272,16 @@ def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Dr
         gate_contacts["strap"] = layout.paint("metal1", Rect(cx - PAD_HALF, contact.y1 - (VIA - r.LICON_1_SIZE) // 2, cx + PAD_HALF,
                                                             contact.y2 + (VIA - r.LICON_1_SIZE) // 2))
     else:
-        for net, gx, width, length in gates:
+        # gates in series on one net share a poly bridge below the diffusion and the first one's contact
+        joined = set()
+        for index in range(1, len(gates)):
+            (net, gx, _, length), (before, bx, _, blength) = gates[index], gates[index - 1]
+            if net == before and gx == bx + blength + INTERNAL_STRIP:
+                layout.paint("poly", Rect(bx, y0, gx + length, y0 + STRAP))
+                joined.add(index)
+        for index, (net, gx, width, length) in enumerate(gates):
+            if index in joined:
+                continue
             cx = gx + length // 2
             contact = Rect(cx - half, y0 + r.LICON_8A_POLY_ENCLOSURE_ONE_WAY, cx + half,
                            y0 + r.LICON_8A_POLY_ENCLOSURE_ONE_WAY + r.LICON_1_SIZE)
@@ -269,7 +301,7 @@ def draw_row(layout: Layout, row: Row, x0: int, y0: int, track_ends: dict) -> Dr
             continue
         contacts = contact_column(cx, ybottom + edge, ybottom + short - edge)
         for contact in contacts:
-            layout.paint("mvndc", contact)
+            layout.paint(diff_contact, contact)
         low, high = tracks[net]
         tap = Rect(cx - half, low + r.MET1_4_ENCLOSURE, cx + half, high - r.MET1_4_ENCLOSURE)
         y1 = min(contacts[0].y1 - r.LI_5_ENCLOSURE_ONE_WAY, tap.y1)

@@ -173,6 +173,44 @@ held the same cells in single rows, 0.361 %. That is the spread to expect of a 3
 about 13 % of the value. The unit tests compare K with the hand values at tt on the schematic within
 0.5 %, and both steps with 1/36 within 2 %.
 
+## PMOS bank
+
+prim_bank_p, built from aucgmc/params/prim_bank_p.toml, is the same weight table, grid and cell
+size in pfet_g5v0d10v5. It is the source bank of the unit. Its ports are those of the NMOS bank
+with VDD as the rail, and a bit cascode is off with its gate at VDD. DUMP goes to VSS. The array
+lies in one n-well, which reaches 0.33 um past the n+ tap ring (diff/tap.19), and the tap stripes
+under every row pair are n+ as well. The off dummies' poly contacts keep 0.235 um from the p+
+diffusion (licon.9 with psdm.5a) instead of the 0.19 um of the NMOS bank, and so do the cascode
+gate contacts, so those rows are 45 nm taller.
+
+Each of the two split cascodes of bit 0 is a pair of 2.0 x 20 um devices in series. A single
+pfet cascode left bit 0 low by the output conductance of the dump half, which sees about 1.3 V
+more than the OUT half. With one device per side (split_stack = 1) `signoff sim
+signoff/prims.toml bank_p --schematic` gave K(1) - K(0) of 0.027060, 0.026824 and 0.027257 at tt,
+ss_cold and ff_hot (2.6 %, 3.4 % and 1.9 % low), and with two 0.027410, 0.027293 and 0.027505.
+Two in series are 40 um long, which the model's 20.2 um length limit does not allow in one device.
+The NMOS bank keeps one device per side, because it is within 0.7 % with it.
+
+In the bench the cascode bias sits 1.75 V below VDD, near where the unit's bias cell puts VCP at
+tt, and the reference current is sunk out of REF. OUT is held at 1.35 V as in the NMOS bench. The
+figures below are from `signoff run signoff/prims.toml` and `signoff sim signoff/prims.toml
+bank_p` on the extracted netlist of the commit that drew the PMOS bank.
+
+| Figure | Hand value | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| K(0) | 2 | 1.9989 | 1.9982 | 1.9994 |
+| K(1) | 2.0278 | 2.0263 | 2.0255 | 2.0270 |
+| K(2) | 2.0556 | 2.0546 | 2.0539 | 2.0551 |
+| K(64) | 3.7778 | 3.7759 | 3.7745 | 3.7768 |
+| K(127) | 5.5278 | 5.5264 | 5.5248 | 5.5277 |
+| K(1) - K(0) | 0.027778 | 0.027410 | 0.027293 | 0.027506 |
+| K(2) - K(1) | 0.027778 | 0.028275 | 0.028401 | 0.028176 |
+
+Every row of the bank, the stretch rows included, is met. The Monte Carlo row reads 0.342 % sigma
+over mean at tt over 30 samples, with a sigma of 0.000396 on K(1) - K(0) and 0.000722 on
+K(2) - K(1). K(64) sits 0.05 % to 0.09 % low. The bank measures 175.7 x 88.3 um in the build
+report, and signoff gives its area as 15508 um2.
+
 ## Crossings
 
 The bench was also run once outside CI at the supply ends that the corners leave out, on the

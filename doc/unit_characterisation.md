@@ -20,7 +20,7 @@ current is -K(g) I_R1 plus what the auxiliary path adds.
 | A1 | PMOS pair, NMOS mirror load, MX, Miller capacitor with a series segment string | MX is the second stage; its source sits on REF |
 | M1 loop | M3 (common gate on REF, gate at VB3), M4 (source follower onto the gate line), Cc on the M3 drain | M3's current I3 is taken out of REF again by NMOS units that match the ones feeding its PMOS source; cascodes hold each matched pair at one drain voltage |
 | sink bank | prim_bank_n | reference on REF, gate line from M4 |
-| source bank | gmc_bank_p (aucgmc/params/gmc_bank_p.toml), the same weight table in pfets | reference diode through its cascode, sunk by one Ib unit |
+| source bank | prim_bank_p (aucgmc/params/prim_bank_p.toml), the same weight table in pfets | reference diode through its cascode, sunk by one Ib unit |
 | node 2 source | nine cells equal to the source bank's reference, with a cascode at VCP | the current into node 2 equals the source bank's reference by matching |
 | auxiliary path | quad Na to Nd with tails of two and one units, sources PA and PB, cascodes P1 and P2, an NMOS mirror | the difference of the quad's two sides is added to REF, so gma = K(g) gmad |
 | switches | S_r2, S_rd, S_r1 (the S_r2 cell), S1, S_out | transmission gates sized in studies/switch_ron.py |
