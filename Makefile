@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(shell find aucgmc -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
-.PHONY: all views netlists gds signoff test clean
+.PHONY: all views netlists gds check-rings signoff test clean
 
 all: views signoff
 
@@ -14,6 +14,15 @@ build/.views: $(SOURCES) | $(PYTHON)
 	touch $@
 
 gds netlists: views
+
+# RING CHECK
+# The GDS list is taken when the recipe runs, after views has written it.
+check-rings: views
+	@files=$$(find build/gds -name '*.gds' 2>/dev/null | sort); \
+	if [ -z "$$files" ]; then echo "check-rings: no GDS under build/gds" >&2; exit 1; fi; \
+	status=0; for file in $$files; do \
+		klayout -b -r aucgmc/checks/rings.py -rd gds=$$file || status=1; \
+	done; exit $$status
 
 # SIGN-OFF
 # Every configuration runs whole, and the target fails if any of them fails.
