@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from aucgmc import magic, render
-from aucgmc.primitives import bank
+from aucgmc.primitives import bank, tg
 from aucgmc.primitives.centroid import CentroidError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +15,8 @@ CODES = (0, 1, 2, 64, 127)
 BANK_BENCH = dict(iref_at_3v3="0.8u", vout=1.35, codes=CODES)
 BANK_BENCHES = {"n": "bank", "p": "bank_p"}
 BANK_CASCODE_BIAS = {"n": 1.45, "p": 1.75}
+# The R(b) gates see 0.8 to 1.9 V, and 1.35 V is the filter's VREF.
+TG_BENCH = dict(sense=0.01, step=0.01, window=(0.8, 1.9), levels={"0v8": 0.8, "1v35": 1.35, "1v9": 1.9})
 
 
 def kit_models() -> Path:
@@ -66,6 +68,45 @@ def build_bank(name: str, out: Path, layout: bool = True, polarity: str = "n") -
             f"{box.width * box.height / 1e6:.1f} um2\n")
 
 
+def tg_netlist(params: tg.TgParams, name: str | None = None) -> str:
+    return render.render("tg.sp.j2", name=name or params.name, params=params.name, ports=tg.PORTS,
+                         devices=tg.devices(params), fingers=params.fingers)
+
+
+def tg_bench(cell: str, netlist: Path | None = None, corner: str = "tt", temp: float = 27, vdd: float = 3.3) -> str:
+    """The transmission gate bench as signoff runs it, or with models and netlist of its own when netlist
+    is given."""
+    if netlist is None:
+        return render.render("benches/tg.sp.j2", standalone=False, cell=cell, **TG_BENCH)
+    return render.render("benches/tg.sp.j2", standalone=True, models=kit_models(), corner=corner,
+                         netlist=Path(netlist).resolve(), temp=temp, vdd=vdd, cell=cell, **TG_BENCH)
+
+
+def build_tg(out: Path, layout: bool = True, name: str = "prim_tg") -> None:
+    params = tg.TgParams.load(PARAMS / f"{name}.toml")
+
+    # NETLIST
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "spice" / f"{name}.spice").write_text(tg_netlist(params))
+
+    # BENCH
+    (out / "bench").mkdir(parents=True, exist_ok=True)
+    (out / "bench" / "tg.sp").write_text(tg_bench(name))
+
+    # LAYOUT
+    if layout:
+        cell = tg.layout(params)
+        mag_dir, gds = out / "mag", out / "gds" / f"{name}.gds"
+        mag_dir.mkdir(parents=True, exist_ok=True)
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        magic.run(cell.tcl(mag_dir.resolve(), gds.resolve()), out / "magic" / name, [mag_dir / f"{name}.mag", gds])
+        box = cell.bbox()
+        (out / "reports").mkdir(parents=True, exist_ok=True)
+        (out / "reports" / f"{name}.size").write_text(
+            f"{name} {box.width / 1000:.3f} x {box.height / 1000:.3f} um, "
+            f"{box.width * box.height / 1e6:.1f} um2\n")
+
+
 def build_unit(out: Path) -> None:
     from aucgmc import unit
 
@@ -81,6 +122,7 @@ def main(argv=None) -> int:
     try:
         build_bank("prim_bank_n", args.out, layout=args.what == "all")
         build_bank("prim_bank_p", args.out, layout=args.what == "all", polarity="p")
+        build_tg(args.out, layout=args.what == "all")
         build_unit(args.out)
     except (bank.ParameterError, CentroidError, magic.MagicError, render.RenderError, ValueError) as error:
         print(f"build: {error}", file=sys.stderr)
