@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from aucgmc import magic, render
-from aucgmc.primitives import bank, tg
+from aucgmc.primitives import bank, quad, tg
 from aucgmc.primitives.centroid import CentroidError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,10 +17,24 @@ BANK_BENCHES = {"n": "bank", "p": "bank_p"}
 BANK_CASCODE_BIAS = {"n": 1.45, "p": 1.75}
 # The R(b) gates see 0.8 to 1.9 V, and 1.35 V is the filter's VREF.
 TG_BENCH = dict(sense=0.01, step=0.01, window=(0.8, 1.9), levels={"0v8": 0.8, "1v35": 1.35, "1v9": 1.9})
+# The tail diode's current law follows the unit's tail units over the three corners.
+QUAD_BENCH = dict(itail_slope="25n", itail_knee=1.2, vcm=1.35, vdrain=1.4, vfull=1.0, vstep=0.01, steered=0.95)
 
 
 def kit_models() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"), "libs.tech/combined/sky130.lib.spice")
+
+
+def write_layout(cell: magic.Layout, name: str, out: Path) -> None:
+    """Magic writes the cell's .mag and GDS, and the size report gives its bounding box."""
+    mag_dir, gds = out / "mag", out / "gds" / f"{name}.gds"
+    mag_dir.mkdir(parents=True, exist_ok=True)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    magic.run(cell.tcl(mag_dir.resolve(), gds.resolve()), out / "magic" / name, [mag_dir / f"{name}.mag", gds])
+    box = cell.bbox()
+    (out / "reports").mkdir(parents=True, exist_ok=True)
+    (out / "reports" / f"{name}.size").write_text(
+        f"{name} {box.width / 1000:.3f} x {box.height / 1000:.3f} um, {box.width * box.height / 1e6:.1f} um2\n")
 
 
 def bank_netlist(params: bank.BankParams, polarity: str = "n", name: str | None = None) -> str:
@@ -42,6 +56,24 @@ def bank_bench(cell: str, netlist: Path | None = None, corner: str = "tt", temp:
                          netlist=Path(netlist).resolve(), temp=temp, vdd=vdd, **common)
 
 
+def quad_netlist(params: quad.QuadParams) -> str:
+    return render.render("quad.sp.j2", name=params.name, params=params.name, ports=quad.PORTS,
+                         devices=quad.devices(params), model=quad.DEVICE)
+
+
+def quad_bench(cell: str, params: quad.QuadParams, netlist: Path | None = None, corner: str = "tt", temp: float = 27,
+               vdd: float = 3.3) -> str:
+    """The quad bench as signoff runs it, or with models and netlist of its own when netlist is given.
+
+    Its tail diode is one tail unit of params.
+    """
+    diode = dict(model=quad.DEVICE, w=params.tail_width_um, l=params.tail_length_um)
+    if netlist is None:
+        return render.render("benches/quad.sp.j2", cell=cell, diode=diode, standalone=False, **QUAD_BENCH)
+    return render.render("benches/quad.sp.j2", cell=cell, diode=diode, standalone=True, models=kit_models(),
+                         corner=corner, netlist=Path(netlist).resolve(), temp=temp, vdd=vdd, **QUAD_BENCH)
+
+
 def build_bank(name: str, out: Path, layout: bool = True, polarity: str = "n") -> None:
     params = bank.BankParams.load(PARAMS / f"{name}.toml")
 
@@ -55,17 +87,7 @@ def build_bank(name: str, out: Path, layout: bool = True, polarity: str = "n") -
 
     # LAYOUT
     if layout:
-        cell = bank.layout(params, polarity)
-        mag_dir, gds = out / "mag", out / "gds" / f"{name}.gds"
-        mag_dir.mkdir(parents=True, exist_ok=True)
-        gds.parent.mkdir(parents=True, exist_ok=True)
-        script = cell.tcl(mag_dir.resolve(), gds.resolve())
-        magic.run(script, out / "magic" / name, [mag_dir / f"{name}.mag", gds])
-        box = cell.bbox()
-        (out / "reports").mkdir(parents=True, exist_ok=True)
-        (out / "reports" / f"{name}.size").write_text(
-            f"{name} {box.width / 1000:.3f} x {box.height / 1000:.3f} um, "
-            f"{box.width * box.height / 1e6:.1f} um2\n")
+        write_layout(bank.layout(params, polarity), name, out)
 
 
 def tg_netlist(params: tg.TgParams, name: str | None = None) -> str:
@@ -95,16 +117,23 @@ def build_tg(out: Path, layout: bool = True, name: str = "prim_tg") -> None:
 
     # LAYOUT
     if layout:
-        cell = tg.layout(params)
-        mag_dir, gds = out / "mag", out / "gds" / f"{name}.gds"
-        mag_dir.mkdir(parents=True, exist_ok=True)
-        gds.parent.mkdir(parents=True, exist_ok=True)
-        magic.run(cell.tcl(mag_dir.resolve(), gds.resolve()), out / "magic" / name, [mag_dir / f"{name}.mag", gds])
-        box = cell.bbox()
-        (out / "reports").mkdir(parents=True, exist_ok=True)
-        (out / "reports" / f"{name}.size").write_text(
-            f"{name} {box.width / 1000:.3f} x {box.height / 1000:.3f} um, "
-            f"{box.width * box.height / 1e6:.1f} um2\n")
+        write_layout(tg.layout(params), name, out)
+
+
+def build_quad(name: str, out: Path, layout: bool = True) -> None:
+    params = quad.QuadParams.load(PARAMS / f"{name}.toml")
+
+    # NETLIST
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "spice" / f"{name}.spice").write_text(quad_netlist(params))
+
+    # BENCH
+    (out / "bench").mkdir(parents=True, exist_ok=True)
+    (out / "bench" / "quad.sp").write_text(quad_bench(name, params))
+
+    # LAYOUT
+    if layout:
+        write_layout(quad.layout(params), name, out)
 
 
 def build_unit(out: Path) -> None:
@@ -123,6 +152,7 @@ def main(argv=None) -> int:
         build_bank("prim_bank_n", args.out, layout=args.what == "all")
         build_bank("prim_bank_p", args.out, layout=args.what == "all", polarity="p")
         build_tg(args.out, layout=args.what == "all")
+        build_quad("prim_quad_n", args.out, layout=args.what == "all")
         build_unit(args.out)
     except (bank.ParameterError, CentroidError, magic.MagicError, render.RenderError, ValueError) as error:
         print(f"build: {error}", file=sys.stderr)
