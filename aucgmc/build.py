@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from aucgmc import magic, render
-from aucgmc.primitives import bank, quad, tg
+from aucgmc.primitives import bank, quad, ring_shared, tg
 from aucgmc.primitives.centroid import CentroidError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -136,6 +136,18 @@ def build_quad(name: str, out: Path, layout: bool = True) -> None:
         write_layout(quad.layout(params), name, out)
 
 
+def build_ring_shared(out: Path, layout: bool = True) -> None:
+    bank_params = bank.BankParams.load(PARAMS / "prim_bank_n.toml")
+    quad_params = quad.QuadParams.load(PARAMS / "prim_quad_n.toml")
+    name = ring_shared.NAME
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "spice" / f"{name}.spice").write_text(render.render(
+        "ring_shared.sp.j2", name=name, bank=bank_params.name, quad=quad_params.name, ports=ring_shared.PORTS,
+        devices=ring_shared.devices(bank_params, quad_params), model=bank.DEVICE))
+    if layout:
+        write_layout(ring_shared.layout(bank_params, quad_params), name, out)
+
+
 def build_unit(out: Path) -> None:
     from aucgmc import unit
 
@@ -153,6 +165,7 @@ def main(argv=None) -> int:
         build_bank("prim_bank_p", args.out, layout=args.what == "all", polarity="p")
         build_tg(args.out, layout=args.what == "all")
         build_quad("prim_quad_n", args.out, layout=args.what == "all")
+        build_ring_shared(args.out, layout=args.what == "all")
         build_unit(args.out)
     except (bank.ParameterError, CentroidError, magic.MagicError, render.RenderError, ValueError) as error:
         print(f"build: {error}", file=sys.stderr)

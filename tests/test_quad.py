@@ -110,7 +110,8 @@ def test_grid_and_tails_are_checked(changes, message):
 
 
 def test_odd_grid_is_reported_by_build(tmp_path, monkeypatch, capsys):
-    (tmp_path / "prim_bank_n.toml").write_text((PARAMS / "prim_bank_n.toml").read_text())
+    for other in PARAMS.glob("*.toml"):
+        (tmp_path / other.name).write_text(other.read_text())
     text = (PARAMS / "prim_quad_n.toml").read_text()
     (tmp_path / "prim_quad_n.toml").write_text(re.sub(r"(?m)^rows = \d+$", "rows = 7", text))
     monkeypatch.setattr(build, "PARAMS", tmp_path)

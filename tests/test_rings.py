@@ -205,3 +205,15 @@ def test_built_bank_passes(built, name, polarity):
     status, lines = check(built / f"{name}.gds")
     assert lines == [f"{name}: {count} gates checked, 0 offenders"]
     assert status == 0
+
+
+def test_shared_ring_holds_every_gate_of_both_parts(built):
+    # the shared cell's gates are those of the bank and of the quad, each cell checked on its own
+    counts = []
+    for name in ("prim_bank_n", "prim_quad_n"):
+        status, lines = check(built / f"{name}.gds")
+        assert status == 0
+        counts.append(int(lines[-1].split(": ")[1].split()[0]))
+    status, lines = check(built / "prim_ring_shared.gds")
+    assert lines == [f"prim_ring_shared: {sum(counts)} gates checked, 0 offenders"]
+    assert status == 0

@@ -226,7 +226,8 @@ def _cascode_row(params: BankParams, polarity: str = "n") -> Row:
     return Row(segments, length, False, tracks, track_offset=100, polarity=polarity)
 
 
-def layout(params: BankParams, polarity: str = "n") -> Layout:
+def draw(params: BankParams, polarity: str = "n") -> tuple[Layout, guard_ring.Enclosed]:
+    """The bank without its guard ring, and what the ring must take in."""
     if polarity not in RAILS:
         raise ParameterError(f"bank polarity is n or p, not {polarity!r}")
     rail = RAILS[polarity]
@@ -302,16 +303,15 @@ def layout(params: BankParams, polarity: str = "n") -> Layout:
         cy = int(track.cy) // r.GRID * r.GRID
         cell.label(net, "metal1", Rect(track.x1, cy - 50, track.x1 + 200, cy + 50))
 
-    # GUARD RING, WITH EVERY RAIL TRACK RUN INTO IT
+    # WHAT THE RING TAKES IN: EVERY RAIL TRACK RUNS INTO BOTH WALLS
     content = cell.bbox()
     for stripe in stripes:
         content = content.union(Rect(content.x1, stripe, content.x2, stripe + mos_array.TAP_STRIPE))
-    inner = content.grow(RING_SPACE)
-    outer = guard_ring.draw(cell, inner, polarity=polarity)
-    ring_left, ring_right = outer.x1 + guard_ring.TAP // 2, outer.x2 - guard_ring.TAP // 2
-    for part in drawn:
-        track = part.tracks[rail]
-        cell.paint("metal1", Rect(ring_left, track.y1, ring_right, track.y2))
-    for stripe in stripes:
-        guard_ring.stripe(cell, inner.x1, inner.x2, stripe, polarity)
+    runs = [(part.tracks[rail], True, True) for part in drawn]
+    return cell, guard_ring.Enclosed(content.grow(RING_SPACE), runs, stripes)
+
+
+def layout(params: BankParams, polarity: str = "n") -> Layout:
+    cell, enclosed = draw(params, polarity)
+    guard_ring.enclose(cell, [enclosed], polarity=polarity)
     return cell

@@ -1,3 +1,5 @@
+from dataclasses import dataclass, field
+
 from aucgmc import rules as r
 from aucgmc.geometry import Rect
 from aucgmc.magic import Layout
@@ -35,16 +37,40 @@ def _taps(polarity: str) -> tuple:
     return TAPS[polarity]
 
 
-def draw(layout: Layout, inner: Rect, net: str | None = None, label: bool = True, polarity: str = "n") -> Rect:
-    """A tap ring around inner for devices of the given polarity, contacted on li and metal1; a ring
-    around pfets also paints their n-well out to the ring's outer edge and past it. Returns the
-    ring's outer edge."""
+@dataclass
+class Enclosed:
+    """What a ring takes in: the inside edge of its tap, metal1 that runs into its left or right wall
+    (rectangle, to the left wall, to the right wall) and the y of every tap stripe across it."""
+    inner: Rect
+    runs: list = field(default_factory=list)
+    stripes: list = field(default_factory=list)
+
+    def moved(self, dx: int, dy: int) -> "Enclosed":
+        shift = lambda rect: Rect(rect.x1 + dx, rect.y1 + dy, rect.x2 + dx, rect.y2 + dy)
+        return Enclosed(shift(self.inner), [(shift(rect), left, right) for rect, left, right in self.runs],
+                        [y + dy for y in self.stripes])
+
+
+def enclose(layout: Layout, parts: list[Enclosed], net: str | None = None, label: bool = True,
+            polarity: str = "n") -> Rect:
+    """One tap ring around parts placed left to right, each one tap width from the next, so that two
+    neighbours share the wall between them. The ring takes the height of the tallest part. A ring
+    around pfets also paints their n-well out past its outer edge. Returns the ring's outer edge."""
     tap, cut_layer = _taps(polarity)
     net = net or RAILS[polarity]
-    outer = inner.grow(TAP)
+    if not parts:
+        raise ValueError("a ring needs at least one part inside it")
+    for left, right in zip(parts, parts[1:]):
+        if right.inner.x1 != left.inner.x2 + TAP:
+            raise ValueError("neighbouring parts of one ring must sit one tap width apart to share a wall")
+    y1, y2 = min(part.inner.y1 for part in parts), max(part.inner.y2 for part in parts)
+    inners = [Rect(part.inner.x1, y1, part.inner.x2, y2) for part in parts]
+    outer = Rect(inners[0].x1, y1, inners[-1].x2, y2).grow(TAP)
     half = r.LICON_1_SIZE // 2
-    bottom, top, left, right = sides(inner)
-    for bar in (bottom, top, left, right):
+    bottom, top = Rect(outer.x1, outer.y1, outer.x2, y1), Rect(outer.x1, y2, outer.x2, outer.y2)
+    walls = [Rect(inners[0].x1 - TAP, y1, inners[0].x1, y2)] + [Rect(inner.x2, y1, inner.x2 + TAP, y2)
+                                                               for inner in inners]
+    for bar in [bottom, top] + walls:
         layout.paint(tap, bar)
     if polarity == "p":
         layout.paint("nwell", outer.grow(NWELL))
@@ -54,25 +80,41 @@ def draw(layout: Layout, inner: Rect, net: str | None = None, label: bool = True
         cy = bar.y1 + TAP // 2
         layout.paint("locali", Rect(outer.x1 + END, cy - half, outer.x2 - END, cy + half))
         layout.paint("metal1", Rect(outer.x1 + END, cy - METAL // 2, outer.x2 - END, cy + METAL // 2))
-        for x in _cuts(inner.x1 + CORNER, inner.x2 - CORNER):
-            cut = Rect(x, cy - half, x + r.LICON_1_SIZE, cy + half)
-            layout.paint(cut_layer, cut)
-            layout.paint("mcon", cut)
+        for inner in inners:
+            for x in _cuts(inner.x1 + CORNER, inner.x2 - CORNER):
+                cut = Rect(x, cy - half, x + r.LICON_1_SIZE, cy + half)
+                layout.paint(cut_layer, cut)
+                layout.paint("mcon", cut)
 
-    # VERTICAL BARS
-    for bar in (left, right):
+    # WALLS
+    centres = []
+    for bar in walls:
         cx = bar.x1 + TAP // 2
+        centres.append(cx)
         layout.paint("locali", Rect(cx - half, outer.y1 + END, cx + half, outer.y2 - END))
         layout.paint("metal1", Rect(cx - METAL // 2, outer.y1 + END, cx + METAL // 2, outer.y2 - END))
-        for y in _cuts(inner.y1 + CORNER, inner.y2 - CORNER):
+        for y in _cuts(y1 + CORNER, y2 - CORNER):
             cut = Rect(cx - half, y, cx + half, y + r.LICON_1_SIZE)
             layout.paint(cut_layer, cut)
             layout.paint("mcon", cut)
 
+    # RUNS INTO THE WALLS AND TAP STRIPES
+    for k, part in enumerate(parts):
+        for rect, to_left, to_right in part.runs:
+            layout.paint("metal1", Rect(centres[k] if to_left else rect.x1, rect.y1,
+                                        centres[k + 1] if to_right else rect.x2, rect.y2))
+        for y in part.stripes:
+            stripe(layout, part.inner.x1, part.inner.x2, y, polarity)
+
     if label:
         cy = bottom.y1 + TAP // 2
-        layout.label(net, "metal1", Rect(inner.x1, cy - 50, inner.x1 + 200, cy + 50))
+        layout.label(net, "metal1", Rect(inners[0].x1, cy - 50, inners[0].x1 + 200, cy + 50))
     return outer
+
+
+def draw(layout: Layout, inner: Rect, net: str | None = None, label: bool = True, polarity: str = "n") -> Rect:
+    """A tap ring around inner alone; see enclose."""
+    return enclose(layout, [Enclosed(inner)], net, label, polarity)
 
 
 def stripe(layout: Layout, x1: int, x2: int, y1: int, polarity: str = "n") -> Rect:

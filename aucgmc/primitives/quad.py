@@ -210,7 +210,7 @@ def _pads(drawn: mos_array.Drawn, owners: list) -> list:
     return found
 
 
-def _draw(params: QuadParams) -> tuple[Layout, dict]:
+def _draw(params: QuadParams) -> tuple[Layout, dict, guard_ring.Enclosed]:
     cell = Layout(params.name)
     grid = params.grid()
     quad_rows = [_quad_row(params, line) for line in grid]
@@ -310,32 +310,30 @@ def _draw(params: QuadParams) -> tuple[Layout, dict]:
             cy = snap(bus.cy)
             cell.label(net, "metal2", Rect(x - half, cy - 50, x + half, cy + 50))
 
-    # GUARD RING, WITH EVERY VSS TRACK AND DUMMY GATE RUN INTO IT
+    # WHAT THE RING TAKES IN: EVERY VSS TRACK AND THE END DUMMIES' GATES RUN INTO ITS WALLS
     content = cell.bbox()
     for stripe in stripes:
         content = content.union(Rect(content.x1, stripe, content.x2, stripe + mos_array.TAP_STRIPE))
-    inner = content.grow(RING_SPACE)
-    outer = guard_ring.draw(cell, inner)
-    ring_left, ring_right = outer.x1 + guard_ring.TAP // 2, outer.x2 - guard_ring.TAP // 2
-    for part in drawn:
-        if "VSS" in part.tracks:
-            track = part.tracks["VSS"]
-            cell.paint("metal1", Rect(ring_left, track.y1, ring_right, track.y2))
+    runs = [(part.tracks["VSS"], True, True) for part in drawn if "VSS" in part.tracks]
     for row in pads + [tail_pads]:
-        first, last = row[0][2], row[-1][2]
-        cell.paint("metal1", Rect(ring_left, first.y1, first.x2, first.y2))
-        cell.paint("metal1", Rect(last.x1, last.y1, ring_right, last.y2))
-    for stripe in stripes:
-        guard_ring.stripe(cell, inner.x1, inner.x2, stripe)
-    return cell, gates
+        runs += [(row[0][2], True, False), (row[-1][2], False, True)]
+    return cell, gates, guard_ring.Enclosed(content.grow(RING_SPACE), runs, stripes)
 
 
 def _row_middle(part: mos_array.Drawn) -> int:
     return int(part.diffusion.cy) // r.GRID * r.GRID
 
 
+def draw(params: QuadParams) -> tuple[Layout, guard_ring.Enclosed]:
+    """The quad without its guard ring, and what the ring must take in."""
+    cell, _, enclosed = _draw(params)
+    return cell, enclosed
+
+
 def layout(params: QuadParams) -> Layout:
-    return _draw(params)[0]
+    cell, enclosed = draw(params)
+    guard_ring.enclose(cell, [enclosed])
+    return cell
 
 
 def gate_areas(params: QuadParams) -> dict:
