@@ -4,7 +4,7 @@ One unit of the ping-pong filter converts INP - INN into an output current throu
 programmable mirrors, as in "A Continuous, Low-Glitch, Low-Offset, Programmable Gain and Bandwidth
 Gm-C Filter" (section IV.A, Fig. 7 to 9). The unit and its bias cell are schematics rendered from
 aucgmc/params/gmc_unit.toml by aucgmc/unit.py into views/gmc_unit.spice. Nothing of the unit is
-laid out yet, apart from the sink bank prim_bank_n.
+laid out yet, apart from its two banks, prim_bank_n and prim_bank_p.
 
 ## Circuit
 
@@ -19,8 +19,8 @@ current is -K(g) I_R1 plus what the auxiliary path adds.
 |---|---|---|
 | A1 | PMOS pair, NMOS mirror load, MX, Miller capacitor with a series segment string | MX is the second stage; its source sits on REF |
 | M1 loop | M3 (common gate on REF, gate at VB3), M4 (source follower onto the gate line), Cc on the M3 drain | M3's current I3 is taken out of REF again by NMOS units that match the ones feeding its PMOS source; cascodes hold each matched pair at one drain voltage |
-| sink bank | prim_bank_n | reference on REF, gate line from M4 |
-| source bank | prim_bank_p (aucgmc/params/prim_bank_p.toml), the same weight table in pfets | reference diode through its cascode, sunk by one Ib unit |
+| sink bank | prim_bank_n | reference on REF, gate line from M4, bit 0's dump to VDD |
+| source bank | prim_bank_p (aucgmc/params/prim_bank_p.toml), the same weight table in pfets | reference diode through its cascode, sunk by one Ib unit, bit 0's dump to VSS |
 | node 2 source | nine cells equal to the source bank's reference, with a cascode at VCP | the current into node 2 equals the source bank's reference by matching |
 | auxiliary path | quad Na to Nd with tails of two and one units, sources PA and PB, cascodes P1 and P2, an NMOS mirror | the difference of the quad's two sides is added to REF, so gma = K(g) gmad |
 | switches | S_r2, S_rd, S_r1 (the S_r2 cell), S1, S_out | transmission gates sized in studies/switch_ron.py |
@@ -32,7 +32,7 @@ current is -K(g) I_R1 plus what the auxiliary path adds.
 
 Five points differ from "Transconductor unit" and "Bias" of the plan. Each was forced by a case
 that the plan's form failed in simulation, by the device's threshold, or by a finding of the review
-of the unit (U1 to U5 in doc/design_review.rst).
+of the unit (U1 to U5 in "Design review").
 
 - The pass device between node 2 and the mirror is an NMOS (MX), and it is A1's second stage. A
   PMOS follower from node 2 cannot conduct with node 2 at 0.8 V, because the pfet_g5v0d10v5
@@ -60,26 +60,31 @@ of the unit (U1 to U5 in doc/design_review.rst).
 The testbench aucgmc/templates/benches/unit.sp.j2 holds one unit and one bias cell, with VREF at
 1.35 V, INN at 1.0 V and OUT held at VREF by a source that reads the unit's current. aucgmc/unitbench.py
 renders it for one analysis and corner and turns what ngspice prints into figures, and
-studies/unit_characterisation.py runs every analysis below, seven at a time, each in a folder of
-its own under build/unit/ with one ngspice thread. Mismatch runs use the kit's mismatch models with
-seeds 1 to 30 (raw offset) or 1 to 10 (offset after auto-zero). "Scaled" means that every
-xhigh_po segment length carries the body temperature factor of the model card, which ngspice-45
-leaves out (aucgmc/segments.py; one segment is held to the hand value at -40 C and 125 C in
-tests/test_segments.py).
+studies/unit_characterisation.py runs every analysis below, as many at a time as --workers asks,
+each in a folder of its own under build/unit/ with one ngspice thread. Mismatch runs use the kit's
+mismatch models with seeds 1 to 30 (raw offset) or 1 to 10 (offset after auto-zero). "Scaled" means
+that every xhigh_po segment length carries the body temperature factor of the model card, which
+ngspice-45 leaves out (aucgmc/segments.py; one segment is held to the hand value at -40 C and 125 C
+in tests/test_segments.py).
 
 The unit has false DC solutions, in which node 2 sits at a rail or beyond it and R1's inner nodes
 far outside the rails. The bench sets a start point for node 2, REF, the gate line and every R1
 node, and every analysis that solves a DC point fails when node 2 ends more than 50 mV from INN or
-when gm lies outside half to twice K / R1. Such runs are listed below as failed. They are solver
-states and not states that the circuit reaches from a supply ramp (the review's start-up run from a
-10 us ramp at ss_cold settled in about 60 us), but the bench does not yet prove that for each
-failed sample.
+when gm lies outside half to twice K / R1. Such runs are listed below as failed. The false points
+are solver states and not states that the circuit reaches from a supply ramp (the review's start-up
+run from a 10 us ramp at ss_cold settled in about 60 us), but the bench does not yet prove that for
+each failed sample. Three runs stopped instead with an ngspice error, a power out of range (a value
+of 1e218 to 1e266 squared). They are listed as failed as well, and it is not known whether they were
+on the way to a false point.
 
-Every figure below comes from one run of `python studies/unit_characterisation.py --workers 7` on
-the schematic of commit 81f6b49 (build/unit/results.json, tables in build/unit/report.md). Since
-then bit 0 of both banks is a full leg split by two cascodes, with its dump half on the other rail
-("NMOS mirror bank", section "Bit 0"), which adds 22 to 44 nA per bank at Ib = 0.8 uA to the
-supply and moves K(1) - K(0) by up to 17 %. The tables have not been rerun on that schematic yet.
+Every figure below comes from one run of `python studies/unit_characterisation.py --workers 4` on
+the schematic of commit 33d2174 (build/unit/results.json, tables in build/unit/report.md), unless
+the text names another run. Since 81f6b49, whose run the document gave before, bit 0 of both banks
+is a full leg split by two cascodes with its dump half on the other rail, and the source bank is
+the drawn cell prim_bank_p, whose split cascodes are each two 2.0 x 20 um pfets in series where the
+sink bank has one per side ("NMOS mirror bank", sections "Bit 0" and "PMOS bank"). The mismatch
+draw follows the order of the devices in the netlist, which these changes moved, so a seed does not
+give the same sample as at 81f6b49.
 
 ## Results
 
@@ -90,26 +95,26 @@ figure is the inverting sense of the filter.
 
 | Corner | Segments | gm(0) (uS) | gm(64) (uS) | gm(127) (uS) | gm(64) / (K / R1) | I_out at INP = INN, g = 64 (nA) |
 |---|---|---|---|---|---|---|
-| tt | as simulated | 0.6754 | 1.276 | 1.869 | 1.0018 | -1.19 |
-| tt | scaled | 0.6787 | 1.282 | 1.878 | 1.0018 | -1.16 |
+| tt | as simulated | 0.6754 | 1.276 | 1.868 | 1.0018 | -1.19 |
+| tt | scaled | 0.6787 | 1.282 | 1.877 | 1.0018 | -1.16 |
 | ss_cold | as simulated | 0.5876 | 1.110 | 1.625 | 1.0021 | 0.16 |
 | ss_cold | scaled | 0.4979 | 0.9405 | 1.377 | 1.0030 | -0.93 |
-| ff_hot | as simulated | 0.7942 | 1.500 | 2.200 | 1.0009 | 0.87 |
-| ff_hot | scaled | 0.998 | 1.885 | 2.763 | 1.0006 | 3.5 |
+| ff_hot | as simulated | 0.7942 | 1.500 | 2.198 | 1.0009 | 0.91 |
+| ff_hot | scaled | 0.998 | 1.885 | 2.761 | 1.0006 | 3.54 |
 
 K / R1 is the hand value with R1 taken from the model card for 54 segments at the corner. The mirror
-ratio error against it is at most 0.3 %.
+ratio error against it is at most 0.3 % at g = 0 and 64 and 0.35 % at g = 127.
 
 ### Raw offset, auto-zero off
 
 Thirty samples at g = 64, hold node at VREF, INP = INN, output current referred to the input by the
-corner's gm (ff_hot with scaled segments). One sample at each corner was a false DC point (tt seed 6,
-ff_hot seed 28) and is left out.
+corner's gm (ff_hot with scaled segments). One sample at each corner is left out, ff_hot seed 5 as
+a false DC point with node 2 at 5.2 V and tt seed 16 for the ngspice error above.
 
 | Corner | Samples | Mean (mV) | Sigma (mV) | Largest (mV) | 3 sigma of the output current (nA) |
 |---|---|---|---|---|---|
-| tt | 29 | -4.09 | 32.4 | -61.0 | 124 |
-| ff_hot | 29 | -0.97 | 25.1 | 43.7 | 142 |
+| tt | 29 | -1.76 | 30.9 | -54.8 | 118 |
+| ff_hot | 29 | 4.03 | 25.6 | 54.3 | 145 |
 
 ### Auxiliary current against the hold node (DR7)
 
@@ -119,16 +124,16 @@ above.
 
 | Corner | Segments | Zero at a- (V) | I_out at a- = 0 (nA) | I_out at a- = VDD (nA) | gma (uS) | gma / gm1 | False points dropped |
 |---|---|---|---|---|---|---|---|
-| tt | as simulated | 1.346 | 165 | -203 | 0.307 | 0.24 | 0 |
+| tt | as simulated | 1.346 | 165 | -203 | 0.307 | 0.24 | 1 |
 | tt | scaled | 1.346 | 165 | -204 | 0.307 | 0.24 | 0 |
 | ss_cold | as simulated | 1.351 | 121 | -144 | 0.321 | 0.29 | 1 |
 | ss_cold | scaled | 1.347 | 107 | -123 | 0.324 | 0.34 | 0 |
 | ff_hot | as simulated | 1.353 | 215 | -268 | 0.305 | 0.20 | 0 |
-| ff_hot | scaled | 1.363 | 231 | -337 | 0.270 | 0.14 | 2 |
+| ff_hot | scaled | 1.363 | 231 | -337 | 0.270 | 0.14 | 3 |
 
 The current keeps its correcting sense at both ends at every corner. At tt and ff_hot both ends
-exceed the 3 sigma spread (124 and 142 nA). The spread was not measured at ss_cold, where the ends
-are 107 and 123 nA with scaled segments.
+exceed the 3 sigma spread (118 and 145 nA) with either form of the segments. The spread was not
+measured at ss_cold, where the ends are 107 and 123 nA with scaled segments.
 
 ### Offset after auto-zero
 
@@ -139,18 +144,24 @@ the pingpong bench.
 
 | Corner | Code | Nominal (mV) | Samples | Worst sample (mV) | Raw offset of the worst raw sample (mV) | Lowest hold voltage (V) |
 |---|---|---|---|---|---|---|
-| tt | 64 | -0.008 | 8 of 10 | -0.159 | -61.0 | 1.191 |
-| tt | 127 | -0.007 | 10 of 10 | -0.151 | -61.5 | 1.190 |
-| ss_cold | 64 | -0.002 | 10 of 10 | -0.154 | -70.3 | 1.198 |
-| ss_cold | 127 | 0.005 | 8 of 10 | -0.141 | -69.2 | 1.200 |
-| ff_hot | 64 | 0.012 | 9 of 10 | -0.302 | -43.0 | 1.150 |
-| ff_hot | 127 | 0.002 | 7 of 10 | -0.286 | -44.7 | 1.145 |
-| ss_cold_4v2 | 64 | failed | 9 of 10 | | | |
-| ss_cold_4v2 | 127 | -0.266 | 9 of 10 | -1.460 | -89.3 | 1.167 |
+| tt | 64 | -0.008 | 9 of 10 | -0.128 | -49.1 | 1.207 |
+| tt | 127 | -0.009 | 8 of 10 | -0.155 | -51.8 | 1.201 |
+| ss_cold | 64 | -0.002 | 9 of 10 | -0.133 | -57.3 | 1.213 |
+| ss_cold | 127 | 0.001 | 9 of 10 | -0.155 | -59.5 | 1.209 |
+| ff_hot | 64 | 0.012 | 7 of 10 | -0.226 | -33.6 | 1.173 |
+| ff_hot | 127 | failed | 8 of 10 | -0.232 | 25.2 | 1.198 |
+| ss_cold_4v2 | 64 | failed | 9 of 10 | -0.296 | -76.3 | 1.180 |
+| ss_cold_4v2 | 127 | -0.312 | 10 of 10 | -1.453 | -79.6 | 1.175 |
 
-The samples not counted were false DC points. At the crossing ss_cold_4v2 (ss, 4.2 V, -40 C), seed 3
-leaves 1.46 mV at g = 127, over the 1 mV limit of the offset rows. Its raw offset is -89 mV, and at
-that corner the output resistance of the sink bank is lowest (see U1 and U3 in the review table).
+The samples not counted were false DC points, apart from ss_cold seed 9 at g = 127 and ss_cold_4v2
+seed 2 at g = 64, which stopped with the ngspice error. Both failed nominal runs were false points,
+and the one at ff_hot and g = 127 was caught by its gm of 1.48 mS against 2.76 uS. Where the nominal
+run failed, the row still gives the samples that did not.
+
+At the crossing ss_cold_4v2 (ss, 4.2 V, -40 C), two of the ten seeds at g = 127 are over the 1 mV
+limit of the offset rows. Seed 3 leaves -1.45 mV from a raw offset of -80 mV, and seed 5 leaves
+-1.19 mV from -51 mV. Seed 1 comes close at -0.95 mV. At that corner the output resistance of the
+sink bank is lowest (U1 and U3 in "Design review").
 
 ### Auto-zero settling
 
@@ -160,18 +171,18 @@ gives, with the unit output at VREF - 0.52 V when S1 closes at 1 us. "Empty" hol
 
 | Corner | Code | Start | Final hold (V) | Settles (us) | Time constant (us) | Largest excursion (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0 | settled | 1.3455 | 0 | | 0.92 |
+| tt | 0 | settled | 1.3455 | 0 | | 1.00 |
 | tt | 0 | empty | 1.3455 | 170 | 16.0 | |
-| tt | 127 | settled | 1.3470 | 2.8 | | 2.5 |
-| tt | 127 | empty | 1.3470 | 56.5 | 5.5 | |
-| ss_cold | 0 | settled | 1.3496 | 0 | | 0.90 |
+| tt | 127 | settled | 1.3456 | 3.8 | | 2.3 |
+| tt | 127 | empty | 1.3456 | 55.4 | 5.5 | |
+| ss_cold | 0 | settled | 1.3496 | 0 | | 0.95 |
 | ss_cold | 0 | empty | 1.3496 | 217 | 22.9 | |
-| ss_cold | 127 | settled | 1.3584 | 3.2 | | 2.4 |
-| ss_cold | 127 | empty | 1.3584 | 72.8 | 8.1 | |
-| ff_hot | 0 | settled | 1.3518 | 0 | | 0.94 |
-| ff_hot | 0 | empty | 1.3518 | 145 | 13.4 | |
-| ff_hot | 127 | settled | 1.3457 | 2.9 | | 2.7 |
-| ff_hot | 127 | empty | 1.3457 | 47.9 | 4.3 | |
+| ss_cold | 127 | settled | 1.3534 | 4.1 | | 2.1 |
+| ss_cold | 127 | empty | 1.3534 | 71.0 | 8.1 | |
+| ff_hot | 0 | settled | 1.3521 | 0.35 | | 1.03 |
+| ff_hot | 0 | empty | 1.3521 | 145 | 13.4 | |
+| ff_hot | 127 | settled | 1.3491 | 4.3 | | 2.7 |
+| ff_hot | 127 | empty | 1.3491 | 47.6 | 4.3 | |
 
 Every case settles inside one 0.5 ms half period. At g = 0 and ss_cold the loop's time constant is
 22.9 us, so a half period holds 22 of them.
@@ -187,24 +198,26 @@ close to the 0.68 uA that a hand-over carries at b = 0). At 1 us node r moves fr
 | tt | sourcing | 637 | 961 | 5.41 |
 | ss_cold | sinking | -556 | 954 | 5.43 |
 | ss_cold | sourcing | 554 | 1363 | 7.15 |
-| ff_hot | sinking | failed (false DC point at the start) | | |
-| ff_hot | sourcing | 750 | 671 | 4.18 |
+| ff_hot | sinking | -751 | 591 | 3.79 |
+| ff_hot | sourcing | 750 | 670 | 4.18 |
 
 The sink-bank gate line is driven by M4, whose gm (two devices) reads 76, 88 and 65 uS at tt,
 ss_cold and ff_hot in the supply runs. With the 12.0 pF that the first bank measured after
-extraction, the line's pole is gm4 / (2 pi 12.0 pF) = 1.0, 1.2 and 0.86 MHz, five to ten times the
-loop's own 1 / (2 pi tau) of 117 to 237 kHz.
+extraction ("NMOS mirror bank", section "Sizes"), the line's pole is gm4 / (2 pi 12.0 pF) = 1.0, 1.2
+and 0.86 MHz. The loop's own 1 / (2 pi tau) is 117 to 270 kHz, so the pole lies 4.8 to 6.1 times
+above it at tt, 7.0 to 10 times at ss_cold and only 3.2 to 3.6 times at ff_hot.
 
 ### Output resistance and Cpar
 
 | Figure | Run | Value |
 |---|---|---|
-| Ro of both banks, g = 64 | ff_hot, scaled, OUT at VREF -+ 0.1 V | 0.441 GOhm |
-| Ro of both banks, g = 127 | same | 0.319 GOhm |
-| Cpar of the unit output, S1 and S_out open | tt / ss_cold / ff_hot, AC at 100 kHz, output at VREF - 0.5 V | 13.2 / 12.2 / 18.2 fF |
+| Ro of both banks, g = 64 | ff_hot, scaled, OUT at VREF -+ 0.1 V | 0.442 GOhm |
+| Ro of both banks, g = 127 | same | 0.276 GOhm |
+| Cpar of the unit output, S1 and S_out open | tt / ss_cold / ff_hot, AC at 100 kHz, output at VREF - 0.5 V | 14.2 / 13.2 / 19.2 fF |
 
-Cpar comes from the schematic devices alone (bank cascode drains and the two switches). The wiring
-comes with the layout.
+Ro at g = 127 fell from the 0.319 GOhm of the 81f6b49 run, while g = 64, where bit 0 is clear, is
+unchanged. Cpar comes from the schematic devices alone (bank cascode drains and the two switches),
+and it rose by 1.0 fF at every corner against the 81f6b49 run. The wiring comes with the layout.
 
 ### Supply at g = 127
 
@@ -218,21 +231,22 @@ figure that the plan's budget uses.
 | A1 (first stage; MX carries the node 2 current) | 0.63 | 0.63 | 0.56 | 0.47 | 0.72 | 0.92 |
 | M3 and M4 | 5.18 | 5.21 | 4.56 | 3.83 | 5.99 | 7.65 |
 | auxiliary quad sources | 0.54 | 0.54 | 0.38 | 0.32 | 0.72 | 0.91 |
-| not itemised (selectors, leakage) | 0.11 | 0.11 | 0.09 | 0.08 | 0.14 | 0.18 |
-| unit, all of VDD | 12.1 | 12.2 | 9.16 | 7.75 | 16.9 | 21.1 |
+| not itemised (bit 0 dump halves, selectors, leakage) | 0.16 | 0.16 | 0.12 | 0.10 | 0.21 | 0.27 |
+| unit, all of VDD | 12.2 | 12.2 | 9.18 | 7.77 | 16.9 | 21.2 |
 | bias cell | 5.43 | 5.46 | 4.27 | 3.61 | 7.31 | 9.19 |
-| two units and the bias cell | 29.7 | 29.8 | 22.6 | 19.1 | 41.1 | 51.5 |
+| two units and the bias cell | 29.7 | 29.9 | 22.6 | 19.1 | 41.2 | 51.6 |
 
 The clock generator and the code drivers are not built and are not in these figures.
 
 As a hand check of the itemising, the node 2 source and the source-bank reference carry 2 Ib, so
 Ib is 0.75 uA at tt, and K(127) Ib = 199 / 36 x 0.75 uA = 4.15 uA, the source bank's reading. The
-items add up to the whole VDD current within 0.11 uA at tt.
+items add up to the whole VDD current within 0.16 uA at tt. That is 0.04 uA more than in the
+81f6b49 run, about the 2 Ib / 36 that the dump halves of bit 0 in the two banks carry at g = 127.
 
 ### Switches
 
-From `python studies/switch_ron.py` on this commit, worst Ron over each switch's range against its
-rule.
+From `python studies/switch_ron.py` at commit 81f6b49, whose switches 33d2174 keeps, worst Ron over
+each switch's range against its rule.
 
 | Switch | W/L (um), both devices | ss_cold | tt | ff_hot | Rule (ss_cold / tt / ff_hot) |
 |---|---|---|---|---|---|
@@ -259,51 +273,55 @@ rows themselves) are not measured here.
 | A2 and aux tails, two | 1.6 | 1.1 | 2 | 1.8 |
 | bias cell | 2.5 | 5.4 | 4.5 | 9.2 |
 | clock generator and code drivers | below 0.2 | not built | below 0.5 | not built |
-| total | about 32 | 29.7 | about 51 | 51.5 |
+| total | about 32 | 29.7 | about 51 | 51.6 |
 
-The total is within the plan's and 8.5 uA under the limit at ff_hot, but it sits 0.5 uA under the
-52 uA at which the plan starts its cut order, before the clock generator is added. M3 and M4 are
-5.9 uA over their line and the bias cell 4.7 uA over, while A1 is 8 uA under, because MX carries
-the node 2 current that the plan gave A1 an output stage for. Of M3 and M4, I4 is about 3 uA per
-unit at tt and I3 with its return is 1 uA. The bias cell runs seven branches of 0.55 to 0.75 uA
-at tt (Ib, the PB diode, VCP, VCN, VB3, the Ia loop and the NA diode). We propose to cut in this
-order before the plan's own order: VCN and VB3 from one Ia branch with stacked diodes (about
-0.55 uA at tt), the PB and VCP branches at half of Ib (about 0.75 uA), then I4 by a third with Cc
+The total at ff_hot is 8.4 uA under the limit, but only 0.4 uA under the 52 uA at which the plan
+starts its cut order, and the clock generator and code drivers are not in it yet. With the plan's
+0.5 uA for them it would reach 52.1 uA, past that point. M3 and M4 are 5.9 uA over their line and
+the bias cell 4.7 uA over, while A1 is 8 uA under, because MX carries the node 2 current that the
+plan gave A1 an output stage for. Of M3 and M4, I4 is 3.85 uA per unit at tt, and I3 with the diode
+branch that sets it is 1.34 uA. The bias cell draws 5.43 uA at tt. Ib (0.75 uA) runs in its own
+branch, in the PB diode and in VCP, and the other 3.18 uA in five Ia branches of equal mirrors
+(VCN, VB3, both sides of the Ia loop and the NA diode), about 0.64 uA each. We propose to cut in
+this order before the plan's own order: VCN and VB3 from one Ia branch with stacked diodes (about
+0.64 uA at tt), the PB and VCP branches at half of Ib (about 0.75 uA), then I4 by a third with Cc
 raised to keep the line's pole at twice the crossover at ss_cold. None of these was simulated.
 
 ### Hand-over glitch (limit 10 mV)
 
 | Term | Plan | Now |
 |---|---|---|
-| charge sharing, Cpar / (C + Cpar) dV | 3.8 mV with Cpar = 0.1 pF | Cpar of the devices 12 to 18 fF, the wiring not known until layout; hold voltages lie within 0.21 V of VREF at every measured sample, so dV stays near the plan's 0.7 V |
+| charge sharing, Cpar / (C + Cpar) dV | 3.8 mV with Cpar = 0.1 pF | Cpar of the devices 13 to 19 fF, the wiring not known until layout; hold voltages lie within 0.18 V of VREF at every measured sample, so dV stays near the plan's 0.7 V |
 | crossover residual at step 3 | 1.4 mV from 32 ns responses | 6 mV at tt and 10 mV at ss_cold (estimate below) |
 | switch charge into OUT | 0.2 mV | not measured |
 
 The crossover residual is the charge that OUT misses while one unit's current rises and the other's
 falls, I (tau_falling - tau_rising) for two first-order responses. The incoming unit and the
-outgoing unit move in opposite senses, so their time constants are the two rows of one corner in
-the current-step table. With 0.64 uA at tt the difference of 0.20 us gives 0.13 pC, 6.1 mV on 21 pF.
+outgoing unit move in opposite senses, so their time constants are the two rows of one corner in the
+current-step table. With 0.64 uA at tt the difference of 0.20 us gives 0.13 pC, 6.1 mV on 21 pF.
 With 0.55 uA at ss_cold the difference of 0.41 us gives 0.23 pC, 9.6 mV on 23.5 pF (C at cap high
-and the load). The estimate alone reaches the limit at ss_cold, so the glitch rows will fail unless
-the two senses are made to settle alike or the loop is made faster. The asymmetry comes from the
-M1 loop, whose M3 drain is pulled up by I3 (0.34 uA at tt) but down by M3 itself. We propose to
-take the sink bank with narrower fingers (the plan's 0.42 x 20 um cell has 1,982 um2 of live gate
-against 4,700 um2), which cuts the gate line, Cc and the time constants by about 2.4, and to raise
-I3 so that a 0.7 uA step no longer reaches its limit. Step 4 must also move from 1.1 us to about
-8 us after the edge, since the slowest response settles to 1 % in 7.2 us.
+and the load). At ff_hot, now that both senses ran, 0.75 uA and a difference of 0.08 us give
+0.06 pC, about half of the tt charge. The estimate alone reaches the limit at ss_cold, so the glitch rows
+will fail unless the two senses are made to settle alike or the loop is made faster. The asymmetry
+comes from the M1 loop, whose M3 drain is pulled up by I3 (0.67 uA at tt, 0.33 uA per M3 device) but
+down by M3 itself. We propose to take the sink bank with narrower fingers (the plan's 0.42 x 20 um
+cell has 1,982 um2 of live gate against 4,700 um2), which cuts the gate line, Cc and the time
+constants by about 2.4, and to raise I3 so that a 0.7 uA step no longer reaches its limit. Step 4
+must also move from 1.1 us to about 8 us after the edge, since the slowest response settles to 1 %
+in 7.2 us.
 
 ### Input-referred offset (limit 1 mV)
 
 | Term | Plan | Now |
 |---|---|---|
-| output resistance and finite auto-zero gain, static | 0.22 mV | at most 0.30 mV over 7 to 10 samples at tt, ss_cold and ff_hot; 1.46 mV at the ss_cold_4v2 crossing |
-| raw offset to cancel, 3 sigma at 4.2 V | 70 mV | 3 sigma of 97 mV at tt and 75 mV at ff_hot (sigma 32 and 25 mV over 29 samples); largest sample -89 mV at ss_cold_4v2 |
+| output resistance and finite auto-zero gain, static | 0.22 mV | at most 0.23 mV over 7 to 9 samples at tt, ss_cold and ff_hot; -1.45 and -1.19 mV (seeds 3 and 5, g = 127) at the ss_cold_4v2 crossing |
+| raw offset to cancel, 3 sigma at 4.2 V | 70 mV | 3 sigma of 93 mV at tt and 77 mV at ff_hot (sigma 31 and 26 mV over 29 samples); largest sample -80 mV at ss_cold_4v2 |
 | S1 injection, R1 against R1', hold droop | 0.14 mV | not measured, they need the pingpong bench |
 
 The raw offset is larger than planned because the source bank and the node 2 source add their own
-spread to the sink bank's. The aux range still covers it at tt and ff_hot (full steer 165 and
-215 nA against a 3 sigma of 124 and 142 nA), and the hold voltage stayed within 0.21 V of VREF in
-every sample.
+spread to the sink bank's. The aux range still covers it at tt and ff_hot (full steer at least 165
+and 215 nA against a 3 sigma of 118 and 145 nA), and the hold voltage stayed within 0.18 V of VREF
+in every sample.
 
 ### Gain at mid-scale (limit 10 V/V within 5 %)
 
@@ -318,8 +336,8 @@ every sample.
 |---|---|---|
 | gma | about gm1 / 5 | gm1 / 7 to gm1 / 3 |
 | auto-zero loop | about 10 kHz, 20 time constants in a half period | time constant 13 to 23 us at g = 0, 22 of them in a half period at ss_cold |
-| gate-line pole against the loop crossover | twice, at ss_cold | five times at ss_cold, 12.0 pF line |
-| step 4 delay | 1.1 us, ten loop time constants | time constants 0.67 to 1.36 us; settling to 1 % takes up to 7.2 us |
+| gate-line pole against the loop crossover | twice, at ss_cold | 7.0 to 10 times at ss_cold and 3.2 to 3.6 times at ff_hot, 12.0 pF line |
+| step 4 delay | 1.1 us, ten loop time constants | time constants 0.59 to 1.36 us; settling to 1 % takes up to 7.2 us |
 | A1 GBW | at least 5 MHz | not measured by the study; see below |
 
 The Miller capacitor (1.8 pF) and the six segments in series with it were chosen in AC runs of the
@@ -332,7 +350,9 @@ with the linearity and pingpong benches.
 
 ## Not done
 
-- No layout of the unit, as the issue says. The source bank and the node 2 source are schematics.
-- The false DC points listed above are not yet replaced by a start from a supply ramp.
+- No layout of the unit, as the issue says. Both banks are drawn cells, simulated here on their
+  schematics, and the node 2 source is a schematic only.
+- The false DC points listed above are not yet replaced by a start from a supply ramp, and the
+  three runs that stopped with an ngspice error are not yet explained.
 - The ss_cold corner of Ro, the switch-charge and hold-droop terms, and the crossings other than
   ss_cold_4v2 were not part of this run.
