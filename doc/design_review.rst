@@ -217,9 +217,10 @@ landed, and its fix is in the mirror bank.
        than every other finger. K(1) - K(0) read 11 %, 1 % and 17 % above 1/36 at tt, ss_cold and
        ff_hot on the extracted bank, which moves the gain step at every carry by as much.
      - degrades the gain step
-     - Bit 0 is a full 1.0 um leg whose current two matched 2.0 x 20 um cascodes split between OUT
-       and DUMP. Four 1.0 um fingers in series read 3.6 % to 5.1 % low and were not taken
-       ("NMOS mirror bank", section "Bit 0"). Both lowest steps are now within 1.2 % of 1/36 at
-       every corner.
+     - Bit 0 is a full 1.0 um leg whose current two matched chains of two 2.0 x 20 um cascodes split
+       between OUT and DUMP. Four 1.0 um fingers in series read 3.6 % to 5.1 % low and were not
+       taken, and one cascode per side lowered the banks' output resistance at g = 127 ("NMOS
+       mirror bank", section "Bit 0"). Both lowest steps are now within 0.9 % of 1/36 at every
+       corner in the NMOS bank and within 2.3 % in the PMOS bank.
      - rows bank_step1, bank_step2 and the stretch rows bank_step1_fine, bank_step2_fine on
-       prim_bank_n; tests/test_bank_bench.py
+       prim_bank_n, the same four bank_p rows on prim_bank_p; tests/test_bank_bench.py

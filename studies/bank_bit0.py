@@ -13,8 +13,9 @@ from aucgmc.primitives import bank
 
 FOLDER = Path("build/studies/bank_bit0")
 # half: two 0.5 um fingers in series (the bank at 327f33f); four: four 1.0 um fingers in series;
-# split WxL: two 1.0 um fingers in series shared by two W x L um cascodes, to OUT and to DUMP
-FORMS = ["half", "four", "split 0.42x1", "split 1x4", "split 1x20", "split 2x20"]
+# split WxL/N: two 1.0 um fingers in series shared by two chains of N W x L um cascodes (one when /N is
+# left out), to OUT and to DUMP
+FORMS = ["half", "four", "split 0.42x1", "split 1x4", "split 1x20", "split 2x20", "split 2x20/2"]
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
@@ -32,25 +33,32 @@ def devices(form: str) -> list[dict]:
             if not device["name"].startswith(f"{group}_") and not device["name"].startswith(f"cas_{group}")]
     fingers, width, cascodes = None, 1.0, []
     if form == "half":
-        fingers, width, cascodes = 2, 0.5, [("OUT", "CAS0", 0.42, 1.0)]
+        fingers, width, cascodes = 2, 0.5, [("OUT", "CAS0", 0.42, 1.0, 1)]
     elif form == "four":
-        fingers, cascodes = 4, [("OUT", "CAS0", 0.42, 1.0)]
+        fingers, cascodes = 4, [("OUT", "CAS0", 0.42, 1.0, 1)]
     elif form.startswith("split "):
         try:
-            w, l = (float(part) for part in form.split()[1].split("x"))
+            size, _, count = form.split()[1].partition("/")
+            w, l = (float(part) for part in size.split("x"))
+            stack = int(count) if count else 1
         except ValueError:
-            raise FormError(f"a split form is 'split WxL' in um, not {form!r}") from None
+            raise FormError(f"a split form is 'split WxL' or 'split WxL/N' in um, not {form!r}") from None
         if w < 0.42 or l < 0.5:
             raise FormError(f"{form}: a cascode is at least 0.42 um wide and 0.5 um long")
-        fingers, cascodes = 2, [("OUT", "CAS0", w, l), ("DUMP", "CASD", w, l)]
+        if stack < 1:
+            raise FormError(f"{form}: a cascode chain holds at least one device")
+        fingers, cascodes = 2, [("OUT", "CAS0", w, l, stack), ("DUMP", "CASD", w, l, stack)]
     else:
         raise FormError(f"no bit 0 form {form!r}; known: half, four, split WxL")
     chain = ["VSS"] + [f"{node}_s{k}" for k in range(1, fingers)] + [node]
     for k in range(fingers):
         kept.append(dict(name=f"{group}_leg_{k}", drain=chain[k + 1], gate="G", source=chain[k], w=width,
                          l=params.length_um))
-    for drain, gate, w, l in cascodes:
-        kept.append(dict(name=f"cas_{group}_{drain.lower()}", drain=drain, gate=gate, source=node, w=w, l=l))
+    for drain, gate, w, l, stack in cascodes:
+        name = f"cas_{group}_{drain.lower()}"
+        links = [node] + [f"{name}_{k}" for k in range(1, stack)] + [drain]
+        for k in range(stack):
+            kept.append(dict(name=f"{name}_{k}", drain=links[k + 1], gate=gate, source=links[k], w=w, l=l))
     return kept
 
 
