@@ -1,12 +1,11 @@
-import tomllib
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
 from aucgmc import rules as r
-from aucgmc.geometry import GeometryError, Rect, nm
+from aucgmc.geometry import Rect, nm
 from aucgmc.magic import Layout
-from aucgmc.primitives import guard_ring, mos_array
+from aucgmc.primitives import guard_ring, mos_array, parameters
 from aucgmc.primitives.centroid import place
 from aucgmc.primitives.mos_array import PAD_HALF, Row, Segment, VIA, VIA_EXTRA
 
@@ -51,8 +50,7 @@ def ports(polarity: str = "n") -> list[str]:
     return PORTS[:-1] + [RAILS[polarity]]
 
 
-class ParameterError(ValueError):
-    pass
+ParameterError = parameters.ParameterError
 
 
 @dataclass(frozen=True)
@@ -71,40 +69,15 @@ class BankParams:
 
     @classmethod
     def load(cls, path: Path) -> "BankParams":
-        try:
-            table = tomllib.loads(Path(path).read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise ParameterError(f"{path}: not valid TOML ({error})") from None
-        return cls.from_dict(table, str(path))
+        return cls.from_dict(parameters.read(path), str(path))
 
     @classmethod
     def from_dict(cls, table: dict, where: str = "bank parameters") -> "BankParams":
-        fields = cls.__dataclass_fields__
-        unknown = sorted(set(table) - set(fields))
-        if unknown:
-            raise ParameterError(f"{where}: unknown parameter {unknown[0]}")
-        values = {}
-        for key, spec in fields.items():
-            if key not in table:
-                raise ParameterError(f"{where}: parameter {key} is missing")
-            value = table[key]
-            if spec.type in (str, "str"):
-                if not isinstance(value, str) or not value.isidentifier():
-                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a cell name")
-            elif spec.type in (int, "int"):
-                least = 1 if key in ("stack", "split_stack") else 2
-                if not isinstance(value, int) or isinstance(value, bool) or value < least:
-                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a whole number of at least {least}")
-                if key in ("rows", "columns") and value % 2:
-                    raise ParameterError(f"{where}: parameter {key} = {value} is odd; the centroid grid needs an even count")
-            else:
-                if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
-                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a positive length in um")
-                try:
-                    nm(value)
-                except GeometryError as error:
-                    raise ParameterError(f"{where}: parameter {key}: {error}") from None
-            values[key] = value
+        values = parameters.values(cls, table, where, least=dict(rows=2, columns=2))
+        for key in ("rows", "columns"):
+            if values[key] % 2:
+                raise ParameterError(f"{where}: parameter {key} = {values[key]} is odd; the centroid grid needs an "
+                                     f"even count")
         params = cls(**values)
         params.widths()
         return params

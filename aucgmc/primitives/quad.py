@@ -1,12 +1,11 @@
-import tomllib
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
 from aucgmc import rules as r
-from aucgmc.geometry import GeometryError, Rect, nm, snap
+from aucgmc.geometry import Rect, nm, snap
 from aucgmc.magic import Layout
-from aucgmc.primitives import guard_ring, mos_array
+from aucgmc.primitives import guard_ring, mos_array, parameters
 from aucgmc.primitives.bank import BUS_SPACE, END_DUMMY, RING_SPACE, ROW_SPACE
 from aucgmc.primitives.centroid import place
 from aucgmc.primitives.mos_array import PAD_HALF, LayoutError, Row, Segment, VIA, VIA_EXTRA
@@ -31,8 +30,7 @@ DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
 DUMMY = "dummy"
 
 
-class ParameterError(ValueError):
-    pass
+ParameterError = parameters.ParameterError
 
 
 @dataclass(frozen=True)
@@ -52,37 +50,11 @@ class QuadParams:
 
     @classmethod
     def load(cls, path: Path) -> "QuadParams":
-        try:
-            table = tomllib.loads(Path(path).read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise ParameterError(f"{path}: not valid TOML ({error})") from None
-        return cls.from_dict(table, str(path))
+        return cls.from_dict(parameters.read(path), str(path))
 
     @classmethod
     def from_dict(cls, table: dict, where: str = "quad parameters") -> "QuadParams":
-        fields = cls.__dataclass_fields__
-        unknown = sorted(set(table) - set(fields))
-        if unknown:
-            raise ParameterError(f"{where}: unknown parameter {unknown[0]}")
-        values = {}
-        for key, spec in fields.items():
-            if key not in table:
-                raise ParameterError(f"{where}: parameter {key} is missing")
-            value = table[key]
-            if spec.type in (str, "str"):
-                if not isinstance(value, str) or not value.isidentifier():
-                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a cell name")
-            elif spec.type in (int, "int"):
-                if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a whole number of at least 1")
-            else:
-                if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
-                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a positive length in um")
-                try:
-                    nm(value)
-                except GeometryError as error:
-                    raise ParameterError(f"{where}: parameter {key}: {error}") from None
-            values[key] = value
+        values = parameters.values(cls, table, where)
         params = cls(**values)
         params.check(where)
         return params

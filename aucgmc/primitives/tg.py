@@ -1,11 +1,10 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from aucgmc import rules as r
-from aucgmc.geometry import GeometryError, Rect, nm, snap_up
+from aucgmc.geometry import Rect, nm, snap_up
 from aucgmc.magic import Layout
-from aucgmc.primitives import guard_ring, mos_array
+from aucgmc.primitives import guard_ring, mos_array, parameters
 from aucgmc.primitives.mos_array import VIA, VIA_EXTRA, Row, Segment
 
 PORTS = ["A", "B", "ON", "ONB", "VDD", "VSS"]
@@ -19,8 +18,7 @@ PTAP_TO_NWELL = 130  # diff/tap.11
 RING_GAP = max(r.DIFFTAP_20_MV_NWELL_DIFF_TO_PTAP, guard_ring.NWELL + PTAP_TO_NWELL)
 
 
-class ParameterError(ValueError):
-    pass
+ParameterError = parameters.ParameterError
 
 
 @dataclass(frozen=True)
@@ -33,42 +31,17 @@ class TgParams:
 
     @classmethod
     def load(cls, path: Path) -> "TgParams":
-        try:
-            table = tomllib.loads(Path(path).read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise ParameterError(f"{path}: not valid TOML ({error})") from None
-        return cls.from_dict(table, str(path))
+        return cls.from_dict(parameters.read(path), str(path))
 
     @classmethod
     def from_dict(cls, table: dict, where: str = "transmission gate parameters") -> "TgParams":
-        fields = cls.__dataclass_fields__
-        unknown = sorted(set(table) - set(fields))
-        if unknown:
-            raise ParameterError(f"{where}: unknown parameter {unknown[0]}")
+        values = parameters.values(cls, table, where)
         least = {"nfet_width_um": r.G5V0D10V5_W_MIN, "pfet_width_um": r.G5V0D10V5_W_MIN,
                  "length_um": r.POLY_13_MV_GATE_LENGTH}
-        values = {}
-        for key, spec in fields.items():
-            if key not in table:
-                raise ParameterError(f"{where}: parameter {key} is missing")
-            value = table[key]
-            if spec.type in (str, "str"):
-                if not isinstance(value, str) or not value.isidentifier():
-                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a cell name")
-            elif spec.type in (int, "int"):
-                if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a whole number of at least 1")
-            else:
-                if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
-                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a positive length in um")
-                try:
-                    size = nm(value)
-                except GeometryError as error:
-                    raise ParameterError(f"{where}: parameter {key}: {error}") from None
-                if size < least[key]:
-                    raise ParameterError(f"{where}: parameter {key} = {value} is below the "
-                                         f"{least[key] / 1000:g} um of a thick-oxide device")
-            values[key] = value
+        for key, smallest in least.items():
+            if nm(values[key]) < smallest:
+                raise ParameterError(f"{where}: parameter {key} = {values[key]} is below the "
+                                     f"{smallest / 1000:g} um of a thick-oxide device")
         return cls(**values)
 
     def width_um(self, polarity: str) -> float:
