@@ -67,3 +67,16 @@ MET2_2_SPACE = 140
 MET2_4_ENCLOSURE = 55
 MET2_5_ENCLOSURE_ONE_WAY = 85
 MET2_6_AREA = 67600  # nm2 (0.0676 um2)
+
+# RES_XHIGH_PO
+# Widths of the kit's res_xhigh_po subcircuits (sky130_fd_pr__res_xhigh_po_0p35 to _5p73 in its resistor
+# models), which are also the only widths that Magic extracts as res_xhigh_po.
+RES_XHIGH_PO_WIDTHS = (350, 690, 1410, 2850, 5730)
+RES_XHIGH_PO_L_MIN = 500  # lmin of the kit's Magic device for res_xhigh_po
+# Magic reports a precision resistor 160 nm longer than the body drawn between its contacts, so the
+# body is drawn that much shorter than the netlist's l.
+RES_XHIGH_PO_EXTRACTED_L_EXTRA = 160
+LICON_1B_RES_CONTACT_WIDTH = 190
+LICON_1C_RES_CONTACT_LENGTH = 2000
+LICON_1C_LI_5_RES_HEAD = 2160  # contacted head past the body, licon.1c plus li.5 at both ends
+POLY_9_RES_TO_DIFF = 480  # poly resistor to diffusion or tap, and to other poly
