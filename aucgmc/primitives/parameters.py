@@ -1,3 +1,4 @@
+import math
 import tomllib
 from pathlib import Path
 
@@ -17,7 +18,7 @@ def read(path: Path) -> dict:
 
 def values(cls, table: dict, where: str, least: dict | None = None) -> dict:
     """Every field of the dataclass cls from table: a cell name, a whole number (at least 1, or what
-    least gives for its key) or a positive length in um on the grid."""
+    least gives for its key), a table or a positive length in um on the grid."""
     least = least or {}
     fields = cls.__dataclass_fields__
     unknown = sorted(set(table) - set(fields))
@@ -35,8 +36,13 @@ def values(cls, table: dict, where: str, least: dict | None = None) -> dict:
             smallest = least.get(key, 1)
             if not isinstance(value, int) or isinstance(value, bool) or value < smallest:
                 raise ParameterError(f"{where}: parameter {key} = {value!r} is not a whole number of at least {smallest}")
+        elif spec.type in (dict, "dict"):
+            if not isinstance(value, dict):
+                raise ParameterError(f"{where}: parameter {key} = {value!r} is not a table")
+            value = dict(value)
         else:
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            if (not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value)
+                    or value <= 0):
                 raise ParameterError(f"{where}: parameter {key} = {value!r} is not a positive length in um")
             try:
                 nm(value)

@@ -1,13 +1,11 @@
-import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from aucgmc import rules as r
-from aucgmc.geometry import GeometryError, Rect, nm
+from aucgmc.geometry import Rect, nm
 from aucgmc.magic import Layout
-from aucgmc.primitives import guard_ring
+from aucgmc.primitives import guard_ring, parameters
 
 ENDS = ("A", "B")
 SUB = "SUB"
@@ -17,8 +15,7 @@ MCON_PITCH = r.MCON_1_SIZE + r.MCON_2_SPACE
 MCON_MARGIN = 100  # mcons keep this far inside the head's ends
 
 
-class ParameterError(ValueError):
-    pass
+ParameterError = parameters.ParameterError
 
 
 def model_name(width_um: float) -> str:
@@ -38,42 +35,11 @@ class ResArrayParams:
 
     @classmethod
     def load(cls, path: Path) -> "ResArrayParams":
-        try:
-            table = tomllib.loads(Path(path).read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise ParameterError(f"{path}: not valid TOML ({error})") from None
-        return cls.from_dict(table, str(path))
+        return cls.from_dict(parameters.read(path), str(path))
 
     @classmethod
     def from_dict(cls, table: dict, where: str = "resistor array parameters") -> "ResArrayParams":
-        fields = cls.__dataclass_fields__
-        unknown = sorted(set(table) - set(fields))
-        if unknown:
-            raise ParameterError(f"{where}: unknown parameter {unknown[0]}")
-        values = {}
-        for key, spec in fields.items():
-            if key not in table:
-                raise ParameterError(f"{where}: parameter {key} is missing")
-            value = table[key]
-            if spec.type in (str, "str"):
-                if not isinstance(value, str) or not value.isidentifier():
-                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a cell name")
-            elif spec.type in (int, "int"):
-                if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a whole number of at least 1")
-            elif spec.type in (dict, "dict"):
-                if not isinstance(value, dict):
-                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a table of tap positions")
-                value = dict(value)
-            else:
-                if (not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value)
-                        or value <= 0):
-                    raise ParameterError(f"{where}: parameter {key} = {value!r} is not a positive length in um")
-                try:
-                    nm(value)
-                except GeometryError as error:
-                    raise ParameterError(f"{where}: parameter {key}: {error}") from None
-            values[key] = value
+        values = parameters.values(cls, table, where)
         params = cls(**values)
         params.check(where)
         return params
