@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from aucgmc import magic, render
-from aucgmc.primitives import bank, quad, ring_shared, tg
+from aucgmc.primitives import bank, mim_array, quad, ring_shared, tg
 from aucgmc.primitives.centroid import CentroidError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +19,8 @@ BANK_CASCODE_BIAS = {"n": 1.45, "p": 1.75}
 TG_BENCH = dict(sense=0.01, step=0.01, window=(0.8, 1.9), levels={"0v8": 0.8, "1v35": 1.35, "1v9": 1.9})
 # The tail diode's current law follows the unit's tail units over the three corners.
 QUAD_BENCH = dict(itail_slope="25n", itail_knee=1.2, vcm=1.35, vdrain=1.4, vfull=1.0, vstep=0.01, steered=0.95)
+# Both plates at the filter's VREF, and one frequency, since the extraction carries no resistance.
+MIM_ARRAY_BENCH = dict(vref=1.35, frequency=1e6)
 
 
 def kit_models() -> Path:
@@ -136,6 +138,36 @@ def build_quad(name: str, out: Path, layout: bool = True) -> None:
         write_layout(quad.layout(params), name, out)
 
 
+def mim_array_netlist(params: mim_array.MimArrayParams) -> str:
+    return render.render("mim_array.sp.j2", name=params.name, params=params.name, ports=mim_array.PORTS,
+                         devices=mim_array.devices(params), model=mim_array.DEVICE, side=params.side_um)
+
+
+def mim_array_bench(cell: str, netlist: Path | None = None, corner: str = "tt", temp: float = 27,
+                    vdd: float = 3.3) -> str:
+    """The MIM array bench as signoff runs it, or with models and netlist of its own when netlist is given."""
+    if netlist is None:
+        return render.render("benches/mim_array.sp.j2", standalone=False, cell=cell, **MIM_ARRAY_BENCH)
+    return render.render("benches/mim_array.sp.j2", standalone=True, models=kit_models(), corner=corner,
+                         netlist=Path(netlist).resolve(), temp=temp, vdd=vdd, cell=cell, **MIM_ARRAY_BENCH)
+
+
+def build_mim_array(out: Path, layout: bool = True, name: str = "prim_mim_array") -> None:
+    params = mim_array.MimArrayParams.load(PARAMS / f"{name}.toml")
+
+    # NETLIST
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "spice" / f"{name}.spice").write_text(mim_array_netlist(params))
+
+    # BENCH
+    (out / "bench").mkdir(parents=True, exist_ok=True)
+    (out / "bench" / "mim_array.sp").write_text(mim_array_bench(name))
+
+    # LAYOUT
+    if layout:
+        write_layout(mim_array.layout(params), name, out)
+
+
 def build_ring_shared(out: Path, layout: bool = True) -> None:
     bank_params = bank.BankParams.load(PARAMS / "prim_bank_n.toml")
     quad_params = quad.QuadParams.load(PARAMS / "prim_quad_n.toml")
@@ -166,6 +198,7 @@ def main(argv=None) -> int:
         build_tg(args.out, layout=args.what == "all")
         build_quad("prim_quad_n", args.out, layout=args.what == "all")
         build_ring_shared(args.out, layout=args.what == "all")
+        build_mim_array(args.out, layout=args.what == "all")
         build_unit(args.out)
     except (bank.ParameterError, CentroidError, magic.MagicError, render.RenderError, ValueError) as error:
         print(f"build: {error}", file=sys.stderr)

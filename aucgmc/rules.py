@@ -67,3 +67,32 @@ MET2_2_SPACE = 140
 MET2_4_ENCLOSURE = 55
 MET2_5_ENCLOSURE_ONE_WAY = 85
 MET2_6_AREA = 67600  # nm2 (0.0676 um2)
+
+# MET3
+MET3_1_WIDTH = 300
+MET3_2_SPACE = 300
+
+# VIA3
+VIA3_1_SIZE = 200
+VIA3_2_SPACE = 200
+VIA3_4_MET3_ENCLOSURE = 60
+VIA3_5_MET3_ENCLOSURE_ONE_WAY = 90
+
+# MET4
+MET4_1_WIDTH = 300
+MET4_2_SPACE = 300
+MET4_3_VIA3_ENCLOSURE = 65
+MET4_5B_WIDE_SPACE = 400  # metal4 wider than 3 um
+
+# CAPM
+# The MIM top plate, Magic's mimcap over metal3, contacted by mimcc, which is via3. The values are
+# those on the cuts; Magic checks the contact rules on its contact regions, which reach via3.4 past
+# the cuts.
+CAPM_1_WIDTH = 1000
+CAPM_2A_SPACE = 840
+CAPM_3_MET3_ENCLOSURE = 140
+CAPM_4_VIA3_ENCLOSURE = 140
+CAPM_5_VIA3_SPACE = 140
+CAPM_8_VIA2_SPACE = 140
+# Magic's figure; the kit's KLayout deck checks 0.5 um
+CAPM_11_UNRELATED_MET3_SPACE = 1340
