@@ -80,3 +80,32 @@ LICON_1B_RES_CONTACT_WIDTH = 190
 LICON_1C_RES_CONTACT_LENGTH = 2000
 LICON_1C_LI_5_RES_HEAD = 2160  # contacted head past the body, licon.1c plus li.5 at both ends
 POLY_9_RES_TO_DIFF = 480  # poly resistor to diffusion or tap, and to other poly
+
+# MET3
+MET3_1_WIDTH = 300
+MET3_2_SPACE = 300
+
+# VIA3
+VIA3_1_SIZE = 200
+VIA3_2_SPACE = 200
+VIA3_4_MET3_ENCLOSURE = 60
+VIA3_5_MET3_ENCLOSURE_ONE_WAY = 90
+
+# MET4
+MET4_1_WIDTH = 300
+MET4_2_SPACE = 300
+MET4_3_VIA3_ENCLOSURE = 65
+MET4_5B_WIDE_SPACE = 400  # metal4 wider than 3 um
+
+# CAPM
+# The MIM top plate, Magic's mimcap over metal3, contacted by mimcc, which is via3. The values are
+# those on the cuts; Magic checks the contact rules on its contact regions, which reach via3.4 past
+# the cuts.
+CAPM_1_WIDTH = 1000
+CAPM_2A_SPACE = 840
+CAPM_3_MET3_ENCLOSURE = 140
+CAPM_4_VIA3_ENCLOSURE = 140
+CAPM_5_VIA3_SPACE = 140
+CAPM_8_VIA2_SPACE = 140
+# Magic's figure; the kit's KLayout deck checks 0.5 um
+CAPM_11_UNRELATED_MET3_SPACE = 1340
