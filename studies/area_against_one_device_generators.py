@@ -17,18 +17,12 @@ sys.path.insert(0, str(ROOT))
 
 from aucgmc import magic, segments  # noqa: E402
 from aucgmc.build import PARAMS  # noqa: E402
-from aucgmc.primitives import bank  # noqa: E402
+from aucgmc.primitives import bank, mim_array, res_array  # noqa: E402
 
 OUT = Path("build/studies/area_against_one_device_generators")
 REPORTS = Path("build/reports")
 MARK = "AREA_STUDY"
 GAP_LIMIT = 400  # Magic internal units (2 um), the spacing the scan starts from and the overlap it stops at
-
-# PLANNED COUNTS
-# Neither test cell has a count in its build report, so these are the counts the cells are planned with.
-RES_LIVE, RES_DUMMIES = 29, 2
-MIM_GRID, MIM_LIVE_GRID = 4, 2
-
 
 class StudyError(RuntimeError):
     pass
@@ -95,12 +89,16 @@ def kinds(reports: Path) -> list[Kind]:
     nfet = Kind("nfet_g5v0d10v5", bank.DEVICE, dict(w=params.finger_width_um, l=params.length_um, nf=1, m=1, guard=1),
                 params.name)
     nfet.count, nfet.origin = bank_count(params)
+    string = res_array.ResArrayParams.load(PARAMS / "prim_res_array.toml")
     res = Kind("res_xhigh_po_0p69", segments.MODEL,
-               dict(w=segments.WIDTH_UM, l=segments.LENGTH_UM, nx=1, m=1, guard=1, hv_guard=1), "prim_res_array",
-               RES_LIVE + RES_DUMMIES, f"planned, {RES_LIVE} live and {RES_DUMMIES} dummy segments")
+               dict(w=string.width_um, l=string.length_um, nx=1, m=1, guard=1, hv_guard=1), string.name,
+               string.segments + 2 * string.dummies,
+               f"{string.segments} live and {2 * string.dummies} dummy segments of {string.name}")
+    plates = mim_array.MimArrayParams.load(PARAMS / "prim_mim_array.toml")
+    slots = plates.slots()
     mim = Kind("cap_mim_m3_1", segments.CAP_MODEL,
-               dict(w=segments.CAP_UNIT_UM, l=segments.CAP_UNIT_UM, nx=1, ny=1, m=1), "prim_mim_array",
-               MIM_GRID ** 2, f"planned, {MIM_GRID} x {MIM_GRID} units with {MIM_LIVE_GRID} x {MIM_LIVE_GRID} live")
+               dict(w=plates.side_um, l=plates.side_um, nx=1, ny=1, m=1), plates.name, len(slots),
+               f"{len(slots)} units of {plates.name}, {sum(slots.values())} live")
     for kind in (res, mim):
         if not (reports / f"{kind.array}.size").is_file():
             kind.origin += f", {kind.array} is not built"

@@ -35,9 +35,8 @@ ring option, because every ring of the library is a thick-oxide tap. With the lo
 cell would be 2.35 x 23.24 um instead of 2.89 x 23.78 um. The MIM cell takes the 1 pF unit (22.21 um
 sides). The MIM generator has no guard ring option, and none is drawn.
 
-Neither prim_res_array nor prim_mim_array is built in this tree, and their build reports carry no
-count. The study therefore uses the planned counts, 29 live segments and 2 dummies, and a 4 x 4 grid
-of units with 2 x 2 live. Both must be checked against the cells when they are built.
+The resistor and MIM counts come from the parameters of prim_res_array (29 live segments and one
+dummy at each end) and prim_mim_array (a 2 x 2 grid of live units in a ring of 12 dummies).
 
 ## Spacing
 
@@ -62,29 +61,27 @@ rows that hold the count exactly with the outline closest to a square.
 
 ## Results
 
-From `python studies/area_against_one_device_generators.py` on this tree after `make views`, which
-also writes the table to build/studies/area_against_one_device_generators/report.md:
+From `python studies/area_against_one_device_generators.py` after `make views`, on the commit that
+merged the resistor and MIM arrays, which also writes the table to
+build/studies/area_against_one_device_generators/report.md:
 
 | Device kind | Count | One-device-generator grid (um2) | Our array (um2) | Ours / generator |
 |---|---|---|---|---|
 | nfet_g5v0d10v5 | 320 | 24810.3 | 15089.8 (prim_bank_n) | 0.608 |
-| res_xhigh_po_0p69 | 31 | 1852.2 | not run (prim_res_array) | not run |
-| cap_mim_m3_1 | 16 | 9357.8 | not run (prim_mim_array) | not run |
+| res_xhigh_po_0p69 | 31 | 1852.2 | 879.9 (prim_res_array) | 0.475 |
+| cap_mim_m3_1 | 16 | 9357.8 | 8660.2 (prim_mim_array) | 0.925 |
 
 Our area is the bounding box of the drawn layers from the build report (build/reports), which is
 the same kind of figure as Magic's box of the generator grid. `signoff run signoff/prims.toml` gives
-prim_bank_n 15192 um2 on the same tree, 0.7 % more, which would put the ratio at 0.612. The
-generator grid's outline includes the p-well margin of its outer cells, about 0.5 % of its area.
-
-The resistor and MIM rows are not run, because prim_res_array and prim_mim_array are not built in
-this tree (their build reports are missing). The study draws their generator grids, marks the
-comparison as not run with the missing file, and exits with status 1. It must be run again when
-both cells are built.
+prim_bank_n 15192 um2, prim_res_array 905 um2 and prim_mim_array 8660 um2, up to 3 % more than the
+build reports. The generator grid's outline includes the p-well margin of its outer cells, about
+0.5 % of its area. When a cell's build report is missing, the study marks its line as not run and
+exits with status 1.
 
 ## What the ratio means
 
-Our NMOS bank takes 61 % of the area of the same fingers drawn one per call. The two sides hold
-different things:
+Our NMOS bank takes 61 % of the area of the same fingers drawn one per call, the resistor string
+48 % and the MIM array 93 %. For the bank the two sides hold different things:
 
 - The generator grid holds only the 320 fingers, each with its own source and drain contacts and
   its own closed ring. Nothing connects them, so the gate line, the drain groups, the sources and
@@ -99,3 +96,10 @@ our bank spends 47.2 um2 per finger with every bus and cascode included. The liv
 fingers, 4720 um2) is 31 % of our bank and 19 % of the generator grid. A generator grid of the 236
 live fingers alone, without dummies, would be about 18300 um2 when scaled by count, and our bank
 would still be at 0.82 of it.
+
+The resistor string saves most, because each generated segment carries its own ring, 0.54 um of
+tap and spacing on every side of a 0.69 um body, while our 31 segments sit 0.48 um apart in one
+ring, linked on metal1 into the string with its taps. The MIM units have no ring on either side, so
+the saving is only the spacing: our plates sit 0.84 um apart on one metal3 sheet (capm.2a), where
+two generated cells need 1.14 um (capm.11, from one cell's plate to the other's separate metal3).
+Our array also straps the live top plates on metal4 and ties the 12 dummies to the bottom plate.
