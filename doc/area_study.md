@@ -97,9 +97,10 @@ fingers, 4720 um2) is 31 % of our bank and 19 % of the generator grid. A generat
 live fingers alone, without dummies, would be about 18300 um2 when scaled by count, and our bank
 would still be at 0.82 of it.
 
-The resistor string saves most, because each generated segment carries its own ring, 0.54 um of
-tap and spacing on every side of a 0.69 um body, while our 31 segments sit 0.48 um apart in one
-ring, linked on metal1 into the string with its taps. The MIM units have no ring on either side, so
-the saving is only the spacing: our plates sit 0.84 um apart on one metal3 sheet (capm.2a), where
-two generated cells need 1.14 um (capm.11, from one cell's plate to the other's separate metal3).
+The resistor string saves most, because each generated segment carries its own ring, so a 0.69 um
+body takes a 2.89 um wide cell, while our 31 segments sit 0.48 um apart in one ring, linked on
+metal1 into the string with its taps. The MIM units have no ring on either side, so the saving is
+the spacing and the plate margins: our plates sit 0.84 um apart on one metal3 sheet (capm.2a),
+while the generated cells, each with a metal3 bottom plate of its own, are 24.07 x 22.61 um for a
+22.21 um plate and sit 1.14 um apart (capm.11).
 Our array also straps the live top plates on metal4 and ties the 12 dummies to the bottom plate.
