@@ -73,18 +73,25 @@ node, and every analysis that solves a DC point fails when node 2 ends more than
 when gm lies outside half to twice K / R1. Such runs are listed below as failed. The false points
 are solver states and not states that the circuit reaches from a supply ramp (the review's start-up
 run from a 10 us ramp at ss_cold settled in about 60 us), but the bench does not yet prove that for
-each failed sample. Three runs stopped instead with an ngspice error, a power out of range (a value
-of 1e218 to 1e266 squared). They are listed as failed as well, and it is not known whether they were
-on the way to a false point.
+each failed sample. In the run below 19 runs ended at a false point. Two of them had no mismatch
+(gm(0) at ss_cold with the segments as simulated, and the DC start of the settled auto-zero run at
+ff_hot and g = 0), and both had solved in the 33d2174 run. No run of this one stopped with an
+ngspice error. The 33d2174 run had three that stopped with a power out of range (a value of 1e218 to
+1e266 squared), and their cause is not known.
 
-Every figure below comes from one run of `python studies/unit_characterisation.py --workers 4` on
-the schematic of commit 33d2174 (build/unit/results.json, tables in build/unit/report.md), unless
-the text names another run. Since 81f6b49, whose run the document gave before, bit 0 of both banks
-is a full leg split by two cascodes with its dump half on the other rail, and the source bank is
-the drawn cell prim_bank_p, whose split cascodes are each two 2.0 x 20 um pfets in series where the
-sink bank has one per side ("NMOS mirror bank", sections "Bit 0" and "PMOS bank"). The mismatch
-draw follows the order of the devices in the netlist, which these changes moved, so a seed does not
-give the same sample as at 81f6b49.
+Every figure below comes from one run of `python studies/unit_characterisation.py --workers 3` on
+the schematic of commit 1c1aac6 (build/unit/results.json, tables in build/unit/report.md), unless
+the text names another run. Since 33d2174, whose run the document gave before, each side of the
+sink bank's bit 0 split has two 2.0 x 20 um cascodes in series instead of one, as the source bank
+already had, because one device per side left the OUT half barely cascoded ("NMOS mirror bank",
+section "Bit 0"). Bit 0 of both banks has been a full leg split by two cascodes since 33d2174, so
+figures quoted from the 81f6b49 run are from before the split. Of the figures without mismatch, Ro
+at g = 127 rose from 0.276 to 0.286 GOhm against the 33d2174 run, and the settled auto-zero runs
+at g = 127 moved by up to 12 % (section "Auto-zero settling"). The current-step time constants
+moved by less than 1 %, and gm, the hold sweep, Cpar and the supply are unchanged in their printed
+digits, apart from gm(0) at ss_cold, which failed. The change added devices to the netlist, and the
+mismatch draw follows their order, so a seed does not give the same sample as at 33d2174 and seed
+numbers do not compare between the runs.
 
 ## Results
 
@@ -97,24 +104,30 @@ figure is the inverting sense of the filter.
 |---|---|---|---|---|---|---|
 | tt | as simulated | 0.6754 | 1.276 | 1.868 | 1.0018 | -1.19 |
 | tt | scaled | 0.6787 | 1.282 | 1.877 | 1.0018 | -1.16 |
-| ss_cold | as simulated | 0.5876 | 1.110 | 1.625 | 1.0021 | 0.16 |
+| ss_cold | as simulated | failed | 1.110 | 1.625 | 1.0021 | 0.16 |
 | ss_cold | scaled | 0.4979 | 0.9405 | 1.377 | 1.0030 | -0.93 |
 | ff_hot | as simulated | 0.7942 | 1.500 | 2.198 | 1.0009 | 0.91 |
 | ff_hot | scaled | 0.998 | 1.885 | 2.761 | 1.0006 | 3.54 |
 
 K / R1 is the hand value with R1 taken from the model card for 54 segments at the corner. The mirror
-ratio error against it is at most 0.3 % at g = 0 and 64 and 0.35 % at g = 127.
+ratio error against it is at most 0.3 % at g = 0 and 64 and 0.35 % at g = 127. gm(0) at ss_cold with
+the segments as simulated ended at a false DC point with node 2 at 3.28 V. The 33d2174 run read
+0.5876 uS there.
 
 ### Raw offset, auto-zero off
 
 Thirty samples at g = 64, hold node at VREF, INP = INN, output current referred to the input by the
-corner's gm (ff_hot with scaled segments). One sample at each corner is left out, ff_hot seed 5 as
-a false DC point with node 2 at 5.2 V and tt seed 16 for the ngspice error above.
+corner's gm (ff_hot with scaled segments). Three samples at tt are left out as false DC points
+(seeds 1, 5 and 14, with node 2 at -0.62, 2.95 and -0.55 V), and every ff_hot sample solved.
 
 | Corner | Samples | Mean (mV) | Sigma (mV) | Largest (mV) | 3 sigma of the output current (nA) |
 |---|---|---|---|---|---|
-| tt | 29 | -1.76 | 30.9 | -54.8 | 118 |
-| ff_hot | 29 | 4.03 | 25.6 | 54.3 | 145 |
+| tt | 27 | 0.55 | 28.2 | 69.7 | 108 |
+| ff_hot | 30 | 1.96 | 22.7 | 54.5 | 128 |
+
+Both sigmas are lower than in the 33d2174 run (30.9 and 25.6 mV). At g = 64 bit 0 is clear and its
+OUT half carries no current, so the change of the sink bank does not enter these figures, and the
+difference is that of another draw.
 
 ### Auxiliary current against the hold node (DR7)
 
@@ -124,15 +137,15 @@ above.
 
 | Corner | Segments | Zero at a- (V) | I_out at a- = 0 (nA) | I_out at a- = VDD (nA) | gma (uS) | gma / gm1 | False points dropped |
 |---|---|---|---|---|---|---|---|
-| tt | as simulated | 1.346 | 165 | -203 | 0.307 | 0.24 | 1 |
-| tt | scaled | 1.346 | 165 | -204 | 0.307 | 0.24 | 0 |
-| ss_cold | as simulated | 1.351 | 121 | -144 | 0.321 | 0.29 | 1 |
-| ss_cold | scaled | 1.347 | 107 | -123 | 0.324 | 0.34 | 0 |
+| tt | as simulated | 1.346 | 165 | -203 | 0.307 | 0.24 | 0 |
+| tt | scaled | 1.346 | 165 | -204 | 0.307 | 0.24 | 1 |
+| ss_cold | as simulated | 1.351 | 121 | -144 | 0.321 | 0.29 | 0 |
+| ss_cold | scaled | 1.347 | 107 | -123 | 0.324 | 0.34 | 1 |
 | ff_hot | as simulated | 1.353 | 215 | -268 | 0.305 | 0.20 | 0 |
-| ff_hot | scaled | 1.363 | 231 | -337 | 0.270 | 0.14 | 3 |
+| ff_hot | scaled | 1.363 | 231 | -337 | 0.270 | 0.14 | 0 |
 
 The current keeps its correcting sense at both ends at every corner. At tt and ff_hot both ends
-exceed the 3 sigma spread (118 and 145 nA) with either form of the segments. The spread was not
+exceed the 3 sigma spread (108 and 128 nA) with either form of the segments. The spread was not
 measured at ss_cold, where the ends are 107 and 123 nA with scaled segments.
 
 ### Offset after auto-zero
@@ -144,24 +157,28 @@ the pingpong bench.
 
 | Corner | Code | Nominal (mV) | Samples | Worst sample (mV) | Raw offset of the worst raw sample (mV) | Lowest hold voltage (V) |
 |---|---|---|---|---|---|---|
-| tt | 64 | -0.008 | 9 of 10 | -0.128 | -49.1 | 1.207 |
-| tt | 127 | -0.009 | 8 of 10 | -0.155 | -51.8 | 1.201 |
-| ss_cold | 64 | -0.002 | 9 of 10 | -0.133 | -57.3 | 1.213 |
-| ss_cold | 127 | 0.001 | 9 of 10 | -0.155 | -59.5 | 1.209 |
-| ff_hot | 64 | 0.012 | 7 of 10 | -0.226 | -33.6 | 1.173 |
-| ff_hot | 127 | failed | 8 of 10 | -0.232 | 25.2 | 1.198 |
-| ss_cold_4v2 | 64 | failed | 9 of 10 | -0.296 | -76.3 | 1.180 |
-| ss_cold_4v2 | 127 | -0.312 | 10 of 10 | -1.453 | -79.6 | 1.175 |
+| tt | 64 | -0.008 | 6 of 10 | -0.085 | -28.3 | 1.257 |
+| tt | 127 | -0.009 | 9 of 10 | -0.174 | -46.9 | 1.206 |
+| ss_cold | 64 | -0.002 | 9 of 10 | -0.171 | -49.9 | 1.220 |
+| ss_cold | 127 | 0.001 | 10 of 10 | -0.177 | -50.7 | 1.219 |
+| ff_hot | 64 | 0.012 | 8 of 10 | -0.177 | -21.0 | 1.218 |
+| ff_hot | 127 | 0.008 | 7 of 10 | -0.150 | 16.4 | 1.245 |
+| ss_cold_4v2 | 64 | failed | 9 of 10 | -0.315 | -65.1 | 1.194 |
+| ss_cold_4v2 | 127 | -0.311 | 9 of 10 | -0.887 | -50.8 | 1.231 |
 
-The samples not counted were false DC points, apart from ss_cold seed 9 at g = 127 and ss_cold_4v2
-seed 2 at g = 64, which stopped with the ngspice error. Both failed nominal runs were false points,
-and the one at ff_hot and g = 127 was caught by its gm of 1.48 mS against 2.76 uS. Where the nominal
-run failed, the row still gives the samples that did not.
+Every sample not counted was a false DC point. Two of them, ff_hot seed 8 and ss_cold_4v2 seed 1,
+both at g = 127, had node 2 at INN and were caught by their gm (-208 uS and 55.6 uS against 2.76
+and 1.62 uS). The one failed nominal run, ss_cold_4v2 at g = 64, left node 2 at -0.48 V, as it did
+in the 33d2174 run. Where the nominal run failed, the row still gives the samples that did not.
 
-At the crossing ss_cold_4v2 (ss, 4.2 V, -40 C), two of the ten seeds at g = 127 are over the 1 mV
-limit of the offset rows. Seed 3 leaves -1.45 mV from a raw offset of -80 mV, and seed 5 leaves
--1.19 mV from -51 mV. Seed 1 comes close at -0.95 mV. At that corner the output resistance of the
-sink bank is lowest (U1 and U3 in "Design review").
+At the crossing ss_cold_4v2 (ss, 4.2 V, -40 C), no counted sample at g = 127 is over the 1 mV limit
+of the offset rows, where two of ten were in the 33d2174 run (-1.45 and -1.19 mV). Seed 3 comes
+closest, leaving -0.89 mV from a raw offset of -51 mV, and seed 5 leaves -0.81 mV from -40 mV. A
+straight line through the nine samples gives 18 uV of residual per mV of raw offset, against 19 uV
+in the 33d2174 run, so the margin comes mostly from this draw, whose raw offsets at g = 127 reach
+-51 mV against -80 mV. A sample whose raw offset is more negative than about -52 mV would still
+leave more than 1 mV, and the 3 sigma raw offset at tt is 85 mV. At that corner the output
+resistance of the sink bank is lowest (U1 and U3 in "Design review").
 
 ### Auto-zero settling
 
@@ -171,21 +188,24 @@ gives, with the unit output at VREF - 0.52 V when S1 closes at 1 us. "Empty" hol
 
 | Corner | Code | Start | Final hold (V) | Settles (us) | Time constant (us) | Largest excursion (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0 | settled | 1.3455 | 0 | | 1.00 |
+| tt | 0 | settled | 1.3455 | 0 | | 0.97 |
 | tt | 0 | empty | 1.3455 | 170 | 16.0 | |
-| tt | 127 | settled | 1.3456 | 3.8 | | 2.3 |
-| tt | 127 | empty | 1.3456 | 55.4 | 5.5 | |
-| ss_cold | 0 | settled | 1.3496 | 0 | | 0.95 |
+| tt | 127 | settled | 1.3455 | 3.9 | | 2.0 |
+| tt | 127 | empty | 1.3455 | 55.9 | 5.5 | |
+| ss_cold | 0 | settled | 1.3496 | 0 | | 0.94 |
 | ss_cold | 0 | empty | 1.3496 | 217 | 22.9 | |
-| ss_cold | 127 | settled | 1.3534 | 4.1 | | 2.1 |
-| ss_cold | 127 | empty | 1.3534 | 71.0 | 8.1 | |
-| ff_hot | 0 | settled | 1.3521 | 0.35 | | 1.03 |
+| ss_cold | 127 | settled | 1.3534 | 4.2 | | 1.9 |
+| ss_cold | 127 | empty | 1.3534 | 71.9 | 8.1 | |
+| ff_hot | 0 | settled | failed | | | |
 | ff_hot | 0 | empty | 1.3521 | 145 | 13.4 | |
-| ff_hot | 127 | settled | 1.3491 | 4.3 | | 2.7 |
-| ff_hot | 127 | empty | 1.3491 | 47.6 | 4.3 | |
+| ff_hot | 127 | settled | 1.3490 | 4.6 | | 2.4 |
+| ff_hot | 127 | empty | 1.3490 | 48.0 | 4.3 | |
 
-Every case settles inside one 0.5 ms half period. At g = 0 and ss_cold the loop's time constant is
-22.9 us, so a half period holds 22 of them.
+The settled start at ff_hot and g = 0 failed because the DC solution that sets its start ended at a
+false point with node 2 at 5.2 V. In the 33d2174 run that case settled in 0.35 us. At g = 127 the
+settled starts take 3.9 to 4.6 us with a largest excursion of 1.9 to 2.4 mV, against 3.8 to 4.3 us
+and 2.1 to 2.7 mV in the 33d2174 run. Every case that ran settles inside one 0.5 ms half period. At
+g = 0 and ss_cold the loop's time constant is 22.9 us, so a half period holds 22 of them.
 
 ### Current step when node r joins node 2 (DR2)
 
@@ -194,17 +214,17 @@ close to the 0.68 uA that a hand-over carries at b = 0). At 1 us node r moves fr
 
 | Corner | Sense | Output step (nA) | Time constant (ns) | Settles to 1 % (us) |
 |---|---|---|---|---|
-| tt | sinking | -638 | 763 | 4.55 |
-| tt | sourcing | 637 | 961 | 5.41 |
+| tt | sinking | -638 | 761 | 4.55 |
+| tt | sourcing | 637 | 960 | 5.41 |
 | ss_cold | sinking | -556 | 954 | 5.43 |
-| ss_cold | sourcing | 554 | 1363 | 7.15 |
-| ff_hot | sinking | -751 | 591 | 3.79 |
-| ff_hot | sourcing | 750 | 670 | 4.18 |
+| ss_cold | sourcing | 554 | 1364 | 7.15 |
+| ff_hot | sinking | -751 | 586 | 3.79 |
+| ff_hot | sourcing | 750 | 668 | 4.18 |
 
 The sink-bank gate line is driven by M4, whose gm (two devices) reads 76, 88 and 65 uS at tt,
 ss_cold and ff_hot in the supply runs. With the 12.0 pF that the first bank measured after
 extraction ("NMOS mirror bank", section "Sizes"), the line's pole is gm4 / (2 pi 12.0 pF) = 1.0, 1.2
-and 0.86 MHz. The loop's own 1 / (2 pi tau) is 117 to 270 kHz, so the pole lies 4.8 to 6.1 times
+and 0.86 MHz. The loop's own 1 / (2 pi tau) is 117 to 272 kHz, so the pole lies 4.8 to 6.1 times
 above it at tt, 7.0 to 10 times at ss_cold and only 3.2 to 3.6 times at ff_hot.
 
 ### Output resistance and Cpar
@@ -212,12 +232,16 @@ above it at tt, 7.0 to 10 times at ss_cold and only 3.2 to 3.6 times at ff_hot.
 | Figure | Run | Value |
 |---|---|---|
 | Ro of both banks, g = 64 | ff_hot, scaled, OUT at VREF -+ 0.1 V | 0.442 GOhm |
-| Ro of both banks, g = 127 | same | 0.276 GOhm |
+| Ro of both banks, g = 127 | same | 0.286 GOhm |
 | Cpar of the unit output, S1 and S_out open | tt / ss_cold / ff_hot, AC at 100 kHz, output at VREF - 0.5 V | 14.2 / 13.2 / 19.2 fF |
 
-Ro at g = 127 fell from the 0.319 GOhm of the 81f6b49 run, while g = 64, where bit 0 is clear, is
-unchanged. Cpar comes from the schematic devices alone (bank cascode drains and the two switches),
-and it rose by 1.0 fF at every corner against the 81f6b49 run. The wiring comes with the layout.
+Ro at g = 127 rose to 0.286 GOhm from the 0.276 GOhm of the 33d2174 run, which had one cascode per
+side of the sink bank's split, but it is still about 10 % below the 0.319 GOhm of the 81f6b49 run,
+before bit 0 was split. The gain of 4 % is smaller than the sink bank's own 7 % at ff_hot ("NMOS
+mirror bank", section "Bit 0") because the source bank, unchanged, is in parallel. g = 64, where
+bit 0 is clear, is unchanged. Cpar comes from the schematic devices alone (bank cascode drains and
+the two switches). It is as in the 33d2174 run, 1.0 fF above the 81f6b49 run at every corner, and
+the wiring comes with the layout.
 
 ### Supply at g = 127
 
@@ -245,7 +269,7 @@ items add up to the whole VDD current within 0.16 uA at tt. That is 0.04 uA more
 
 ### Switches
 
-From `python studies/switch_ron.py` at commit 81f6b49, whose switches 33d2174 keeps, worst Ron over
+From `python studies/switch_ron.py` at commit 81f6b49, whose switches 1c1aac6 keeps, worst Ron over
 each switch's range against its rule.
 
 | Switch | W/L (um), both devices | ss_cold | tt | ff_hot | Rule (ss_cold / tt / ff_hot) |
@@ -291,7 +315,7 @@ raised to keep the line's pole at twice the crossover at ss_cold. None of these 
 
 | Term | Plan | Now |
 |---|---|---|
-| charge sharing, Cpar / (C + Cpar) dV | 3.8 mV with Cpar = 0.1 pF | Cpar of the devices 13 to 19 fF, the wiring not known until layout; hold voltages lie within 0.18 V of VREF at every measured sample, so dV stays near the plan's 0.7 V |
+| charge sharing, Cpar / (C + Cpar) dV | 3.8 mV with Cpar = 0.1 pF | Cpar of the devices 13 to 19 fF, the wiring not known until layout; hold voltages lie within 0.16 V of VREF at every measured sample, so dV stays near the plan's 0.7 V |
 | crossover residual at step 3 | 1.4 mV from 32 ns responses | 6 mV at tt and 10 mV at ss_cold (estimate below) |
 | switch charge into OUT | 0.2 mV | not measured |
 
@@ -299,7 +323,7 @@ The crossover residual is the charge that OUT misses while one unit's current ri
 falls, I (tau_falling - tau_rising) for two first-order responses. The incoming unit and the
 outgoing unit move in opposite senses, so their time constants are the two rows of one corner in the
 current-step table. With 0.64 uA at tt the difference of 0.20 us gives 0.13 pC, 6.1 mV on 21 pF.
-With 0.55 uA at ss_cold the difference of 0.41 us gives 0.23 pC, 9.6 mV on 23.5 pF (C at cap high
+With 0.555 uA at ss_cold the difference of 0.41 us gives 0.23 pC, 9.7 mV on 23.5 pF (C at cap high
 and the load). At ff_hot, now that both senses ran, 0.75 uA and a difference of 0.08 us give
 0.06 pC, about half of the tt charge. The estimate alone reaches the limit at ss_cold, so the glitch rows
 will fail unless the two senses are made to settle alike or the loop is made faster. The asymmetry
@@ -314,14 +338,17 @@ in 7.2 us.
 
 | Term | Plan | Now |
 |---|---|---|
-| output resistance and finite auto-zero gain, static | 0.22 mV | at most 0.23 mV over 7 to 9 samples at tt, ss_cold and ff_hot; -1.45 and -1.19 mV (seeds 3 and 5, g = 127) at the ss_cold_4v2 crossing |
-| raw offset to cancel, 3 sigma at 4.2 V | 70 mV | 3 sigma of 93 mV at tt and 77 mV at ff_hot (sigma 31 and 26 mV over 29 samples); largest sample -80 mV at ss_cold_4v2 |
+| output resistance and finite auto-zero gain, static | 0.22 mV | at most 0.18 mV over 6 to 10 samples at tt, ss_cold and ff_hot, and at most 0.89 mV (seed 3, g = 127, 9 samples) at the ss_cold_4v2 crossing |
+| raw offset to cancel, 3 sigma at 4.2 V | 70 mV | 3 sigma of 85 mV at tt and 68 mV at ff_hot (sigma 28 and 23 mV over 27 and 30 samples), largest sample 70 mV at tt |
 | S1 injection, R1 against R1', hold droop | 0.14 mV | not measured, they need the pingpong bench |
 
-The raw offset is larger than planned because the source bank and the node 2 source add their own
-spread to the sink bank's. The aux range still covers it at tt and ff_hot (full steer at least 165
-and 215 nA against a 3 sigma of 118 and 145 nA), and the hold voltage stayed within 0.18 V of VREF
-in every sample.
+The raw offset at tt is larger than planned because the source bank and the node 2 source add
+their own spread to the sink bank's. At ff_hot it is now inside the plan's line, but the 33d2174
+draw gave 77 mV there, so the line is not shown to be met. The static residual at tt, ss_cold and
+ff_hot is under the plan's 0.22 mV in this draw, where the 33d2174 run reached 0.23 mV, and the
+ss_cold_4v2 crossing is four times that line. The aux range still covers the raw offset at tt and
+ff_hot (full steer at least 165 and 215 nA against a 3 sigma of 108 and 128 nA), and the hold
+voltage stayed within 0.16 V of VREF in every sample.
 
 ### Gain at mid-scale (limit 10 V/V within 5 %)
 
@@ -353,6 +380,6 @@ with the linearity and pingpong benches.
 - No layout of the unit, as the issue says. Both banks are drawn cells, simulated here on their
   schematics, and the node 2 source is a schematic only.
 - The false DC points listed above are not yet replaced by a start from a supply ramp, and the
-  three runs that stopped with an ngspice error are not yet explained.
+  three runs of the 33d2174 run that stopped with an ngspice error are not explained.
 - The ss_cold corner of Ro, the switch-charge and hold-droop terms, and the crossings other than
   ss_cold_4v2 were not part of this run.
