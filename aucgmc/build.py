@@ -29,6 +29,18 @@ def kit_models() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"), "libs.tech/combined/sky130.lib.spice")
 
 
+def write_views(out: Path, name: str, netlist: str, bench: tuple[str, str] | None = None,
+                cell: magic.Layout | None = None) -> None:
+    """The netlist, the bench deck (its name and text) and the layout of one cell under out."""
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "spice" / f"{name}.spice").write_text(netlist)
+    if bench is not None:
+        (out / "bench").mkdir(parents=True, exist_ok=True)
+        (out / "bench" / f"{bench[0]}.sp").write_text(bench[1])
+    if cell is not None:
+        write_layout(cell, name, out)
+
+
 def write_layout(cell: magic.Layout, name: str, out: Path) -> None:
     """Magic writes the cell's .mag and GDS, and the size report gives its bounding box."""
     mag_dir, gds = out / "mag", out / "gds" / f"{name}.gds"
@@ -80,18 +92,9 @@ def quad_bench(cell: str, params: quad.QuadParams, netlist: Path | None = None, 
 
 def build_bank(name: str, out: Path, layout: bool = True, polarity: str = "n") -> None:
     params = bank.BankParams.load(PARAMS / f"{name}.toml")
-
-    # NETLIST
-    (out / "spice").mkdir(parents=True, exist_ok=True)
-    (out / "spice" / f"{name}.spice").write_text(bank_netlist(params, polarity))
-
-    # BENCH
-    (out / "bench").mkdir(parents=True, exist_ok=True)
-    (out / "bench" / f"{BANK_BENCHES[polarity]}.sp").write_text(bank_bench(name, polarity=polarity))
-
-    # LAYOUT
-    if layout:
-        write_layout(bank.layout(params, polarity), name, out)
+    write_views(out, name, bank_netlist(params, polarity),
+                (BANK_BENCHES[polarity], bank_bench(name, polarity=polarity)),
+                bank.layout(params, polarity) if layout else None)
 
 
 def tg_netlist(params: tg.TgParams, name: str | None = None) -> str:
@@ -110,34 +113,13 @@ def tg_bench(cell: str, netlist: Path | None = None, corner: str = "tt", temp: f
 
 def build_tg(out: Path, layout: bool = True, name: str = "prim_tg") -> None:
     params = tg.TgParams.load(PARAMS / f"{name}.toml")
-
-    # NETLIST
-    (out / "spice").mkdir(parents=True, exist_ok=True)
-    (out / "spice" / f"{name}.spice").write_text(tg_netlist(params))
-
-    # BENCH
-    (out / "bench").mkdir(parents=True, exist_ok=True)
-    (out / "bench" / "tg.sp").write_text(tg_bench(name))
-
-    # LAYOUT
-    if layout:
-        write_layout(tg.layout(params), name, out)
+    write_views(out, name, tg_netlist(params), ("tg", tg_bench(name)), tg.layout(params) if layout else None)
 
 
 def build_quad(name: str, out: Path, layout: bool = True) -> None:
     params = quad.QuadParams.load(PARAMS / f"{name}.toml")
-
-    # NETLIST
-    (out / "spice").mkdir(parents=True, exist_ok=True)
-    (out / "spice" / f"{name}.spice").write_text(quad_netlist(params))
-
-    # BENCH
-    (out / "bench").mkdir(parents=True, exist_ok=True)
-    (out / "bench" / "quad.sp").write_text(quad_bench(name, params))
-
-    # LAYOUT
-    if layout:
-        write_layout(quad.layout(params), name, out)
+    write_views(out, name, quad_netlist(params), ("quad", quad_bench(name, params)),
+                quad.layout(params) if layout else None)
 
 
 def res_array_netlist(params: res_array.ResArrayParams) -> str:
@@ -161,18 +143,8 @@ def res_array_bench(cell: str, params: res_array.ResArrayParams, netlist: Path |
 
 def build_res_array(out: Path, layout: bool = True, name: str = "prim_res_array") -> None:
     params = res_array.ResArrayParams.load(PARAMS / f"{name}.toml")
-
-    # NETLIST
-    (out / "spice").mkdir(parents=True, exist_ok=True)
-    (out / "spice" / f"{name}.spice").write_text(res_array_netlist(params))
-
-    # BENCH
-    (out / "bench").mkdir(parents=True, exist_ok=True)
-    (out / "bench" / "res_array.sp").write_text(res_array_bench(name, params))
-
-    # LAYOUT
-    if layout:
-        write_layout(res_array.layout(params), name, out)
+    write_views(out, name, res_array_netlist(params), ("res_array", res_array_bench(name, params)),
+                res_array.layout(params) if layout else None)
 
 
 def mim_array_netlist(params: mim_array.MimArrayParams) -> str:
@@ -191,37 +163,23 @@ def mim_array_bench(cell: str, netlist: Path | None = None, corner: str = "tt", 
 
 def build_mim_array(out: Path, layout: bool = True, name: str = "prim_mim_array") -> None:
     params = mim_array.MimArrayParams.load(PARAMS / f"{name}.toml")
-
-    # NETLIST
-    (out / "spice").mkdir(parents=True, exist_ok=True)
-    (out / "spice" / f"{name}.spice").write_text(mim_array_netlist(params))
-
-    # BENCH
-    (out / "bench").mkdir(parents=True, exist_ok=True)
-    (out / "bench" / "mim_array.sp").write_text(mim_array_bench(name))
-
-    # LAYOUT
-    if layout:
-        write_layout(mim_array.layout(params), name, out)
+    write_views(out, name, mim_array_netlist(params), ("mim_array", mim_array_bench(name)),
+                mim_array.layout(params) if layout else None)
 
 
 def build_ring_shared(out: Path, layout: bool = True) -> None:
     bank_params = bank.BankParams.load(PARAMS / "prim_bank_n.toml")
     quad_params = quad.QuadParams.load(PARAMS / "prim_quad_n.toml")
-    name = ring_shared.NAME
-    (out / "spice").mkdir(parents=True, exist_ok=True)
-    (out / "spice" / f"{name}.spice").write_text(render.render(
-        "ring_shared.sp.j2", name=name, bank=bank_params.name, quad=quad_params.name, ports=ring_shared.PORTS,
-        devices=ring_shared.devices(bank_params, quad_params), model=bank.DEVICE))
-    if layout:
-        write_layout(ring_shared.layout(bank_params, quad_params), name, out)
+    netlist = render.render("ring_shared.sp.j2", name=ring_shared.NAME, bank=bank_params.name, quad=quad_params.name,
+                            ports=ring_shared.PORTS, devices=ring_shared.devices(bank_params, quad_params),
+                            model=bank.DEVICE)
+    write_views(out, ring_shared.NAME, netlist, cell=ring_shared.layout(bank_params, quad_params) if layout else None)
 
 
 def build_unit(out: Path) -> None:
     from aucgmc import unit
 
-    (out / "spice").mkdir(parents=True, exist_ok=True)
-    (out / "spice" / f"{unit.NAME}.spice").write_text(unit.netlist())
+    write_views(out, unit.NAME, unit.netlist())
 
 
 def main(argv=None) -> int:
