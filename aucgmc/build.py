@@ -59,6 +59,16 @@ def bank_netlist(params: bank.BankParams, polarity: str = "n", name: str | None 
                          rail=bank.RAILS[polarity])
 
 
+def render_bench(template: str, netlist: Path | None, corner: str, temp: float, vdd: float | None,
+                 **values) -> str:
+    """A bench deck as signoff runs it, or with models and netlist of its own when netlist is given."""
+    if netlist is None:
+        return render.render(f"benches/{template}", standalone=False, **values)
+    own = dict(vdd=vdd) if vdd is not None else {}
+    return render.render(f"benches/{template}", standalone=True, models=kit_models(), corner=corner,
+                         netlist=Path(netlist).resolve(), temp=temp, **own, **values)
+
+
 def bank_bench(cell: str, netlist: Path | None = None, corner: str = "tt", temp: float = 27, vdd: float = 3.3,
                polarity: str = "n") -> str:
     """The bank bench as signoff runs it, or with models and netlist of its own when netlist is given."""
@@ -66,10 +76,7 @@ def bank_bench(cell: str, netlist: Path | None = None, corner: str = "tt", temp:
         raise ValueError(f"bank polarity is n or p, not {polarity!r}")
     common = dict(cell=cell, polarity=polarity, bench=BANK_BENCHES[polarity], vcas=BANK_CASCODE_BIAS[polarity],
                   **BANK_BENCH)
-    if netlist is None:
-        return render.render("benches/bank.sp.j2", standalone=False, **common)
-    return render.render("benches/bank.sp.j2", standalone=True, models=kit_models(), corner=corner,
-                         netlist=Path(netlist).resolve(), temp=temp, vdd=vdd, **common)
+    return render_bench("bank.sp.j2", netlist, corner, temp, vdd, **common)
 
 
 def quad_netlist(params: quad.QuadParams) -> str:
@@ -84,10 +91,7 @@ def quad_bench(cell: str, params: quad.QuadParams, netlist: Path | None = None, 
     Its tail diode is one tail unit of params.
     """
     diode = dict(model=quad.DEVICE, w=params.tail_width_um, l=params.tail_length_um)
-    if netlist is None:
-        return render.render("benches/quad.sp.j2", cell=cell, diode=diode, standalone=False, **QUAD_BENCH)
-    return render.render("benches/quad.sp.j2", cell=cell, diode=diode, standalone=True, models=kit_models(),
-                         corner=corner, netlist=Path(netlist).resolve(), temp=temp, vdd=vdd, **QUAD_BENCH)
+    return render_bench("quad.sp.j2", netlist, corner, temp, vdd, cell=cell, diode=diode, **QUAD_BENCH)
 
 
 def build_bank(name: str, out: Path, layout: bool = True, polarity: str = "n") -> None:
@@ -105,10 +109,7 @@ def tg_netlist(params: tg.TgParams, name: str | None = None) -> str:
 def tg_bench(cell: str, netlist: Path | None = None, corner: str = "tt", temp: float = 27, vdd: float = 3.3) -> str:
     """The transmission gate bench as signoff runs it, or with models and netlist of its own when netlist
     is given."""
-    if netlist is None:
-        return render.render("benches/tg.sp.j2", standalone=False, cell=cell, **TG_BENCH)
-    return render.render("benches/tg.sp.j2", standalone=True, models=kit_models(), corner=corner,
-                         netlist=Path(netlist).resolve(), temp=temp, vdd=vdd, cell=cell, **TG_BENCH)
+    return render_bench("tg.sp.j2", netlist, corner, temp, vdd, cell=cell, **TG_BENCH)
 
 
 def build_tg(out: Path, layout: bool = True, name: str = "prim_tg") -> None:
@@ -135,10 +136,7 @@ def res_array_bench(cell: str, params: res_array.ResArrayParams, netlist: Path |
     nodes = ["0" if port == res_array.SUB else port.lower() for port in params.ports()]
     taps = [(tap, params.segments - position) for tap, position in params.ordered_taps()]
     common = dict(cell=cell, nodes=nodes, taps=taps, segments=params.segments, **RES_ARRAY_BENCH)
-    if netlist is None:
-        return render.render("benches/res_array.sp.j2", standalone=False, **common)
-    return render.render("benches/res_array.sp.j2", standalone=True, models=kit_models(), corner=corner,
-                         netlist=Path(netlist).resolve(), temp=temp, **common)
+    return render_bench("res_array.sp.j2", netlist, corner, temp, None, **common)
 
 
 def build_res_array(out: Path, layout: bool = True, name: str = "prim_res_array") -> None:
@@ -155,10 +153,7 @@ def mim_array_netlist(params: mim_array.MimArrayParams) -> str:
 def mim_array_bench(cell: str, netlist: Path | None = None, corner: str = "tt", temp: float = 27,
                     vdd: float = 3.3) -> str:
     """The MIM array bench as signoff runs it, or with models and netlist of its own when netlist is given."""
-    if netlist is None:
-        return render.render("benches/mim_array.sp.j2", standalone=False, cell=cell, **MIM_ARRAY_BENCH)
-    return render.render("benches/mim_array.sp.j2", standalone=True, models=kit_models(), corner=corner,
-                         netlist=Path(netlist).resolve(), temp=temp, vdd=vdd, cell=cell, **MIM_ARRAY_BENCH)
+    return render_bench("mim_array.sp.j2", netlist, corner, temp, vdd, cell=cell, **MIM_ARRAY_BENCH)
 
 
 def build_mim_array(out: Path, layout: bool = True, name: str = "prim_mim_array") -> None:
