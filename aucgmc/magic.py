@@ -45,6 +45,14 @@ class Layout:
     def label(self, text: str, layer: str, rect: Rect, port: bool = True):
         self.labels.append(Label(text, layer, rect, port))
 
+    def place(self, other: "Layout", dx: int = 0, dy: int = 0) -> None:
+        """Copy every paint and label of other into this layout, moved by dx and dy."""
+        move = lambda rect: Rect(rect.x1 + dx, rect.y1 + dy, rect.x2 + dx, rect.y2 + dy)
+        for layer, rect in other.paints:
+            self.paint(layer, move(rect))
+        for label in other.labels:
+            self.label(label.text, label.layer, move(label.rect), label.port)
+
     def bbox(self) -> Rect:
         rects = [rect for _, rect in self.paints]
         if not rects:

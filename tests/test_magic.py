@@ -109,3 +109,17 @@ def test_kit_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(MagicError, match="magicrc is missing"):
         magic.run(script, tmp_path / "run", [mag])
+
+
+def test_place_moves_paints_and_labels_of_the_other_layout():
+    from aucgmc.geometry import Rect
+    from aucgmc.magic import Layout
+
+    part = Layout("part")
+    part.paint("metal1", Rect(0, 0, 100, 200))
+    part.label("A", "metal1", Rect(10, 20, 30, 40))
+    whole = Layout("whole")
+    whole.place(part, 1000, -50)
+    assert whole.paints == [("metal1", Rect(1000, -50, 1100, 150))]
+    assert [(label.text, label.rect) for label in whole.labels] == [("A", Rect(1010, -30, 1030, -10))]
+    assert part.paints == [("metal1", Rect(0, 0, 100, 200))]

@@ -11,7 +11,6 @@ from aucgmc.primitives.mos_array import PAD_HALF, Row, Segment, VIA, VIA_EXTRA
 
 ROW_SPACE = 300  # between one row's top and the next row's tap stripe, past poly.2 and li.3
 BUS_SPACE = 800  # from the last diffusion to the first metal2 bus
-RING_SPACE = 500  # from everything drawn to the ring's tap, past difftap.15b
 # A row-end dummy only has to give the outer cell the same poly and diffusion edge within a few um,
 # so it is short instead of a full 20 um finger.
 END_DUMMY = 2000
@@ -281,7 +280,7 @@ def draw(params: BankParams, polarity: str = "n") -> tuple[Layout, guard_ring.En
     for stripe in stripes:
         content = content.union(Rect(content.x1, stripe, content.x2, stripe + mos_array.TAP_STRIPE))
     runs = [(part.tracks[rail], True, True) for part in drawn]
-    return cell, guard_ring.Enclosed(content.grow(RING_SPACE), runs, stripes)
+    return cell, guard_ring.Enclosed(content.grow(guard_ring.SPACE), runs, stripes)
 
 
 def layout(params: BankParams, polarity: str = "n") -> Layout:

@@ -10,6 +10,7 @@ PITCH = 400  # one licon and one mcon every 0.4 um along the ring
 END = 60  # li and metal1 stop this far inside the tap's outer corner
 CORNER = 100  # cuts keep this far from the inner corner, so the two bars' cuts stay 0.19 um apart (mcon.2)
 NWELL = r.DIFFTAP_19_NWELL_MV_NTAP_ENCLOSURE
+SPACE = 500  # from everything drawn inside to the ring's tap, past difftap.15b and poly.9
 
 # TAP OF EACH DEVICE POLARITY
 # p+ tap and its contact around nfets, n+ tap in the n-well around pfets

@@ -6,7 +6,7 @@ from aucgmc import rules as r
 from aucgmc.geometry import Rect, nm, snap
 from aucgmc.magic import Layout
 from aucgmc.primitives import guard_ring, mos_array, parameters
-from aucgmc.primitives.bank import BUS_SPACE, END_DUMMY, RING_SPACE, ROW_SPACE
+from aucgmc.primitives.bank import BUS_SPACE, END_DUMMY, ROW_SPACE
 from aucgmc.primitives.centroid import place
 from aucgmc.primitives.mos_array import PAD_HALF, LayoutError, Row, Segment, VIA, VIA_EXTRA
 
@@ -289,7 +289,7 @@ def _draw(params: QuadParams) -> tuple[Layout, dict, guard_ring.Enclosed]:
     runs = [(part.tracks["VSS"], True, True) for part in drawn if "VSS" in part.tracks]
     for row in pads + [tail_pads]:
         runs += [(row[0][2], True, False), (row[-1][2], False, True)]
-    return cell, gates, guard_ring.Enclosed(content.grow(RING_SPACE), runs, stripes)
+    return cell, gates, guard_ring.Enclosed(content.grow(guard_ring.SPACE), runs, stripes)
 
 
 def _row_middle(part: mos_array.Drawn) -> int:

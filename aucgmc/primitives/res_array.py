@@ -10,7 +10,6 @@ from aucgmc.primitives import guard_ring, parameters
 ENDS = ("A", "B")
 SUB = "SUB"
 HEAD = r.LICON_1C_LI_5_RES_HEAD
-RING_SPACE = 500  # from every segment to the ring's tap, past poly.9
 MCON_PITCH = r.MCON_1_SIZE + r.MCON_2_SPACE
 MCON_MARGIN = 100  # mcons keep this far inside the head's ends
 
@@ -157,7 +156,7 @@ def draw(params: ResArrayParams) -> tuple[Layout, guard_ring.Enclosed]:
         for end in (0, 1):
             left, right = group[0][end], group[-1][end]
             runs.append((cell.paint("metal1", Rect(left.x1, left.y1, right.x2, left.y2)), to_left, not to_left))
-    return cell, guard_ring.Enclosed(cell.bbox().grow(RING_SPACE), runs, [])
+    return cell, guard_ring.Enclosed(cell.bbox().grow(guard_ring.SPACE), runs, [])
 
 
 def layout(params: ResArrayParams) -> Layout:

@@ -1,4 +1,3 @@
-from aucgmc.geometry import Rect
 from aucgmc.magic import Layout
 from aucgmc.primitives import bank, guard_ring, quad
 
@@ -17,14 +16,6 @@ def devices(bank_params: bank.BankParams, quad_params: quad.QuadParams) -> list[
     return found
 
 
-def _copy(target: Layout, source: Layout, dx: int, dy: int) -> None:
-    for layer, rect in source.paints:
-        target.paint(layer, Rect(rect.x1 + dx, rect.y1 + dy, rect.x2 + dx, rect.y2 + dy))
-    for label in source.labels:
-        rect = label.rect
-        target.label(label.text, label.layer, Rect(rect.x1 + dx, rect.y1 + dy, rect.x2 + dx, rect.y2 + dy), label.port)
-
-
 def layout(bank_params: bank.BankParams, quad_params: quad.QuadParams) -> Layout:
     """The NMOS bank with the quad at its right, bottoms aligned, in one p+ ring whose wall between
     them both share."""
@@ -33,7 +24,7 @@ def layout(bank_params: bank.BankParams, quad_params: quad.QuadParams) -> Layout
     quad_cell, quad_inside = quad.draw(quad_params)
     dx = bank_inside.inner.x2 + guard_ring.TAP - quad_inside.inner.x1
     dy = bank_inside.inner.y1 - quad_inside.inner.y1
-    _copy(cell, bank_cell, 0, 0)
-    _copy(cell, quad_cell, dx, dy)
+    cell.place(bank_cell)
+    cell.place(quad_cell, dx, dy)
     guard_ring.enclose(cell, [bank_inside, quad_inside.moved(dx, dy)])
     return cell

@@ -11,11 +11,9 @@ PORTS = ["A", "B", "ON", "ONB", "VDD", "VSS"]
 DEVICES = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
 GATES = {"n": "ON", "p": "ONB"}
 BODIES = {"n": "VSS", "p": "VDD"}
-RING_SPACE = 500  # from everything drawn to the ring's tap, past difftap.15b
-PTAP_TO_NWELL = 130  # diff/tap.11
 # The two rings stand apart by the larger of diff/tap.20 (n+ tap in the n-well to p+ tap) and the
 # n-well's overlap of its tap plus diff/tap.11.
-RING_GAP = max(r.DIFFTAP_20_MV_NWELL_DIFF_TO_PTAP, guard_ring.NWELL + PTAP_TO_NWELL)
+RING_GAP = max(r.DIFFTAP_20_MV_NWELL_DIFF_TO_PTAP, guard_ring.NWELL + r.DIFFTAP_11_PTAP_TO_NWELL)
 
 
 ParameterError = parameters.ParameterError
@@ -96,12 +94,8 @@ def _side(params: TgParams, polarity: str, toward: str) -> tuple[Layout, Rect, d
         cell.paint("via1", Rect(x - half, y - half, x + half, y + half))
         vias[net] = (x, y)
 
-    outer = guard_ring.draw(cell, cell.bbox().grow(RING_SPACE), polarity=polarity)
+    outer = guard_ring.draw(cell, cell.bbox().grow(guard_ring.SPACE), polarity=polarity)
     return cell, outer, vias
-
-
-def _shifted(rect: Rect, dx: int) -> Rect:
-    return Rect(rect.x1 + dx, rect.y1, rect.x2 + dx, rect.y2)
 
 
 def layout(params: TgParams) -> Layout:
@@ -111,11 +105,8 @@ def layout(params: TgParams) -> Layout:
     left, left_ring, left_vias = _side(params, "n", "right")
     right, right_ring, right_vias = _side(params, "p", "left")
     dx = left_ring.x2 + RING_GAP - right_ring.x1
-    for part, shift in ((left, 0), (right, dx)):
-        for layer, rect in part.paints:
-            cell.paint(layer, _shifted(rect, shift))
-        for label in part.labels:
-            cell.label(label.text, label.layer, _shifted(label.rect, shift), label.port)
+    cell.place(left)
+    cell.place(right, dx)
 
     # A AND B ON METAL2, ACROSS BOTH RINGS
     half = VIA // 2
