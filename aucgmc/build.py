@@ -3,12 +3,12 @@ import os
 import sys
 from pathlib import Path
 
-from aucgmc import magic, render
+from aucgmc import magic, render, unit
 from aucgmc.primitives import bank, mim_array, quad, res_array, ring_shared, tg
 from aucgmc.primitives.centroid import CentroidError
+from aucgmc.primitives.parameters import PARAMS
 
 ROOT = Path(__file__).resolve().parent.parent
-PARAMS = ROOT / "aucgmc" / "params"
 CODES = (0, 1, 2, 64, 127)
 # The cascode bias sits about where the unit's bias cell puts it at tt, VCN 1.45 V above VSS and VCP
 # 1.75 V below VDD, and OUT at the filter's VREF for both banks.
@@ -53,12 +53,6 @@ def write_layout(cell: magic.Layout, name: str, out: Path) -> None:
         f"{name} {box.width / 1000:.3f} x {box.height / 1000:.3f} um, {box.width * box.height / 1e6:.1f} um2\n")
 
 
-def bank_netlist(params: bank.BankParams, polarity: str = "n", name: str | None = None) -> str:
-    return render.render("bank.sp.j2", name=name or params.name, params=params.name, ports=bank.ports(polarity),
-                         devices=bank.devices(params, polarity), model=bank.DEVICES[polarity],
-                         rail=bank.RAILS[polarity])
-
-
 def render_bench(template: str, netlist: Path | None, corner: str, temp: float, vdd: float | None,
                  **values) -> str:
     """A bench deck as signoff runs it, or with models and netlist of its own when netlist is given."""
@@ -96,7 +90,7 @@ def quad_bench(cell: str, params: quad.QuadParams, netlist: Path | None = None, 
 
 def build_bank(name: str, out: Path, layout: bool = True, polarity: str = "n") -> None:
     params = bank.BankParams.load(PARAMS / f"{name}.toml")
-    write_views(out, name, bank_netlist(params, polarity),
+    write_views(out, name, bank.netlist(params, polarity),
                 (BANK_BENCHES[polarity], bank_bench(name, polarity=polarity)),
                 bank.layout(params, polarity) if layout else None)
 
@@ -172,8 +166,6 @@ def build_ring_shared(out: Path, layout: bool = True) -> None:
 
 
 def build_unit(out: Path) -> None:
-    from aucgmc import unit
-
     write_views(out, unit.NAME, unit.netlist())
 
 

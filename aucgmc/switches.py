@@ -4,12 +4,13 @@ from pathlib import Path
 
 from aucgmc import render, rules as r
 from aucgmc.geometry import GeometryError, nm
+from aucgmc.primitives.parameters import PARAMS as FOLDER
 from aucgmc.segments import ParameterError
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 PORTS = ["a", "b", "on", "onb", "vdd", "vss"]
-PARAMS = Path(__file__).parent / "params" / "gmc_unit.toml"
+PARAMS = FOLDER / "gmc_unit.toml"
 
 
 @dataclass(frozen=True)

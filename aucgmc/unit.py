@@ -1,10 +1,11 @@
 import tomllib
 from pathlib import Path
 
-from aucgmc import build, render, segments, switches
+from aucgmc import render, segments, switches
 from aucgmc.primitives import bank
+from aucgmc.primitives.parameters import PARAMS as FOLDER
 
-PARAMS = build.PARAMS / "gmc_unit.toml"
+PARAMS = FOLDER / "gmc_unit.toml"
 NFET = switches.NFET
 PFET = switches.PFET
 NAME = "gmc_unit"
@@ -48,8 +49,8 @@ def node2_source(params: bank.BankParams) -> list[dict]:
 def netlist(path: Path = PARAMS) -> str:
     """Every subcircuit of the unit and the bias cell, in one file."""
     p = load(path)
-    bank_params = bank.BankParams.load(build.PARAMS / "prim_bank_n.toml")
-    source_params = bank.BankParams.load(build.PARAMS / "prim_bank_p.toml")
+    bank_params = bank.BankParams.load(FOLDER / "prim_bank_n.toml")
+    source_params = bank.BankParams.load(FOLDER / "prim_bank_p.toml")
     strings, sw = p["strings"], p["switches"]
     parts = [
         "* gmc_unit and gmc_bias: one transconductor unit and the bias cell of the Gm-C filter\n"
@@ -81,8 +82,8 @@ def netlist(path: Path = PARAMS) -> str:
         render.render("unit/aux.sp.j2", name=CELLS["aux"], **p["aux"], **devices),
         render.render("unit/selector.sp.j2", name=CELLS["sel_n"], rail="VSS", **selector, **devices),
         render.render("unit/selector.sp.j2", name=CELLS["sel_p"], rail="VDD", **selector, **devices),
-        build.bank_netlist(bank_params),
-        build.bank_netlist(source_params, "p", CELLS["bank_p"]),
+        bank.netlist(bank_params),
+        bank.netlist(source_params, "p", CELLS["bank_p"]),
         render.render("unit/bias.sp.j2", name=BIAS, rb_string=CELLS["rb"], ra_string=CELLS["ra"], **p["bias"],
                       **devices),
         render.render("unit/unit.sp.j2", name=NAME, ports=PORTS, cells=CELLS, ib=p["bias"]["ib"], ib_stack=IB_STACK,

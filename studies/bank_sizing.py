@@ -25,7 +25,7 @@ def main(argv: list[str]) -> int:
     folder = Path("build/studies/bank_sizing") / f"w{width}_l{length}_s{stack}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "prim_bank_n.spice"
-    netlist.write_text(build.bank_netlist(params))
+    netlist.write_text(bank.netlist(params))
 
     # One run folder and one thread per sample, seeds 1 to N, three runs at a time.
     def sample(seed: int) -> dict:

@@ -13,7 +13,7 @@ BANKS = {"n": "prim_bank_n", "p": "prim_bank_p"}
 def netlist(tmp_path_factory):
     params = bank.BankParams.load(PARAMS)
     path = tmp_path_factory.mktemp("bank") / "prim_bank_n.spice"
-    path.write_text(build.bank_netlist(params))
+    path.write_text(bank.netlist(params))
     return path
 
 
@@ -22,7 +22,7 @@ def bank_netlist(request, tmp_path_factory):
     name = BANKS[request.param]
     params = bank.BankParams.load(build.PARAMS / f"{name}.toml")
     path = tmp_path_factory.mktemp(name) / f"{name}.spice"
-    path.write_text(build.bank_netlist(params, request.param))
+    path.write_text(bank.netlist(params, request.param))
     return request.param, path
 
 

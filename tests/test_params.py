@@ -134,7 +134,7 @@ def test_split_stack_below_one_or_garbled_is_refused(key, value):
 def test_netlist_has_no_multiplier():
     params = BankParams.load(PARAMS / "prim_bank_n.toml")
     devices = bank.devices(params)
-    text = build.bank_netlist(params)
+    text = bank.netlist(params)
 
     lines = [line for line in text.splitlines() if line.startswith("XM")]
     assert len(lines) == len(devices)

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from aucgmc import rules as r
+from aucgmc import render, rules as r
 from aucgmc.geometry import Rect, nm
 from aucgmc.magic import Layout
 from aucgmc.primitives import guard_ring, mos_array, parameters
@@ -151,6 +151,11 @@ def devices(params: BankParams, polarity: str = "n") -> list[dict]:
 
 
 # LAYOUT
+def netlist(params: BankParams, polarity: str = "n", name: str | None = None) -> str:
+    return render.render("bank.sp.j2", name=name or params.name, params=params.name, ports=ports(polarity),
+                         devices=devices(params, polarity), model=DEVICES[polarity], rail=RAILS[polarity])
+
+
 def _array_row(params: BankParams, slots: list, polarity: str) -> Row:
     rail = RAILS[polarity]
     widths = params.widths()

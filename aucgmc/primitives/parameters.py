@@ -4,6 +4,8 @@ from pathlib import Path
 
 from aucgmc.geometry import GeometryError, nm
 
+PARAMS = Path(__file__).resolve().parent.parent / "params"
+
 
 class ParameterError(ValueError):
     pass
