@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy
 
-from aucgmc import corners, measure, ngspice, render, segments, unit
+from aucgmc import corners, measure, ngspice, render, segments
 
 VREF = 1.35
 INN = 1.0
@@ -10,6 +10,10 @@ GM_STEP = 0.02  # V either side of INP = INN
 RO_STEP = 0.1  # V either side of VREF on OUT
 NODE2_TOLERANCE = 0.05  # V between node 2 and INN past which an operating point is not the unit's own
 GM_PLAUSIBLE = (0.5, 2.0)  # gm over K / R1 outside this is a false operating point of the solver
+# Supply ramp of the start run: every source rises over RAMP_RISE and the transient runs to RAMP_STOP.
+# A 1 us step let the ramp end in a false state (node 2 at 3.5 V at ss_cold, INN = 1.1 V, INP = 0 V).
+RAMP_STEP, RAMP_STOP, RAMP_RISE = 0.2e-6, 150e-6, 50e-6
+START_FILE = "start.ic"
 SIGNAL = dict(live=True, az=False, s1on=False, sout=True)
 AUTO_ZERO = dict(live=False, az=True, s1on=True, sout=False)
 
@@ -21,7 +25,10 @@ def scale(corner: corners.Corner | str, temperature_scaled: bool) -> float:
 
 
 def deck(analysis: str, netlist: Path, corner: str = "tt", code: int = 64, temperature_scaled: bool = False,
-         seed: int | None = None, phases: dict | None = None, **options) -> str:
+         seed: int | None = None, phases: dict | None = None, ramp: bool = False, start: Path | None = None,
+         **options) -> str:
+    """The bench for one analysis. With ramp set it is the start run, which reaches the unit's state from a
+    supply ramp and writes it out; start names such a file, whose node voltages the DC solution begins from."""
     if not 0 <= code <= 127:
         raise ValueError(f"gain code {code} is outside 0 to 127")
     settings = dict(step=GM_STEP, ro_step=RO_STEP, sweep_step=0.02, step_at=1e-6, edge=5e-9, tstep=5e-9,
@@ -32,12 +39,41 @@ def deck(analysis: str, netlist: Path, corner: str = "tt", code: int = 64, tempe
     return render.render("benches/unit.sp.j2", analysis=analysis, code=code, vref=VREF, vdd=vdd,
                          header=corners.header(corner, mismatch=seed is not None, seed=seed),
                          netlist=Path(netlist).resolve(), seg_scale=f"{scale(corner, temperature_scaled):.5f}",
-                         phases=phases or SIGNAL, r1_segments=unit.load()["strings"]["r1"], **settings)
+                         phases=phases or SIGNAL, start=Path(start).resolve() if start else None,
+                         ramp=dict(step=RAMP_STEP, stop=RAMP_STOP, rise=RAMP_RISE, file=START_FILE) if ramp else None,
+                         **settings)
+
+
+def ramp_start(folder: Path, analysis: str, netlist: Path, **options) -> Path:
+    """Run the bench from a supply ramp and keep the state it reached as .nodeset lines for the DC solution.
+
+    The ramp holds every source at its level at t = 0, and a sweep of the hold node starts at its first point.
+    """
+    folder = Path(folder)
+    if analysis == "hold_sweep":
+        options = dict(options, vhold=0)
+    values = ngspice.run(deck(analysis, netlist, ramp=True, **options), folder, expect=["vn2"],
+                         timeout=options.get("timeout", 900))
+    inn = options.get("inn", INN)
+    if abs(values["vn2"] - inn) > NODE2_TOLERANCE:
+        raise measure.MeasureError(f"{folder}: node 2 sits at {values['vn2']:.3f} V after the supply ramp with INN "
+                                   f"at {inn} V")
+    state = folder / START_FILE
+    if not state.is_file():
+        raise measure.MeasureError(f"{folder}: the start run wrote no {START_FILE}")
+    lines = [line.replace(".ic ", ".nodeset ", 1) for line in state.read_text().splitlines() if line.startswith(".ic ")]
+    if not lines:
+        raise measure.MeasureError(f"{state}: no node voltages")
+    nodeset = folder / "start.nodeset"
+    nodeset.write_text("\n".join(lines) + "\n")
+    return nodeset
 
 
 def run(folder: Path, analysis: str, netlist: Path, expect: list[str] = (), **options) -> dict:
-    """Render and run one bench, returning its printed values and, where it writes one, its table."""
-    text = deck(analysis, netlist, **options)
+    """Render and run one bench from a supply ramp, returning its printed values and, where it writes one,
+    its table."""
+    start = ramp_start(Path(folder) / "start", analysis, netlist, **options)
+    text = deck(analysis, netlist, start=start, **options)
     values = ngspice.run(text, folder, expect=list(expect), timeout=options.get("timeout", 900))
     inn = options.get("inn", INN)
     for name in ("vn2", "vn2low", "vn2high"):
@@ -103,4 +139,38 @@ def step_figures(table: dict, start: float, band: float, tau: bool = True) -> di
                    initial=float(y[t <= start][-1]), excursion=float(abs(y[t >= start] - y[-1]).max()))
     if tau:
         figures["tau"] = measure.time_constant(t, y, start)
+    return figures
+
+
+def handover_figures(rise: dict, fall: dict, start: float, band: float = 0.01) -> dict:
+    """A hand-over as one unit sees it: the run in which it goes live (rise) and the run in which it goes to
+    auto-zero (fall), at the same input, summed.
+
+    charge is the excess of the summed output current over its final value from start to the end of the
+    shorter record, which is I (tau_fall - tau_rise) for two first-order responses. Each run must have
+    settled into band (a fraction of its step) over the last fifth of its record.
+    """
+    series = {}
+    for name, table in (("rise", rise), ("fall", fall)):
+        if "x" not in table or "iout" not in table:
+            raise measure.MeasureError(f"the {name} record has no time or no iout column")
+        t, i = measure._series(table["x"], table["iout"], "t", f"{name} iout")
+        measure._rising(t)
+        series[name] = measure._after(t, i, start)
+    steps = {name: float(i[-1] - i[0]) for name, (t, i) in series.items()}
+    if steps["rise"] == 0 or steps["fall"] == 0 or (steps["rise"] > 0) == (steps["fall"] > 0):
+        raise measure.MeasureError(f"the rise and the fall must step in opposite senses, got {steps['rise']:.3g} A "
+                                   f"and {steps['fall']:.3g} A")
+    figures = {}
+    for name, (t, i) in series.items():
+        limit = band * abs(steps[name])
+        late = t >= t[-1] - (t[-1] - start) / 5
+        if (abs(i[late] - i[-1]) > limit).any():
+            raise measure.MeasureError(f"the {name} run is not settled over the last fifth of its record")
+        figures[f"settle_{name}"] = measure.settling_time(t, i, start, limit)
+    end = min(series["rise"][0][-1], series["fall"][0][-1])
+    grid = numpy.union1d(series["rise"][0], series["fall"][0])
+    grid = grid[grid <= end]
+    total = sum(numpy.interp(grid, t, i) for t, i in series.values())
+    figures.update(charge=float(numpy.trapezoid(total - total[-1], grid)), step=steps["rise"])
     return figures

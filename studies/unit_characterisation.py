@@ -21,6 +21,10 @@ SAMPLES = 30
 AZ_OFFSET_SAMPLES = 10
 AZ_BAND = 1e-3  # V on the hold node
 STEP_DV = 0.5  # V on INP - INN, about 0.17 uA of I_R1
+HANDOVER_CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_4v2")
+HANDOVER_CODES = (0, 64)
+STEP4 = 8e-6  # s from the clock edge to S_out of the outgoing unit opening
+CROSSING_SEEDS = range(201, 231)
 PROBE = "@m.xu.{path}.msky130_fd_pr__{kind}_g5v0d10v5[id]"
 
 
@@ -95,6 +99,32 @@ def offset_after_auto_zero(netlist: Path, corner: str, code: int, seed: int | No
                 gm=figures["gm"])
 
 
+def handover_inputs(corner: str) -> list[tuple[float, float]]:
+    """INN at both ends of its range with INP at 0 V, and the same step upwards as far as VDD allows."""
+    vdd = CORNERS[corner].vdd
+    cases = []
+    for inn in (unitbench.INN, round(vdd - 1.6, 2)):
+        cases += [(inn, -inn), (inn, round(min(inn, vdd - inn), 2))]
+    return cases
+
+
+def handover(netlist: Path, corner: str, code: int, inn: float, dv: float, folder: Path) -> dict:
+    """One unit going live and, in a second run, going to auto-zero at the same input, with OUT at VREF."""
+    tables = {}
+    for name, phases in (("rise", dict(live="rise", az="fall", s1on=False, sout=True)),
+                         ("fall", dict(live="fall", az="rise", s1on=False, sout=True))):
+        tables[name] = unitbench.run(folder / name, "current_step", netlist, corner=corner, code=code, inn=inn,
+                                     dv=dv, phases=phases, tstop=40e-6, tstep=20e-9, step_at=1e-6)["table"]
+    figures = unitbench.handover_figures(tables["rise"], tables["fall"], 1e-6)
+    for name, table in tables.items():
+        figures[f"node2_{name}"] = [float(table["vn2"].min()), float(table["vn2"].max())]
+        try:
+            figures[f"tau_{name}"] = measure.time_constant(table["x"], table["iout"], 1e-6)
+        except measure.MeasureError:
+            figures[f"tau_{name}"] = None
+    return figures
+
+
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog="python studies/unit_characterisation.py")
     parser.add_argument("--workers", type=int, default=2)
@@ -125,6 +155,14 @@ def main(argv: list[str]) -> int:
                     unitbench.run(OUT / "gm" / k, "gm", netlist, ["ilow", "ihigh"], corner=c, code=g,
                                   temperature_scaled=s), g, r1_ohms(c, s)))
 
+    # HAND-OVER PAIRS
+    for corner in HANDOVER_CORNERS:
+        for code in HANDOVER_CODES:
+            for inn, dv in handover_inputs(corner):
+                key = f"{corner}_g{code}_inn{inn:g}_dv{dv:+g}"
+                job("handover", key, lambda c=corner, g=code, i=inn, d=dv, k=key: handover(
+                    netlist, c, g, i, d, OUT / "handover" / k))
+
     # RAW OFFSET, AUTO-ZERO OFF
     for corner in ("tt", "ff_hot"):
         for seed in range(1, SAMPLES + 1):
@@ -134,8 +172,9 @@ def main(argv: list[str]) -> int:
 
     # OFFSET AFTER AUTO-ZERO, STATIC
     for corner in ("tt", "ss_cold", "ff_hot", "ss_cold_4v2"):
+        seeds = CROSSING_SEEDS if corner == "ss_cold_4v2" else range(1, AZ_OFFSET_SAMPLES + 1)
         for code in (64, 127):
-            for seed in [None] + list(range(1, AZ_OFFSET_SAMPLES + 1)):
+            for seed in [None] + list(seeds):
                 key = f"{corner}_g{code}_{'nominal' if seed is None else f'seed{seed}'}"
                 job("azoff", key, lambda c=corner, g=code, n=seed, k=key: offset_after_auto_zero(
                     netlist, c, g, n, OUT / "azoff" / k))
@@ -193,7 +232,7 @@ def main(argv: list[str]) -> int:
             return part, key, {"error": f"{type(error).__name__}: {error}"}
 
     # The long transients go first, so that the short runs fill the workers around them.
-    order = ("sweep", "az", "step", "raw", "azoff", "gm", "supply", "ro", "cpar")
+    order = ("sweep", "handover", "az", "step", "raw", "azoff", "gm", "supply", "ro", "cpar")
     jobs.sort(key=lambda entry: order.index(entry[0]))
     with ThreadPoolExecutor(args.workers) as pool:
         for part, key, value in pool.map(execute, jobs):
@@ -215,7 +254,7 @@ def fmt(value: float, scale: float, digits: int = 3) -> str:
 
 def report(results: dict) -> str:
     lines = []
-    ok = lambda entry: isinstance(entry, dict) and "error" not in entry
+    ok = lambda entry: isinstance(entry, dict) and bool(entry) and "error" not in entry
     gm = results.get("gm", {})
     lines.append("## gm\n\n| Corner | R1 | gm(0) uS | gm(64) uS | gm(127) uS | gm(64) / (K / R1) | I_out at INP = INN, g = 64 (nA) |")
     lines.append("|---|---|---|---|---|---|---|")
@@ -244,24 +283,47 @@ def report(results: dict) -> str:
                      f"{3 * statistics.stdev(good) * 1e9:.1f} |")
 
     azoff = results.get("azoff", {})
-    lines.append("\n## Offset after auto-zero, static, INN = 1.0 V\n\n| Corner | Code | nominal (mV) | samples | worst sample (mV) | raw, worst sample (mV) | hold, lowest (V) |")
-    lines.append("|---|---|---|---|---|---|---|")
+    lines.append("\n## Offset after auto-zero, static, INN = 1.0 V\n\n| Corner | Code | nominal (mV) | samples | over 1 mV | worst sample (mV) | raw, worst sample (mV) | hold, lowest (V) |")
+    lines.append("|---|---|---|---|---|---|---|---|")
     for corner in ("tt", "ss_cold", "ff_hot", "ss_cold_4v2"):
+        seeds = CROSSING_SEEDS if corner == "ss_cold_4v2" else range(1, AZ_OFFSET_SAMPLES + 1)
         for code in (64, 127):
             nominal = azoff.get(f"{corner}_g{code}_nominal")
-            samples = {seed: azoff.get(f"{corner}_g{code}_seed{seed}") for seed in range(1, AZ_OFFSET_SAMPLES + 1)}
+            samples = {seed: azoff.get(f"{corner}_g{code}_seed{seed}") for seed in seeds}
             hand = (72 + code) / 36 / r1_ohms(corner, corner == "ff_hot")
             plausible = lambda entry: ok(entry) and unitbench.GM_PLAUSIBLE[0] < entry["gm"] / hand < unitbench.GM_PLAUSIBLE[1]
             good = {f"seed {seed}": entry for seed, entry in samples.items() if plausible(entry)}
             if not good or not plausible(nominal):
                 nominal_text = f"{nominal['offset_mv']:.3f}" if plausible(nominal) else "failed"
-                lines.append(f"| {corner} | {code} | {nominal_text} | {len(good)} of {AZ_OFFSET_SAMPLES} | | | |")
+                lines.append(f"| {corner} | {code} | {nominal_text} | {len(good)} of {len(samples)} | | | | |")
                 continue
             name, worst = measure.worst({k: v["offset_mv"] for k, v in good.items()}, "abs")
             raw_name, raw_worst = measure.worst({k: v["raw_mv"] for k, v in good.items()}, "abs")
             lowest = min(v["hold_v"] for v in good.values())
-            lines.append(f"| {corner} | {code} | {nominal['offset_mv']:.3f} | {len(good)} of {AZ_OFFSET_SAMPLES} | "
+            over = sum(abs(v["offset_mv"]) > 1.0 for v in good.values())
+            lines.append(f"| {corner} | {code} | {nominal['offset_mv']:.3f} | {len(good)} of {len(samples)} | {over} | "
                          f"{worst:.3f} ({name}) | {raw_worst:.1f} ({raw_name}) | {lowest:.3f} |")
+
+    handovers = results.get("handover", {})
+    lines.append("\n## Hand-over pairs, a rise and a fall of one unit at the same input, OUT at VREF\n\n"
+                 "| Case | step (nA) | charge (pC) | I (tau_fall - tau_rise) (pC) | rise settles (us) | fall settles (us) | node 2 in the rise (V) | node 2 in the fall (V) |")
+    lines.append("|---|---|---|---|---|---|---|---|")
+    for key, entry in handovers.items():
+        if not ok(entry):
+            lines.append(f"| {key} | failed: {entry['error'][:80]} | | | | | | |")
+            continue
+        hand = ("" if entry["tau_rise"] is None or entry["tau_fall"] is None
+                else f"{entry['step'] * (entry['tau_fall'] - entry['tau_rise']) * 1e12:.3f}")
+        lines.append(f"| {key} | {entry['step'] * 1e9:.0f} | {entry['charge'] * 1e12:.3f} | {hand} | "
+                     f"{entry['settle_rise'] * 1e6:.2f} | {entry['settle_fall'] * 1e6:.2f} | "
+                     f"{entry['node2_rise'][0]:.2f} to {entry['node2_rise'][1]:.2f} | "
+                     f"{entry['node2_fall'][0]:.2f} to {entry['node2_fall'][1]:.2f} |")
+
+    failed = [f"{part} {key}" for part, entries in results.items() for key, entry in entries.items()
+              if isinstance(entry, dict) and "error" in entry]
+    total = sum(len(entries) for entries in results.values())
+    lines.append(f"\n## Failed runs\n\n{len(failed)} of {total} entries failed.\n")
+    lines += [f"- {name}: {results[name.split()[0]][name.split()[1]]['error'][:160]}" for name in failed]
 
     lines.append("\n## Hold sweep, g = 64\n\n| Corner | R1 | zero at a- (V) | I_out at a- = 0 (nA) | I_out at a- = VDD (nA) | gma (uS) | gma / gm1 | false points dropped |")
     lines.append("|---|---|---|---|---|---|---|---|")

@@ -95,9 +95,8 @@ def test_hold_sweep_with_many_false_points_fails():
         unitbench.hold_sweep_figures(sweep(currents, [1.0, 5.2, 1.0, 1.0, 1.0, 1.0]), 35e-9)
 
 
-def stand_in(tmp_path, farads):
-    # resistors to VSS on every port, a known capacitor on UOUT, and the inner nodes that the bench
-    # starts from, so that its .nodeset lines find them
+def stand_in(tmp_path, farads, node2="INN"):
+    # resistors to VSS on every port, a known capacitor on UOUT, and node 2 tied to INN or elsewhere
     segments = unit.load()["strings"]["r1"]
     lines = [".subckt stand_in_string a b sub"]
     lines += [f"R{k} {'a' if k == 0 else f'a_{k}'} {'b' if k == segments - 1 else f'a_{k + 1}'} 1k" for k in range(segments)]
@@ -109,7 +108,7 @@ def stand_in(tmp_path, farads):
     lines += [f"R{name} {name} VSS 1meg" for name in unit.PORTS if name not in ("VSS", "UOUT")]
     lines += ["XR1 INP nr VSS stand_in_string", "XR1P INN nrp VSS stand_in_string", "XLOOP g stand_in_inner",
               "XA1 g stand_in_inner"]
-    lines += [f"R{node} {node} VSS 1meg" for node in ("n2", "ref", "g", "pref")]
+    lines += [f"Rn2 n2 {node2} 1k"] + [f"R{node} {node} VSS 1meg" for node in ("ref", "g", "pref")]
     lines += [f"CPAR UOUT VSS {farads}", "RUOUT UOUT VSS 1g", f".ends {unit.NAME}"]
     path = tmp_path / "stand_in.spice"
     path.write_text("\n".join(lines) + "\n")
@@ -124,7 +123,88 @@ def test_cpar_reads_a_known_capacitor(tmp_path):
     assert value == pytest.approx(100e-15, rel=1e-3)
 
 
+def test_start_run_keeps_the_ramped_state(tmp_path):
+    netlist = stand_in(tmp_path, "100f")
+    unitbench.run(tmp_path / "raw", "raw", netlist, ["iout", "vn2"])
+    nodeset = (tmp_path / "raw" / "start" / "start.nodeset").read_text()
+    assert "v(xu.n2)" in nodeset and ".ic" not in nodeset
+    assert "optran" in (tmp_path / "raw" / "start" / "deck.sp").read_text()
+    assert "start.nodeset" in (tmp_path / "raw" / "deck.sp").read_text()
+
+
+def test_start_with_node2_away_from_inn_fails(tmp_path):
+    # node 2 held at VSS: the supply ramp ends 1 V from INN, and the run must stop there
+    netlist = stand_in(tmp_path, "100f", node2="VSS")
+    with pytest.raises(measure.MeasureError, match="after the supply ramp"):
+        unitbench.run(tmp_path / "raw", "raw", netlist, ["iout"])
+    assert not (tmp_path / "raw" / "deck.sp").exists()
+
+
+def test_start_just_inside_and_past_the_node2_tolerance(tmp_path):
+    # node 2 tied to a source 40 mV and then 60 mV above INN, either side of the 50 mV tolerance
+    for offset, fails in ((0.04, False), (0.06, True)):
+        netlist = stand_in(tmp_path, "100f", node2="n2bias")
+        text = netlist.read_text().replace(f".ends {unit.NAME}", f"VN2 n2bias INN {offset}\n.ends {unit.NAME}")
+        netlist.write_text(text)
+        folder = tmp_path / f"raw{offset}"
+        if fails:
+            with pytest.raises(measure.MeasureError, match="after the supply ramp"):
+                unitbench.run(folder, "raw", netlist, ["iout"])
+        else:
+            assert unitbench.run(folder, "raw", netlist, ["iout"])["vn2"] == pytest.approx(unitbench.INN + offset, abs=1e-3)
+
+
 def test_cpar_missing_netlist_fails(tmp_path):
     from aucgmc import ngspice
     with pytest.raises(ngspice.SimulationError):
         unitbench.run(tmp_path / "cpar", "cpar", tmp_path / "absent.spice", ["cpar"])
+
+
+def first_order(tau, rising, amplitude=0.6e-6, start=1e-6, stop=41e-6):
+    t = numpy.linspace(0, stop, 40001)
+    shape = numpy.where(t < start, 0.0, 1 - numpy.exp(-(t - start) / tau))
+    return {"x": t, "iout": amplitude * (shape if rising else 1 - shape)}
+
+
+@pytest.mark.parametrize("tau_rise, tau_fall", [(0.8e-6, 1.2e-6), (1.2e-6, 0.8e-6)])
+def test_handover_charge_of_two_first_order_responses(tau_rise, tau_fall):
+    # the sum stays I (tau_fall - tau_rise) above its final value: +-0.24 pC for 0.6 uA, with the sign
+    # following the slower of the two
+    figures = unitbench.handover_figures(first_order(tau_rise, True), first_order(tau_fall, False), 1e-6)
+    assert figures["charge"] == pytest.approx(0.6e-6 * (tau_fall - tau_rise), rel=0.01)
+    assert figures["step"] == pytest.approx(0.6e-6, rel=1e-3)
+    assert figures["settle_rise"] == pytest.approx(tau_rise * numpy.log(100), rel=0.01)
+    assert figures["settle_fall"] == pytest.approx(tau_fall * numpy.log(100), rel=0.01)
+
+
+def test_handover_sinking_pair_keeps_the_sign_rule():
+    # a negative input: the rise steps down and the fall steps up, and the charge is -I (tau_fall - tau_rise)
+    rise, fall = first_order(0.8e-6, True, -0.6e-6), first_order(1.2e-6, False, -0.6e-6)
+    assert unitbench.handover_figures(rise, fall, 1e-6)["charge"] == pytest.approx(-0.6e-6 * 0.4e-6, rel=0.01)
+
+
+def test_handover_equal_responses_leave_no_charge():
+    figures = unitbench.handover_figures(first_order(1e-6, True), first_order(1e-6, False), 1e-6)
+    assert abs(figures["charge"]) < 1e-3 * 0.6e-6 * 1e-6
+
+
+def test_handover_two_rises_are_refused():
+    # a swapped edge: both runs step the same way, which is no hand-over
+    with pytest.raises(measure.MeasureError, match="opposite senses"):
+        unitbench.handover_figures(first_order(1e-6, True), first_order(1e-6, True), 1e-6)
+
+
+def test_handover_run_not_settled_fails():
+    # tau of 10 us in a 40 us record leaves 2 % of the step over the last fifth
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        unitbench.handover_figures(first_order(10e-6, True), first_order(1e-6, False), 1e-6)
+
+
+def test_handover_missing_or_garbled_record_fails():
+    good = first_order(1e-6, False)
+    with pytest.raises(measure.MeasureError, match="no time or no iout"):
+        unitbench.handover_figures({"x": good["x"]}, good, 1e-6)
+    garbled = first_order(1e-6, True)
+    garbled["iout"][500] = numpy.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        unitbench.handover_figures(garbled, good, 1e-6)
