@@ -13,7 +13,7 @@ PORTS = ["VDD", "VSS", "INP", "INN", "VREF", "UOUT", "OUT", "HOLD", "LIVE", "LIV
          "S1ONB", "SOUT", "SOUTB", "D6", "D5", "D4", "D3", "D2", "D1", "D0", "NB", "PA", "NA", "VCN", "VB3", "VCP"]
 BIAS_PORTS = ["VDD", "VSS", "NB", "PB", "NA", "PA", "VCN", "VB3", "VCP"]
 CELLS = {
-    "r1": "gmc_r1", "rb": "gmc_rb", "ra": "gmc_ra", "rz": "gmc_rz",
+    "r1": "gmc_r1", "rb": "gmc_rb", "ra": "gmc_ra", "rz": "gmc_rz", "rc": "gmc_rc",
     "s_r2": "gmc_s_r2", "s_rd": "gmc_s_rd", "s1": "gmc_s1", "s_out": "gmc_s_out",
     "ch": "gmc_ch", "cm": "gmc_cm", "cc": "gmc_cc", "cref": "gmc_cref",
     "a1": "gmc_a1", "a2": "gmc_a2", "loop": "gmc_m1_loop", "aux": "gmc_aux",
@@ -58,8 +58,9 @@ def netlist(path: Path = PARAMS) -> str:
         segments.string_netlist(CELLS["rb"], strings["rb"]),
         segments.string_netlist(CELLS["ra"], strings["ra"]),
     ]
-    if strings["rz"]:
-        parts.append(segments.string_netlist(CELLS["rz"], strings["rz"]))
+    for key in ("rz", "rc"):
+        if strings.get(key):
+            parts.append(segments.string_netlist(CELLS[key], strings[key]))
     for key in ("s_r2", "s_rd", "s1", "s_out"):
         parts.append(switches.tg_netlist(CELLS[key], switches.Gate(**sw[key])))
     parts += [
@@ -83,8 +84,8 @@ def netlist(path: Path = PARAMS) -> str:
         render.render("unit/selector.sp.j2", name=CELLS["sel_p"], rail="VDD", **selector, **devices),
         build.bank_netlist(bank_params),
         build.bank_netlist(source_params, "p", CELLS["bank_p"]),
-        render.render("unit/bias.sp.j2", name=BIAS, rb_string=CELLS["rb"], ra_string=CELLS["ra"], **p["bias"],
-                      **devices),
+        render.render("unit/bias.sp.j2", name=BIAS, rb_string=CELLS["rb"], ra_string=CELLS["ra"],
+                      rc_string=CELLS["rc"] if strings.get("rc") else "", **p["bias"], **devices),
         render.render("unit/unit.sp.j2", name=NAME, ports=PORTS, cells=CELLS, ib=p["bias"]["ib"], ib_stack=IB_STACK,
                       node2_source=node2_source(source_params), **devices),
     ]

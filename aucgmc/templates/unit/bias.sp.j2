@@ -19,7 +19,14 @@ XMVCNP VCN PA VDD VDD {{ p }} W={{ ia.wp }} L={{ ia.lp }}
 XMVCN VCN VCN VSS VSS {{ n }} W={{ cascode.wn }} L={{ cascode.ln }}
 XMVB3P VB3 PA VDD VDD {{ p }} W={{ ia.wp }} L={{ ia.lp }}
 XMVB3 VB3 VB3 VSS VSS {{ n }} W={{ cascode.wb3 }} L={{ cascode.lb3 }}
+{% if rc_string %}
+* VCP drops by a share of VDD - V(NB) across RC, so the source-bank cascodes see less drain voltage
+* at 4.2 V, where impact ionisation in the b5 cascode sets the unit's output resistance.
+XRC VDD vcp_source VSS {{ rc_string }} seg_scale={seg_scale}
+XMVCP VCP VCP vcp_source VDD {{ p }} W={{ cascode.wp }} L={{ cascode.lp }}
+{% else %}
 XMVCP VCP VCP VDD VDD {{ p }} W={{ cascode.wp }} L={{ cascode.lp }}
+{% endif %}
 
 * IA BRANCH, VGS OF MA ACROSS RA
 XRA na_x VSS VSS {{ ra_string }} seg_scale={seg_scale}
