@@ -1,5 +1,5 @@
 * {{ name }}: the M1 loop that holds the sink bank's input REF and drives its gate line G
-.subckt {{ name }} REF G VB3 NA PA VDD VSS
+.subckt {{ name }} REF G N2 VB3 NA PA VDD VSS
 
 * COMMON-GATE M3 AND ITS CURRENT, TAKEN OUT OF REF AGAIN
 {% for k in range(m3.count) %}
@@ -22,6 +22,18 @@ XMI3D{{ k }} i3ds i3d VDD VDD {{ p }} W={{ i3.wp }} L={{ i3.lp }}
 XMI3P{{ k }} i3os i3d VDD VDD {{ p }} W={{ i3.wp }} L={{ i3.lp }}
 XMI3R{{ k }} REF NA VSS VSS {{ n }} W={{ i3.wn }} L={{ i3.ln }}
 {% endfor %}
+
+* STANDING CURRENT THROUGH MX
+* More outputs of the I3 mirror feed node 2, and as many NA units take the same current out of REF,
+* so MX stays on when I_R1 cancels nearly all of Ib. The sinks sit at REF like XMI3N, so the
+* current that the sink bank sees is again set by matching alone.
+{% if standing.units %}
+{% for k in range(standing.units) %}
+XMISP{{ k }} isos i3d VDD VDD {{ p }} W={{ i3.wp }} L={{ i3.lp }}
+XMISR{{ k }} REF NA VSS VSS {{ n }} W={{ i3.wn }} L={{ i3.ln }}
+{% endfor %}
+XMISC N2 i3b isos VDD {{ p }} W={{ i3.wc }} L={{ i3.lc }}
+{% endif %}
 
 * COMPENSATION
 * The capacitor on REF holds the source of A1's second stage above the loop's crossover.

@@ -11,7 +11,7 @@ XSR1 nrp n2 AZ AZB VDD VSS {{ cells.s_r2 }}
 
 * A1 HOLDS NODE 2 AT INN, ITS SECOND STAGE CARRIES IB + I_R1 INTO REF
 XA1 INN n2 n2 ref PA VDD VSS {{ cells.a1 }}
-XLOOP ref g VB3 NA PA VDD VSS {{ cells.loop }}
+XLOOP ref g n2 VB3 NA PA VDD VSS {{ cells.loop }}
 
 * SINK BANK
 XBN g ref UOUT VCN VCN {% for bit in range(6, -1, -1) %}cn{{ bit }} {% endfor %}VCN VDD VSS {{ cells.bank_n }}
