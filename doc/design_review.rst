@@ -11,7 +11,9 @@ a second reading of the plan and the specification. No
 simulation stands behind them yet, because the blocks they concern are not built. Each holds for the
 plan as written, so each is kept as our own rows in signoff/gmc_lpf.toml and stays on
 signoff/pending until its bench exists. Case B1 comes from the first review of the cells that have
-landed, and its fix is in the mirror bank.
+landed, and its fix is in the mirror bank. Cases F1 to F5 come from a review of the plan after the
+unit schematic, by a reader who had the request, the plan, the unit characterisation and the
+earlier cases and worked cases on copies of the unit's decks.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +212,12 @@ landed, and its fix is in the mirror bank.
      - minor
      - The bench starts every R1 node, node 2, REF and the gate line near their values, and every
        run fails when node 2 ends more than 50 mV from INN or gm lies outside half to twice K / R1.
-       False points still occur in about one run in twenty and are listed as failed.
-     - tests/test_unitbench.py (false points fail); the start from a supply ramp is not built yet
+       False points still occur in about one run in twenty and are listed as failed. Every DC
+       solution of the unit bench now starts from the state that a supply ramp reached (ngspice's
+       optran with every source ramped over 50 us), and a run whose node 2 ends away from INN after
+       the ramp or after the analysis fails.
+     - tests/test_unitbench.py (false points fail, a start run with node 2 held away from INN
+       fails); the failed-run count of the unit study in doc/unit_characterisation.md
    * - B1
      - Bit 0 of the sink bank was one leg of two 0.5 um fingers, in another width bin of the models
        than every other finger. K(1) - K(0) read 11 %, 1 % and 17 % above 1/36 at tt, ss_cold and
@@ -224,3 +230,50 @@ landed, and its fix is in the mirror bank.
        corner in the NMOS bank and within 2.3 % in the PMOS bank.
      - rows bank_step1, bank_step2 and the stretch rows bank_step1_fine, bank_step2_fine on
        prim_bank_n, the same four bank_p rows on prim_bank_p; tests/test_bank_bench.py
+   * - F1
+     - The largest input at a hand-over. At ss_cold with g = 0, b = 0, INN = 1.0 V and INP = 0 V (a
+       0.52 V output step) node r joins node 2 with 62 % of Ib. A1's first stage saturates, its
+       Miller network pulls MX's gate to 0.04 V, and with MX off Cm couples the gate's fall back
+       onto node 2, which reaches 0.01 V. The unit current settles to 1 % after 23 us, and the rise
+       and the fall of one unit at that input leave -0.16 pC on OUT (our run with a ramped start;
+       the review read 0.33 pC). The mid-scale glitch row needs only 0.55 V of input and misses it.
+     - blocks glitch
+     - A standing current through MX from six more outputs of the M1 loop's I3 mirror, taken out of
+       REF again by six matched units at REF's voltage, so MX stays on when I_R1 cancels nearly all
+       of Ib. The glitch rows are also held at g = 0 and b = 0 with the input set for a 0.52 V step,
+       at INN = 1.0 V and VDD - 1.6 V.
+     - unit study, hand-over pairs at tt, ss_cold, ff_hot and ss_cold_4v2 (doc/unit_characterisation.md);
+       own glitch rows at g = 0 not run yet, added with the pingpong bench
+   * - F2
+     - CI time. The time table booked 30 Monte Carlo runs, but the rows kept need about 180 sample
+       runs. One unit takes 8 s to load and 19 s per ms of transient, so a 3 ms pingpong run of two
+       units takes about 120 s, and the samples alone about 150 minutes on two cores.
+     - blocks CI
+     - Short forms by design: offset and glitch from one run, rows that share their samples, hold
+       nodes started from their auto-zero operating points with one hand-over each way,
+       breakpoints at the clock steps, and powerup at b = 0 read after the first live phase.
+     - CI time table of the filter issues; not measured yet, because the filter is not built
+   * - F3
+     - The high hold start. With VDD ramped from 0 V a hold node set to VDD drains through S1's
+       pfet junction into its n-well, to 1.35 V within 10 ns and 0.80 V within 1 us at ff_hot, so
+       a high start is really a low one and a latch on the high side goes unseen.
+     - may block offset in silicon
+     - A bench switch ties each hold node to VDD during the ramp and releases it afterwards, and the
+       high start also runs with mismatch at the ss, 4.2 V, -40 C crossing.
+     - powerup bench, rows startup_mc_hot and the crossing start; not built yet
+   * - F4
+     - Cc's plate. Putting Cc's bottom plate on the unit output, as the area lever had it, does not
+       match the unit, whose Cc runs from the M3 drain to VSS, and six plates over metal2 would add
+       up to 255 fF to the output, 11.5 mV of charge sharing at ff_hot with dV = 0.85 V.
+     - blocks LVS or glitch
+     - Cc's bottom plate on VSS, no drain bus of the unit output under a plate, and Cpar extracted
+       with the plates in place and held to 0.1 pF.
+     - unit layout and its extracted Cpar row; not built yet
+   * - F5
+     - Shoot-through in the clock generator. A 0.42/0.5 um inverter reading the 7.8 us RC node of
+       step 4 drew 0.47 uA on average at 1 kHz (42 uA peak) at ff, 4.2 V and 125 C, which takes the
+       unit's 51.6 uA past the 52 uA where the cut order starts.
+     - degrades margin
+     - The first inverter on a slow node is long (L = 8 um drew 16 nA) or a Schmitt trigger, and
+       the supply budget has a line for the slow nodes.
+     - supply bench at ff_hot with the clock generator; not built yet
