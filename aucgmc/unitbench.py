@@ -147,7 +147,8 @@ def handover_figures(rise: dict, fall: dict, start: float, band: float = 0.01) -
     auto-zero (fall), at the same input, summed.
 
     charge is the excess of the summed output current over its final value from start to the end of the
-    shorter record, which is I (tau_fall - tau_rise) for two first-order responses. Each run must have
+    shorter record, which is I (tau_fall - tau_rise) for two first-order responses. charge_rise and
+    charge_fall are each run's own excess, so that two large errors that cancel are seen. Each run must have
     settled into band (a fraction of its step) over the last fifth of its record.
     """
     series = {}
@@ -168,6 +169,7 @@ def handover_figures(rise: dict, fall: dict, start: float, band: float = 0.01) -
         if (abs(i[late] - i[-1]) > limit).any():
             raise measure.MeasureError(f"the {name} run is not settled over the last fifth of its record")
         figures[f"settle_{name}"] = measure.settling_time(t, i, start, limit)
+        figures[f"charge_{name}"] = float(numpy.trapezoid(i - i[-1], t))
     end = min(series["rise"][0][-1], series["fall"][0][-1])
     grid = numpy.union1d(series["rise"][0], series["fall"][0])
     grid = grid[grid <= end]

@@ -306,15 +306,16 @@ def report(results: dict) -> str:
 
     handovers = results.get("handover", {})
     lines.append("\n## Hand-over pairs, a rise and a fall of one unit at the same input, OUT at VREF\n\n"
-                 "| Case | step (nA) | charge (pC) | I (tau_fall - tau_rise) (pC) | rise settles (us) | fall settles (us) | node 2 in the rise (V) | node 2 in the fall (V) |")
-    lines.append("|---|---|---|---|---|---|---|---|")
+                 "| Case | step (nA) | charge (pC) | rise, fall alone (pC) | I (tau_fall - tau_rise) (pC) | rise settles (us) | fall settles (us) | node 2 in the rise (V) | node 2 in the fall (V) |")
+    lines.append("|---|---|---|---|---|---|---|---|---|")
     for key, entry in handovers.items():
         if not ok(entry):
-            lines.append(f"| {key} | failed: {entry['error'][:80]} | | | | | | |")
+            lines.append(f"| {key} | failed: {entry['error'][:80]} | | | | | | | |")
             continue
         hand = ("" if entry["tau_rise"] is None or entry["tau_fall"] is None
                 else f"{entry['step'] * (entry['tau_fall'] - entry['tau_rise']) * 1e12:.3f}")
-        lines.append(f"| {key} | {entry['step'] * 1e9:.0f} | {entry['charge'] * 1e12:.3f} | {hand} | "
+        lines.append(f"| {key} | {entry['step'] * 1e9:.0f} | {entry['charge'] * 1e12:.3f} | "
+                     f"{entry['charge_rise'] * 1e12:.2f}, {entry['charge_fall'] * 1e12:.2f} | {hand} | "
                      f"{entry['settle_rise'] * 1e6:.2f} | {entry['settle_fall'] * 1e6:.2f} | "
                      f"{entry['node2_rise'][0]:.2f} to {entry['node2_rise'][1]:.2f} | "
                      f"{entry['node2_fall'][0]:.2f} to {entry['node2_fall'][1]:.2f} |")

@@ -172,6 +172,8 @@ def test_handover_charge_of_two_first_order_responses(tau_rise, tau_fall):
     # following the slower of the two
     figures = unitbench.handover_figures(first_order(tau_rise, True), first_order(tau_fall, False), 1e-6)
     assert figures["charge"] == pytest.approx(0.6e-6 * (tau_fall - tau_rise), rel=0.01)
+    assert figures["charge_rise"] == pytest.approx(-0.6e-6 * tau_rise, rel=0.01)
+    assert figures["charge_fall"] == pytest.approx(0.6e-6 * tau_fall, rel=0.01)
     assert figures["step"] == pytest.approx(0.6e-6, rel=1e-3)
     assert figures["settle_rise"] == pytest.approx(tau_rise * numpy.log(100), rel=0.01)
     assert figures["settle_fall"] == pytest.approx(tau_fall * numpy.log(100), rel=0.01)
