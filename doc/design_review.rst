@@ -179,7 +179,10 @@ earlier cases and worked cases on copies of the unit's decks.
      - blocks offset at a crossing
      - U2 and U3 fixed. After them the same case reads -0.27 mV nominal and at most -1.46 mV over
        nine of ten seeds (seed 3, raw offset -89 mV); tt, ss_cold and ff_hot read at most 0.30 mV.
-     - unit study, offset after auto-zero; the crossing case stays over the limit and is listed in
+     - unit study, offset after auto-zero at seeds 201 to 230. At 9eeb6d1 five of 26 solved samples
+       at g = 127 were over 1 mV. With VCP taken from a diode 8 segments below VDD, which cut the
+       impact ionisation current of the source bank's b5 cascode, one of 28 is over (-1.149 mV from
+       -112.6 mV raw) and g = 64 is within it at all 28; the miss is listed in
        doc/unit_characterisation.md
    * - U2
      - I3 was returned out of REF by an NMOS unit with its drain at REF (0.46 V) while its twin fed

@@ -9,30 +9,32 @@ laid out yet, apart from its two banks, prim_bank_n and prim_bank_p.
 ## Circuit
 
 Node 2 is held at INN by A1, and the current (INP - INN) / R1 flows into it through R1 and S_r2. A
-copy of the source bank's nine reference cells sources Ib into node 2 as well. All of it leaves node
-2 through MX, the second stage of A1, into REF, the input of the sink bank. The M1 loop holds REF
-near 0.5 V and drives the sink bank's gate line. The sink bank returns K(g) (Ib + I_R1), and the
-source bank, whose reference diode carries the same Ib, returns K(g) Ib, so the unit's output
-current is -K(g) I_R1 plus what the auxiliary path adds.
+copy of the source bank's nine reference cells sources Ib into node 2, and six outputs of the M1
+loop's I3 mirror add a standing current Is. All of it leaves node 2 through MX, the second stage of
+A1, into REF, the input of the sink bank, and six units matched to the I3 mirror take Is out of REF
+again. The M1 loop holds REF near 0.4 V and drives the sink bank's gate line. The sink bank returns
+K(g) (Ib + I_R1), and the source bank, whose reference diode carries the same Ib, returns K(g) Ib,
+so the unit's output current is -K(g) I_R1 plus what the auxiliary path adds.
 
 | Block | Devices | Notes |
 |---|---|---|
 | A1 | PMOS pair, NMOS mirror load, MX, Miller capacitor with a series segment string | MX is the second stage; its source sits on REF |
-| M1 loop | M3 (common gate on REF, gate at VB3), M4 (source follower onto the gate line), Cc on the M3 drain | M3's current I3 is taken out of REF again by NMOS units that match the ones feeding its PMOS source; cascodes hold each matched pair at one drain voltage |
+| standing current | six 2/20 pfet outputs of the I3 mirror with one cascode into node 2, six 1/20 nfet NA units out of REF | MX carries Ib + Is + I_R1, so it stays on when I_R1 cancels nearly all of Ib |
+| M1 loop | M3 (common gate on REF, gate at VB3), M4 (source follower onto the gate line), Cc (four 1 pF units) on the M3 drain, two 1 pF units on REF | M3's current I3 is taken out of REF again by NMOS units that match the ones feeding its PMOS source; cascodes hold each matched pair at one drain voltage |
 | sink bank | prim_bank_n | reference on REF, gate line from M4, bit 0's dump to VDD |
-| source bank | prim_bank_p (aucgmc/params/prim_bank_p.toml), the same weight table in pfets | reference diode through its cascode, sunk by one Ib unit, bit 0's dump to VSS |
+| source bank | prim_bank_p, the same weight table in pfets | reference diode through its cascode, sunk by one Ib unit, bit 0's dump to VSS |
 | node 2 source | nine cells equal to the source bank's reference, with a cascode at VCP | the current into node 2 equals the source bank's reference by matching |
 | auxiliary path | quad Na to Nd with tails of two and one units, sources PA and PB, cascodes P1 and P2, an NMOS mirror | the difference of the quad's two sides is added to REF, so gma = K(g) gmad |
 | switches | S_r2, S_rd, S_r1 (the S_r2 cell), S1, S_out | transmission gates sized in studies/switch_ron.py |
 | Ch | 4 cap_mim_m3_1 units of 22.21 um | plate to the hold node, bottom plate to VREF |
 | code selectors | one per bit and bank | a cascode gate goes to VCN or VCP when its bit is set, to the rail when clear |
-| bias cell | Ib from VDD through 54 segments and an NMOS diode; Ia from the Vgs of MA across 29 segments; VCN and VB3 from long NMOS diodes at Ia, VCP from a long PMOS diode at Ib | a small pull from the PA diode starts the Ia loop |
+| bias cell | Ib from VDD through 54 segments and an NMOS diode; Ia from the Vgs of MA across 29 segments; VCN and VB3 from long NMOS diodes at Ia; VCP from a long PMOS diode at Ib whose source sits 8 segments below VDD | a small pull from the PA diode starts the Ia loop |
 
 ## Changes against the plan
 
-Five points differ from "Transconductor unit" and "Bias" of the plan. Each was forced by a case
-that the plan's form failed in simulation, by the device's threshold, or by a finding of the review
-of the unit (U1 to U5 in "Design review").
+Eight points differ from "Transconductor unit" and "Bias" of the plan. Each was forced by a case
+that the plan's form failed in simulation, by the device's threshold, or by a finding of a review
+(U1 to U5 and F1 in "Design review").
 
 - The pass device between node 2 and the mirror is an NMOS (MX), and it is A1's second stage. A
   PMOS follower from node 2 cannot conduct with node 2 at 0.8 V, because the pfet_g5v0d10v5
@@ -43,17 +45,25 @@ of the unit (U1 to U5 in "Design review").
   the auxiliary current is added at REF instead of in the source bank's reference branch. The raw
   offset is then set by matching within the two arrays and not by a PMOS source against an NMOS
   sink, and gma is still K(g) gmad.
-- A2 is rendered (gmc_a2) but not placed. With A2 holding the P2 drain at REF, its sink took current
-  out of REF, and the loop through the M1 loop's slow REF node was a positive path that oscillated
-  rail to rail at tt with a 0.5 V input step. The P2 current now returns through a diode and its
-  mirror into REF. Their drains differ by about 0.4 V, which moves the 58 nA they carry by well
-  under the aux range.
+- A2 is rendered (gmc_a2) but not placed. With A2 holding the P2 drain at REF, the loop through the
+  M1 loop's slow REF node oscillated rail to rail at tt with a 0.5 V input step. The P2 current now
+  returns through a diode and its mirror into REF.
 - The quad's two sides both reach REF (through P1 directly and through P2 and the mirror), so the
   auxiliary current is bipolar without a standing current, and it keeps its sign at both ends of a-.
-- The cascode bias of the sink bank (VCN) and the gate of M3 (VB3) come from the Ia branch, not from
-  Ib. REF is VB3 less the Vgs of M3, and it must lie between the reference cascode's source and
-  0.8 V less the Vds that MX needs. Taken from Ib, both rose with Ib at ff_hot, and REF reached
-  0.79 V there, which left MX in triode with INN at 0.8 V (U4).
+- VCN and VB3 come from the Ia branch, not from Ib, so that REF stays low at ff_hot (U4).
+- MX carries a standing current (F1). At INP = 0 V the R1 current cancels up to 87 % of Ib, and at
+  a hand-over that step saturated A1's first stage. Its Miller network then pulled MX's gate to
+  0.04 V, and with MX off Cm coupled the gate's fall back onto node 2, which fell to 0.01 V. Is is
+  0.67 uA at tt and 0.56 uA at ss_cold, 0.9 and 1.2 times Ib, so MX never carries less than about
+  half of its quiescent current.
+- Cc is four units instead of six, and two units sit on REF (F1). At the hand-over in which MX must
+  carry more, the M3 drain is pulled up only by I3, and REF rose to 1.1 V while the gate line moved.
+  The capacitor on REF holds REF while the smaller Cc lets the gate line move faster.
+- VCP is taken from a PMOS diode whose source sits 8 segments below VDD (U1). At the ss, 4.2 V,
+  -40 C crossing the b5 cascode of the source bank (0.89 x 1 um) carried 2.1 nA of impact
+  ionisation current at 2.5 V of drain-source voltage, which set the output resistance of both
+  banks at g = 127 to 98 MOhm. The segments carry Ib, so VCP drops by 8/54 of VDD - V(NB), about
+  0.4 V at 4.2 V and 0.19 V at 2.7 V, and no current is added.
 
 ## Testbench
 
@@ -62,324 +72,319 @@ The testbench aucgmc/templates/benches/unit.sp.j2 holds one unit and one bias ce
 renders it for one analysis and corner and turns what ngspice prints into figures, and
 studies/unit_characterisation.py runs every analysis below, as many at a time as --workers asks,
 each in a folder of its own under build/unit/ with one ngspice thread. Mismatch runs use the kit's
-mismatch models with seeds 1 to 30 (raw offset) or 1 to 10 (offset after auto-zero). "Scaled" means
+mismatch models with seeds 1 to 30 (raw offset), 1 to 10 (offset after auto-zero at the sign-off
+corners) or 201 to 230 (offset after auto-zero at the ss, 4.2 V, -40 C crossing). "Scaled" means
 that every xhigh_po segment length carries the body temperature factor of the model card, which
-ngspice-45 leaves out (aucgmc/segments.py; one segment is held to the hand value at -40 C and 125 C
-in tests/test_segments.py).
+ngspice-45 leaves out (aucgmc/segments.py).
 
-The unit has false DC solutions, in which node 2 sits at a rail or beyond it and R1's inner nodes
-far outside the rails. The bench sets a start point for node 2, REF, the gate line and every R1
-node, and every analysis that solves a DC point fails when node 2 ends more than 50 mV from INN or
-when gm lies outside half to twice K / R1. Such runs are listed below as failed. The false points
-are solver states and not states that the circuit reaches from a supply ramp (the review's start-up
-run from a 10 us ramp at ss_cold settled in about 60 us), but the bench does not yet prove that for
-each failed sample. In the run below 19 runs ended at a false point. Two of them had no mismatch
-(gm(0) at ss_cold with the segments as simulated, and the DC start of the settled auto-zero run at
-ff_hot and g = 0), and both had solved in the 33d2174 run. No run of this one stopped with an
-ngspice error. The 33d2174 run had three that stopped with a power out of range (a value of 1e218 to
-1e266 squared), and their cause is not known.
+Every analysis starts from a supply ramp. A start run of the same deck ramps every source from 0 V
+over 50 us with ngspice's optran and runs on to 150 us in steps of at most 0.2 us, and the node
+voltages it reaches become the .nodeset of the analysis's own DC solution. A run fails when node 2
+ends more than 50 mV from INN after the ramp, at the DC solution or at the end of a transient, or
+when gm lies outside half to twice K / R1. With a 1 us step the ramp itself once ended in a false
+state (node 2 at 3.5 V at ss_cold with INN = 1.1 V and INP = 0 V), so the step is kept short. The
+DC solution is taken from the ramp's state rather than the ramp's own printout, because optran
+prints the capacitor currents of its last step into the branch currents (at tt the output current
+read 89 nA after a 0.1 us step and 293 nA after 0.01 us, against -1.9 nA at DC).
 
-Every figure below comes from one run of `python studies/unit_characterisation.py --workers 3` on
-the schematic of commit 1c1aac6 (build/unit/results.json, tables in build/unit/report.md), unless
-the text names another run. Since 33d2174, whose run the document gave before, each side of the
-sink bank's bit 0 split has two 2.0 x 20 um cascodes in series instead of one, as the source bank
-already had, because one device per side left the OUT half barely cascoded ("NMOS mirror bank",
-section "Bit 0"). Bit 0 of both banks has been a full leg split by two cascodes since 33d2174, so
-figures quoted from the 81f6b49 run are from before the split. Of the figures without mismatch, Ro
-at g = 127 rose from 0.276 to 0.286 GOhm against the 33d2174 run, and the settled auto-zero runs
-at g = 127 moved by up to 12 % (section "Auto-zero settling"). The current-step time constants
-moved by less than 1 %, and gm, the hold sweep, Cpar and the supply are unchanged in their printed
-digits, apart from gm(0) at ss_cold, which failed. The change added devices to the netlist, and the
-mismatch draw follows their order, so a seed does not give the same sample as at 33d2174 and seed
-numbers do not compare between the runs.
+The hand-over pairs run one unit twice at the same input with OUT at VREF: once going live (S_rd and
+S_r1 open, S_r2 closes at 1 us with 5 ns edges) and once going to auto-zero. The figure is the
+excess of the summed output current over its final value, integrated from the edge to 40 us, which
+is the charge that a hand-over of two matched units leaves on OUT. For two first-order responses it
+is I (tau_fall - tau_rise), the hand check in the table. Each run must have settled to 1 % of its
+step over the last fifth of the record.
+
+Every figure below comes from one run of `python studies/unit_characterisation.py --workers 8` on
+the schematic of commit 1e4a513 (build/unit/results.json, tables in build/unit/report.md), unless
+the text names another run. The change of the mismatch draw with the new devices means that seed
+numbers do not compare with earlier runs.
 
 ## Results
+
+### Failed runs
+
+Seven of the run's 273 entries failed, and none is read as a figure.
+
+| Entry | Cause |
+|---|---|
+| offset after auto-zero, tt, g = 64, seeds 3 and 7 | the start run of the signal-mode step gave no result within 900 s, with eight runs sharing eight cores |
+| offset after auto-zero, ss_cold_4v2, g = 64, seeds 207 and 229 | node 2 at 4.94 V and -0.48 V after the supply ramp |
+| offset after auto-zero, ss_cold_4v2, g = 127, seeds 206 and 226 | node 2 at 4.77 V and 4.41 V after the supply ramp |
+| Cpar at ss_cold | node 2 at -0.48 V after the supply ramp |
+
+Node 2 at 4.9 V lies above the 4.2 V supply, so we take these as states of the solver rather than of
+the circuit, but the runs do not show it. The 1c1aac6 run, which started every DC solution from set
+start points, had 19 false points in about 170 entries. Where the ramp itself now ends at such a
+state, a smaller optran step or a slower ramp is the next thing to try.
+
+### Hand-over pairs (F1)
+
+One unit goes live in one run and to auto-zero in another, at the same input, with INP at 0 V and
+the same step upwards. The last column pair gives node 2's range in each run.
+
+| Case | step (nA) | charge (pC) | rise, fall alone (pC) | I (tau_fall - tau_rise) (pC) | rise settles (us) | fall settles (us) | node 2 in the rise (V) | node 2 in the fall (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt_g0_inn1_dv-1 | 675 | -0.003 | -0.58, 0.58 | -0.115 | 3.59 | 3.90 | 0.93 to 1.07 | 0.94 to 1.12 |
+| tt_g0_inn1_dv+1 | -677 | -0.003 | 0.43, -0.44 | -0.045 | 3.44 | 3.31 | 0.93 to 1.11 | 0.94 to 1.09 |
+| tt_g0_inn1.7_dv-1.7 | 1146 | 0.003 | -1.24, 1.24 | -0.591 | 5.74 | 4.49 | 1.66 to 1.70 | 1.69 to 1.78 |
+| tt_g0_inn1.7_dv+1.6 | -1084 | 0.001 | 0.66, -0.66 | -0.084 | 3.42 | 3.18 | 1.68 to 1.77 | 1.66 to 1.71 |
+| tt_g64_inn1_dv-1 | 1274 | -0.005 | -1.09, 1.09 | -0.216 | 3.67 | 3.87 | 0.93 to 1.07 | 0.94 to 1.12 |
+| tt_g64_inn1_dv+1 | -1278 | -0.005 | 0.82, -0.83 | -0.082 | 3.41 | 3.29 | 0.93 to 1.11 | 0.94 to 1.09 |
+| tt_g64_inn1.7_dv-1.7 | 2165 | 0.007 | -2.34, 2.35 | -1.124 | 5.79 | 4.47 | 1.66 to 1.70 | 1.69 to 1.78 |
+| tt_g64_inn1.7_dv+1.6 | -2048 | 0.002 | 1.25, -1.25 | -0.153 | 3.39 | 3.16 | 1.68 to 1.77 | 1.66 to 1.71 |
+| ss_cold_g0_inn1_dv-1 | 587 | -0.000 | -0.71, 0.71 | -0.269 | 5.89 | 4.85 | 0.95 to 1.03 | 0.96 to 1.09 |
+| ss_cold_g0_inn1_dv+1 | -589 | -0.001 | 0.45, -0.45 | -0.066 | 3.85 | 2.35 | 0.95 to 1.08 | 0.95 to 1.06 |
+| ss_cold_g0_inn1.1_dv-1.1 | 645 | 0.000 | -0.82, 0.82 | -0.370 | 6.55 | 4.99 | 1.05 to 1.13 | 1.07 to 1.19 |
+| ss_cold_g0_inn1.1_dv+1.1 | -648 | -0.000 | 0.49, -0.49 | -0.076 | 3.84 | 2.36 | 1.05 to 1.18 | 1.05 to 1.15 |
+| ss_cold_g64_inn1_dv-1 | 1108 | -0.001 | -1.34, 1.34 | -0.513 | 5.92 | 4.84 | 0.95 to 1.03 | 0.96 to 1.09 |
+| ss_cold_g64_inn1_dv+1 | -1112 | -0.002 | 0.85, -0.85 | -0.124 | 3.83 | 2.29 | 0.95 to 1.08 | 0.95 to 1.06 |
+| ss_cold_g64_inn1.1_dv-1.1 | 1219 | 0.001 | -1.55, 1.55 | -0.706 | 6.58 | 4.99 | 1.05 to 1.13 | 1.07 to 1.19 |
+| ss_cold_g64_inn1.1_dv+1.1 | -1224 | -0.001 | 0.92, -0.93 | -0.142 | 3.81 | 2.31 | 1.05 to 1.18 | 1.05 to 1.15 |
+| ff_hot_g0_inn1_dv-1 | 794 | -0.005 | -0.52, 0.52 | -0.059 | 3.08 | 3.35 | 0.92 to 1.09 | 0.93 to 1.16 |
+| ff_hot_g0_inn1_dv+1 | -795 | -0.005 | 0.44, -0.44 | -0.031 | 3.73 | 3.14 | 0.92 to 1.13 | 0.93 to 1.11 |
+| ff_hot_g0_inn2.6_dv-2.6 | 2062 | 0.021 | -1.93, 1.95 | -0.734 | 4.97 | 6.09 | 2.51 to 2.62 | 2.47 to 2.71 |
+| ff_hot_g0_inn2.6_dv+1.6 | -1274 | 0.002 | 0.68, -0.68 | -0.058 | 3.94 | 3.12 | 2.59 to 2.64 | 2.55 to 2.63 |
+| ff_hot_g64_inn1_dv-1 | 1499 | -0.009 | -0.99, 0.98 | -0.109 | 3.11 | 3.31 | 0.92 to 1.09 | 0.93 to 1.16 |
+| ff_hot_g64_inn1_dv+1 | -1502 | -0.009 | 0.82, -0.83 | -0.055 | 3.72 | 3.09 | 0.92 to 1.13 | 0.93 to 1.11 |
+| ff_hot_g64_inn2.6_dv-2.6 | 3896 | 0.040 | -3.65, 3.69 | -1.388 | 5.05 | 6.08 | 2.51 to 2.62 | 2.47 to 2.71 |
+| ff_hot_g64_inn2.6_dv+1.6 | -2407 | 0.004 | 1.28, -1.28 | -0.102 | 3.92 | 3.08 | 2.59 to 2.64 | 2.55 to 2.63 |
+| ss_cold_4v2_g0_inn1_dv-1 | 590 | -0.005 | -0.40, 0.40 | -0.049 | 2.23 | 3.49 | 0.91 to 1.11 | 0.92 to 1.16 |
+| ss_cold_4v2_g0_inn1_dv+1 | -594 | -0.005 | 0.34, -0.34 | -0.026 | 3.21 | 3.13 | 0.91 to 1.14 | 0.92 to 1.13 |
+| ss_cold_4v2_g0_inn2.6_dv-2.6 | 1529 | 0.016 | -1.50, 1.52 | -0.676 | 5.70 | 6.23 | 2.50 to 2.63 | 2.56 to 2.67 |
+| ss_cold_4v2_g0_inn2.6_dv+1.6 | -955 | 0.002 | 0.53, -0.52 | -0.052 | 3.23 | 3.05 | 2.59 to 2.63 | 2.55 to 2.62 |
+| ss_cold_4v2_g64_inn1_dv-1 | 1114 | -0.009 | -0.76, 0.75 | -0.090 | 2.19 | 3.47 | 0.91 to 1.11 | 0.92 to 1.16 |
+| ss_cold_4v2_g64_inn1_dv+1 | -1123 | -0.009 | 0.64, -0.65 | -0.048 | 3.19 | 3.11 | 0.91 to 1.14 | 0.92 to 1.13 |
+| ss_cold_4v2_g64_inn2.6_dv-2.6 | 2888 | 0.030 | -2.84, 2.87 | -1.273 | 5.73 | 6.23 | 2.50 to 2.63 | 2.56 to 2.67 |
+| ss_cold_4v2_g64_inn2.6_dv+1.6 | -1804 | 0.004 | 0.99, -0.99 | -0.095 | 3.22 | 3.03 | 2.59 to 2.63 | 2.55 to 2.62 |
+
+Every case is within 0.04 pC, against the 0.1 pC (4.8 mV on 21 pF) that the glitch budget allows
+the crossover term, and both runs settle to 1 % within 6.6 us, before step 4 at 8 us. At ss_cold
+the largest case reads 0.001 pC with the rise settled in 6.58 us (g = 64, INN = 1.1 V, INP = 0 V).
+The largest charge is 0.040 pC at ff_hot with g = 64, INN = 2.6 V and INP = 0 V, where the step is
+3.9 uA. Node 2 stays within 0.13 V of INN in every run. Each run alone carries -3.65 to +3.69 pC,
+so the figure is a near cancellation of two matched responses, and a mismatch between the two units
+of a filter will leave part of it. The hand value I (tau_fall - tau_rise) from the 1/e and 1/e2
+crossings of each run has the same order as the run's own charge but is up to 1.4 pC where the sum
+reads 0.04 pC, because neither response is first order: both show a fast part and a slow tail from
+the gate line. The hand formula itself is checked against two exact first-order responses in
+tests/test_unitbench.py, to 1 %.
+
+### Attempts at the largest hand-over (F1)
+
+Each attempt below was run with a copy of the pair measurement on its own branch of the unit, on the
+bench as it stood at 9eeb6d1 (DC start with set start points), at ss_cold with g = 0 and 64, INN =
+1.0 V and 1.1 V and INP - INN = -INN and +INN, and the kept ones also at tt and ff_hot. Charge is the
+summed figure defined above, settling is to 1 % of the step. The baseline figures at the first line
+are from the ramped bench.
+
+| Attempt | Change | Result |
+|---|---|---|
+| baseline, 9eeb6d1 | | ss_cold, g = 0, INN = 1.0 V, INP = 0 V: -0.157 pC, the rise settles in 23.3 us and the fall in 16.7 us; -0.299 pC at g = 64; two INN = 1.1 V cases ended the ramp at a false state with the 1 us ramp step |
+| 1 | standing current from one 2/8 pfet on PA into node 2 and one 2/8 nfet on NA out of REF | at most 0.005 pC at ss_cold, but the output current at INP = INN moved to -32, -45 and -16 nA at tt, ss_cold and ff_hot, because the REF sink ran at 0.38 V of drain voltage against 1.08 V for its diode; not kept |
+| 2 | standing current from six more outputs of the I3 mirror, six NA units out of REF at REF's voltage | at most 0.005 pC at every ss_cold case, the output current at INP = INN within 2.7 nA, supply +2.06 uA; but the rise at INP = 0 V settled in 10.2 to 11.2 us, and at tt with INN = 1.7 V and ff_hot with INN = 2.6 V the fall still took REF up, 0.35 to 3.4 pC; kept |
+| 3 | Rz of A1 from 6 to 12, 18, 24 and 36 segments | Rz = 24 kept MX on at every ss_cold case (at most 0.001 pC, the slowest rise 8.8 us), but at tt with INN = 1.7 V MX still cut off (-1.08 pC, 23 us); not kept |
+| 4 | Rz = 24 and an NMOS clamp on MX's gate, biased by a replica of the clamp and MX stacked on REF | with PA and NA feeds the output current at INP = INN moved by up to -70 nA; fed from NA alone it held the rise at tt with INN = 1.7 V, but one tt run solved at a false state with node 2 at 4.1 V; not kept |
+| 5 | M1 loop: I3 from 6 to 9 units with Cc of four units | REF held, the fall settled in 3.4 us, but +2.06 uA and 4.4 nA of output current at INP = INN at ss_cold; not kept |
+| 6 | M1 loop: two or three units on REF, Cc of six or four units | three units on REF alone slowed the fall to 6.5 us; Cc of four units alone rang until 14.5 us; Cc of four with two units on REF settled every fall within 4.6 us at ss_cold and added no current; kept |
+| 7 | attempts 2 and 6 together, the unit as built | every case of the study within 0.04 pC and settled within 6.6 us, below |
+
+Attempts 2 and 3 each removed MX's cut-off at ss_cold alone, and the fall at high INN needed the M1
+loop change of attempt 6 in either case. Attempt 6 alone made the pair worse at INP = 0 V (-1.0 pC),
+because the baseline's -0.157 pC was the sum of -1.97 pC going live and +1.81 pC going to auto-zero,
+and a faster fall no longer masked the slow rise.
+
+### Attempts at the crossing offset
+
+The static offset after auto-zero at the ss, 4.2 V, -40 C crossing, seeds 201 to 230.
+
+| Attempt | Change | g = 127 | g = 64 |
+|---|---|---|---|
+| baseline, 9eeb6d1 | | 26 solved, 5 over 1 mV, worst -1.76 mV from -79.5 mV raw | not run |
+| 1 | 8 segments between the VCP diode and VCP | 28 solved, none over, worst -0.573 mV (seed 212, -74.0 mV raw); Ro of both banks 249 MOhm against 98 MOhm | 25 solved, none over, worst -0.310 mV |
+| 2 | 8 segments from VDD to the VCP diode's source | 27 solved, none over, worst -0.474 mV (seed 212, -74.0 mV raw) | stopped after 4 samples |
+| 3 | attempt 2 with the F1 changes, the unit as built | the run below | the run below |
+
+Attempts 1 and 2 ran on the DC-start bench of 9eeb6d1, and their unsolved samples were false DC
+points. The limit came from Ro and not from gma. Moving OUT from 1.25 V to 1.45 V showed that one
+device carried most of the change, the b5 cascode of the source bank (pfet 0.89 x 1 um), with 2.1 nA
+of impact ionisation current that moved by 1.4 nA per 0.2 V, while every other cascode carried about
+0.1 pA. The bank layout is drawn, so the bias was changed rather than the bank. A bank whose b5
+cascode leaves that width would be the cleaner fix when the layout is next opened.
 
 ### Transconductance and sign
 
 gm is -dI_out / d(INP - INN) from INP = INN -+ 20 mV at the hold node held at VREF, so a positive
 figure is the inverting sense of the filter.
 
-| Corner | Segments | gm(0) (uS) | gm(64) (uS) | gm(127) (uS) | gm(64) / (K / R1) | I_out at INP = INN, g = 64 (nA) |
+| Corner | R1 | gm(0) uS | gm(64) uS | gm(127) uS | gm(64) / (K / R1) | I_out at INP = INN, g = 64 (nA) |
 |---|---|---|---|---|---|---|
-| tt | as simulated | 0.6754 | 1.276 | 1.868 | 1.0018 | -1.19 |
-| tt | scaled | 0.6787 | 1.282 | 1.877 | 1.0018 | -1.16 |
-| ss_cold | as simulated | failed | 1.110 | 1.625 | 1.0021 | 0.16 |
-| ss_cold | scaled | 0.4979 | 0.9405 | 1.377 | 1.0030 | -0.93 |
-| ff_hot | as simulated | 0.7942 | 1.500 | 2.198 | 1.0009 | 0.91 |
-| ff_hot | scaled | 0.998 | 1.885 | 2.761 | 1.0006 | 3.54 |
+| tt | as simulated | 0.6754 | 1.276 | 1.868 | 1.0017 | -0.769 |
+| tt | scaled | 0.6787 | 1.282 | 1.877 | 1.0017 | -0.736 |
+| ss_cold | as simulated | 0.5876 | 1.11 | 1.625 | 1.0021 | 4.8 |
+| ss_cold | scaled | 0.4979 | 0.9404 | 1.377 | 1.0029 | 3.49 |
+| ff_hot | as simulated | 0.7942 | 1.5 | 2.198 | 1.0009 | -1.46 |
+| ff_hot | scaled | 0.998 | 1.885 | 2.761 | 1.0005 | 1.18 |
 
 K / R1 is the hand value with R1 taken from the model card for 54 segments at the corner. The mirror
-ratio error against it is at most 0.3 % at g = 0 and 64 and 0.35 % at g = 127. gm(0) at ss_cold with
-the segments as simulated ended at a false DC point with node 2 at 3.28 V. The 33d2174 run read
-0.5876 uS there.
+ratio error against it is at most 0.3 % at every corner and code. The standing current does not
+change gm.
 
 ### Raw offset, auto-zero off
 
 Thirty samples at g = 64, hold node at VREF, INP = INN, output current referred to the input by the
-corner's gm (ff_hot with scaled segments). Three samples at tt are left out as false DC points
-(seeds 1, 5 and 14, with node 2 at -0.62, 2.95 and -0.55 V), and every ff_hot sample solved.
+corner's gm (ff_hot with scaled segments). Every sample solved.
 
-| Corner | Samples | Mean (mV) | Sigma (mV) | Largest (mV) | 3 sigma of the output current (nA) |
+| Corner | failed runs | mean (mV) | sigma (mV) | largest (mV) | 3 sigma imbalance (nA) |
 |---|---|---|---|---|---|
-| tt | 27 | 0.55 | 28.2 | 69.7 | 108 |
-| ff_hot | 30 | 1.96 | 22.7 | 54.5 | 128 |
+| tt | 0 | 9.21 | 42.02 | 93.38 | 160.8 |
+| ff_hot | 0 | 8.57 | 31.85 | 74.37 | 180.1 |
 
-Both sigmas are lower than in the 33d2174 run (30.9 and 25.6 mV). At g = 64 bit 0 is clear and its
-OUT half carries no current, so the change of the sink bank does not enter these figures, and the
-difference is that of another draw.
+The standing current widens the spread. Against the 1c1aac6 run, whose 3 sigma of the output current
+was 108 nA at tt and 128 nA at ff_hot, this run reads 161 and 180 nA. Its source (six I3 mirror
+outputs) and its sink (six NA units) are two more matched pairs in the signal path, and their
+mismatch adds to the banks'.
 
-### Auxiliary current against the hold node (DR7)
+### Auxiliary current against the hold node
 
-A DC sweep of a- from 0 V to VDD in 50 mV steps at g = 64 and INP = INN. The unit must source at
-a- = 0 and sink at a- = VDD, and both ends must exceed the 3 sigma spread of the output current
-above.
+A DC sweep of a- from 0 V to VDD in 50 mV steps at g = 64 and INP = INN.
 
-| Corner | Segments | Zero at a- (V) | I_out at a- = 0 (nA) | I_out at a- = VDD (nA) | gma (uS) | gma / gm1 | False points dropped |
+| Corner | R1 | zero at a- (V) | I_out at a- = 0 (nA) | I_out at a- = VDD (nA) | gma (uS) | gma / gm1 | false points dropped |
 |---|---|---|---|---|---|---|---|
-| tt | as simulated | 1.346 | 165 | -203 | 0.307 | 0.24 | 0 |
-| tt | scaled | 1.346 | 165 | -204 | 0.307 | 0.24 | 1 |
-| ss_cold | as simulated | 1.351 | 121 | -144 | 0.321 | 0.29 | 0 |
-| ss_cold | scaled | 1.347 | 107 | -123 | 0.324 | 0.34 | 1 |
-| ff_hot | as simulated | 1.353 | 215 | -268 | 0.305 | 0.20 | 0 |
-| ff_hot | scaled | 1.363 | 231 | -337 | 0.270 | 0.14 | 0 |
+| tt | as simulated | 1.347 | 165 | -202 | 0.307 | 0.24 | 0 |
+| tt | scaled | 1.348 | 166 | -203 | 0.307 | 0.24 | 0 |
+| ss_cold | as simulated | 1.365 | 126 | -139 | 0.321 | 0.29 | 0 |
+| ss_cold | scaled | 1.360 | 111 | -118 | 0.333 | 0.35 | 0 |
+| ff_hot | as simulated | 1.345 | 212 | -271 | 0.295 | 0.20 | 0 |
+| ff_hot | scaled | 1.354 | 229 | -339 | 0.27 | 0.14 | 0 |
 
-The current keeps its correcting sense at both ends at every corner. At tt and ff_hot both ends
-exceed the 3 sigma spread (108 and 128 nA) with either form of the segments. The spread was not
-measured at ss_cold, where the ends are 107 and 123 nA with scaled segments.
+The current keeps its correcting sense at both ends at every corner. At ff_hot both ends exceed
+the 3 sigma spread of 180 nA with scaled segments. At tt the sourcing end, 165 nA, is now only
+4 nA above the 161 nA spread, so the aux range has lost its margin there.
 
 ### Offset after auto-zero
 
 A static figure: the hold voltage that the auto-zero loop settles to at DC, held in signal mode with
-OUT at VREF, and the output current left there referred to the input. It holds the output-resistance
-and finite-gain terms of the offset budget and none of S1's injection or the hold droop, which need
-the pingpong bench.
+OUT at VREF, and the output current left there referred to the input. Seeds 1 to 10 at the sign-off
+corners, 201 to 230 at the ss, 4.2 V, -40 C crossing (ss_cold_4v2).
 
-| Corner | Code | Nominal (mV) | Samples | Worst sample (mV) | Raw offset of the worst raw sample (mV) | Lowest hold voltage (V) |
-|---|---|---|---|---|---|---|
-| tt | 64 | -0.008 | 6 of 10 | -0.085 | -28.3 | 1.257 |
-| tt | 127 | -0.009 | 9 of 10 | -0.174 | -46.9 | 1.206 |
-| ss_cold | 64 | -0.002 | 9 of 10 | -0.171 | -49.9 | 1.220 |
-| ss_cold | 127 | 0.001 | 10 of 10 | -0.177 | -50.7 | 1.219 |
-| ff_hot | 64 | 0.012 | 8 of 10 | -0.177 | -21.0 | 1.218 |
-| ff_hot | 127 | 0.008 | 7 of 10 | -0.150 | 16.4 | 1.245 |
-| ss_cold_4v2 | 64 | failed | 9 of 10 | -0.315 | -65.1 | 1.194 |
-| ss_cold_4v2 | 127 | -0.311 | 9 of 10 | -0.887 | -50.8 | 1.231 |
+| Corner | Code | nominal (mV) | samples | over 1 mV | worst sample (mV) | raw, worst sample (mV) | hold, lowest (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 64 | -0.007 | 8 of 10 | 0 | 0.143 (seed 1) | 87.5 (seed 1) | 1.210 |
+| tt | 127 | -0.008 | 10 of 10 | 0 | 0.177 (seed 7) | 88.3 (seed 1) | 1.209 |
+| ss_cold | 64 | 0.008 | 10 of 10 | 0 | 0.130 (seed 7) | 106.6 (seed 1) | 1.215 |
+| ss_cold | 127 | 0.010 | 10 of 10 | 0 | 0.154 (seed 7) | 107.7 (seed 1) | 1.222 |
+| ff_hot | 64 | 0.001 | 10 of 10 | 0 | 0.268 (seed 7) | 66.7 (seed 1) | 1.174 |
+| ff_hot | 127 | -0.004 | 10 of 10 | 0 | 0.280 (seed 7) | 67.1 (seed 1) | 1.172 |
+| ss_cold_4v2 | 64 | -0.094 | 28 of 30 | 0 | -0.676 (seed 212) | -111.6 (seed 212) | 1.025 |
+| ss_cold_4v2 | 127 | -0.126 | 28 of 30 | 1 | -1.149 (seed 212) | -112.6 (seed 212) | 1.012 |
 
-Every sample not counted was a false DC point. Two of them, ff_hot seed 8 and ss_cold_4v2 seed 1,
-both at g = 127, had node 2 at INN and were caught by their gm (-208 uS and 55.6 uS against 2.76
-and 1.62 uS). The one failed nominal run, ss_cold_4v2 at g = 64, left node 2 at -0.48 V, as it did
-in the 33d2174 run. Where the nominal run failed, the row still gives the samples that did not.
-
-At the crossing ss_cold_4v2 (ss, 4.2 V, -40 C), no counted sample at g = 127 is over the 1 mV limit
-of the offset rows, where two of ten were in the 33d2174 run (-1.45 and -1.19 mV). Seed 3 comes
-closest, leaving -0.89 mV from a raw offset of -51 mV, and seed 5 leaves -0.81 mV from -40 mV. A
-straight line through the nine samples gives 18 uV of residual per mV of raw offset, against 19 uV
-in the 33d2174 run, so the margin comes mostly from this draw, whose raw offsets at g = 127 reach
--51 mV against -80 mV. A sample whose raw offset is more negative than about -52 mV would still
-leave more than 1 mV, and the 3 sigma raw offset at tt is 85 mV. At that corner the output
-resistance of the sink bank is lowest (U1 and U3 in "Design review").
+At the crossing, g = 64 is within the limit at all 28 solved samples (worst -0.676 mV). At g = 127,
+27 of the 28 solved samples are within 1 mV and seed 212 leaves -1.149 mV from a raw offset of
+-112.6 mV. The residual is about 10 uV per mV of raw offset, against 18 uV at 9eeb6d1, so the VCP
+change works as measured in its own attempt, but the raw offset grew with the standing current and
+took one sample over. The crossing therefore still misses the 1 mV limit at one sample in 30 at
+g = 127.
 
 ### Auto-zero settling
 
-The unit in auto-zero at g = 0 and 127. "Settled" starts from the hold voltage that the DC solution
-gives, with the unit output at VREF - 0.52 V when S1 closes at 1 us. "Empty" holds the hold node at
-0 V by a bench switch that opens at 1 us. Settling is to 1 mV of the final hold voltage.
+The unit in auto-zero at g = 0 and 127. "Settled" starts from the hold voltage of the DC solution,
+with the unit output at VREF - 0.52 V when S1 closes at 1 us. "Empty" holds the hold node at 0 V by
+a bench switch that opens at 1 us. Settling is to 1 mV of the final hold voltage.
 
-| Corner | Code | Start | Final hold (V) | Settles (us) | Time constant (us) | Largest excursion (mV) |
-|---|---|---|---|---|---|---|
-| tt | 0 | settled | 1.3455 | 0 | | 0.97 |
-| tt | 0 | empty | 1.3455 | 170 | 16.0 | |
-| tt | 127 | settled | 1.3455 | 3.9 | | 2.0 |
-| tt | 127 | empty | 1.3455 | 55.9 | 5.5 | |
-| ss_cold | 0 | settled | 1.3496 | 0 | | 0.94 |
-| ss_cold | 0 | empty | 1.3496 | 217 | 22.9 | |
-| ss_cold | 127 | settled | 1.3534 | 4.2 | | 1.9 |
-| ss_cold | 127 | empty | 1.3534 | 71.9 | 8.1 | |
-| ff_hot | 0 | settled | failed | | | |
-| ff_hot | 0 | empty | 1.3521 | 145 | 13.4 | |
-| ff_hot | 127 | settled | 1.3490 | 4.6 | | 2.4 |
-| ff_hot | 127 | empty | 1.3490 | 48.0 | 4.3 | |
+| Run | final (V) | before (V) | settles (us) | tau (us) | largest excursion (mV) |
+|---|---|---|---|---|---|
+| tt_g0_settled | 1.3471 | 1.3471 | 0 | | 0.978 |
+| tt_g0_empty | 1.3471 | 0.0014 | 173 | 16.2 | 1.35e+03 |
+| tt_g127_settled | 1.3457 | 1.3457 | 3.55 | | 2 |
+| tt_g127_empty | 1.3457 | 0.0036 | 59.6 | 5.6 | 1.34e+03 |
+| ss_cold_g0_settled | 1.3668 | 1.3668 | 0 | | 0.988 |
+| ss_cold_g0_empty | 1.3668 | 0.0009 | 219 | 22.6 | 1.37e+03 |
+| ss_cold_g127_settled | 1.3669 | 1.3669 | 3.78 | | 1.96 |
+| ss_cold_g127_empty | 1.3669 | 0.0024 | 75.8 | 8.03 | 1.36e+03 |
+| ff_hot_g0_settled | 1.3440 | 1.3440 | 0 | | 0.996 |
+| ff_hot_g0_empty | 1.3440 | 0.0023 | 147 | 13.5 | 1.34e+03 |
+| ff_hot_g127_settled | 1.3401 | 1.3401 | 4.36 | | 2.42 |
+| ff_hot_g127_empty | 1.3401 | 0.0056 | 50.3 | 4.44 | 1.33e+03 |
 
-The settled start at ff_hot and g = 0 failed because the DC solution that sets its start ended at a
-false point with node 2 at 5.2 V. In the 33d2174 run that case settled in 0.35 us. At g = 127 the
-settled starts take 3.9 to 4.6 us with a largest excursion of 1.9 to 2.4 mV, against 3.8 to 4.3 us
-and 2.1 to 2.7 mV in the 33d2174 run. Every case that ran settles inside one 0.5 ms half period. At
-g = 0 and ss_cold the loop's time constant is 22.9 us, so a half period holds 22 of them.
+Every case settles inside one 0.5 ms half period, the slowest in 219 us (ss_cold, g = 0, empty).
 
-### Current step when node r joins node 2 (DR2)
+### Current step at +-0.5 V (DR2)
 
-The unit starts in auto-zero with INP - INN = +-0.5 V (I_R1 about 0.17 uA, so that K(64) I_R1 is
-close to the 0.68 uA that a hand-over carries at b = 0). At 1 us node r moves from INN to node 2.
+The unit starts in auto-zero with INP - INN = +-0.5 V at g = 64, and at 1 us node r moves from INN
+to node 2.
 
-| Corner | Sense | Output step (nA) | Time constant (ns) | Settles to 1 % (us) |
-|---|---|---|---|---|
-| tt | sinking | -638 | 761 | 4.55 |
-| tt | sourcing | 637 | 960 | 5.41 |
-| ss_cold | sinking | -556 | 954 | 5.43 |
-| ss_cold | sourcing | 554 | 1364 | 7.15 |
-| ff_hot | sinking | -751 | 586 | 3.79 |
-| ff_hot | sourcing | 750 | 668 | 4.18 |
+| Run | step (nA) | tau (ns) | settles to 1 % (us) |
+|---|---|---|---|
+| tt_up | -638 | 204 | 3.46 |
+| tt_down | 637 | 308 | 3.51 |
+| ss_cold_up | -555 | 257 | 3.91 |
+| ss_cold_down | 554 | 483 | 4.32 |
+| ff_hot_up | -751 | 166 | 3.13 |
+| ff_hot_down | 750 | 217 | 3.19 |
 
-The sink-bank gate line is driven by M4, whose gm (two devices) reads 76, 88 and 65 uS at tt,
-ss_cold and ff_hot in the supply runs. With the 12.0 pF that the first bank measured after
-extraction ("NMOS mirror bank", section "Sizes"), the line's pole is gm4 / (2 pi 12.0 pF) = 1.0, 1.2
-and 0.86 MHz. The loop's own 1 / (2 pi tau) is 117 to 272 kHz, so the pole lies 4.8 to 6.1 times
-above it at tt, 7.0 to 10 times at ss_cold and only 3.2 to 3.6 times at ff_hot.
+Against the 1c1aac6 run (time constants of 586 to 1364 ns, settled in 3.8 to 7.2 us), every step now
+settles within 4.4 us.
 
 ### Output resistance and Cpar
 
 | Figure | Run | Value |
 |---|---|---|
-| Ro of both banks, g = 64 | ff_hot, scaled, OUT at VREF -+ 0.1 V | 0.442 GOhm |
-| Ro of both banks, g = 127 | same | 0.286 GOhm |
-| Cpar of the unit output, S1 and S_out open | tt / ss_cold / ff_hot, AC at 100 kHz, output at VREF - 0.5 V | 14.2 / 13.2 / 19.2 fF |
+| Ro of both banks, g = 64 | ff_hot, scaled, OUT at VREF -+ 0.1 V | 0.435 GOhm |
+| Ro of both banks, g = 127 | same | 0.281 GOhm |
+| Cpar of the unit output, S1 and S_out open | tt / ss_cold / ff_hot, AC at 100 kHz, output at VREF - 0.5 V | 13.8 fF / failed / 18.8 fF |
 
-Ro at g = 127 rose to 0.286 GOhm from the 0.276 GOhm of the 33d2174 run, which had one cascode per
-side of the sink bank's split, but it is still about 10 % below the 0.319 GOhm of the 81f6b49 run,
-before bit 0 was split. The gain of 4 % is smaller than the sink bank's own 7 % at ff_hot ("NMOS
-mirror bank", section "Bit 0") because the source bank, unchanged, is in parallel. g = 64, where
-bit 0 is clear, is unchanged. Cpar comes from the schematic devices alone (bank cascode drains and
-the two switches). It is as in the 33d2174 run, 1.0 fF above the 81f6b49 run at every corner, and
-the wiring comes with the layout.
+Ro at the crossing was measured only in the VCP attempt above (249 MOhm at g = 127, from 98 MOhm).
+Cpar comes from the schematic devices alone, and the wiring comes with the layout.
 
 ### Supply at g = 127
 
-Per unit, from the drain currents of the devices that carry each item. "Scaled" is the silicon
-figure that the plan's budget uses.
+Per unit, from the drain currents of the devices that carry each item. "Scaled" (tscale) is the
+silicon figure that the plan's budget uses. The standing current is not itemised, so it sits in
+"unit, not itemised" with the bit 0 dump halves and the selectors.
 
-| Item | tt | tt scaled | ss_cold | ss_cold scaled | ff_hot | ff_hot scaled |
+| Item | tt | tt_tscale | ss_cold | ss_cold_tscale | ff_hot | ff_hot_tscale |
 |---|---|---|---|---|---|---|
-| source bank, K(127) Ib | 4.15 | 4.17 | 2.61 | 2.23 | 6.83 | 8.43 |
-| node 2 source and source-bank reference | 1.50 | 1.51 | 0.95 | 0.81 | 2.47 | 3.05 |
-| A1 (first stage; MX carries the node 2 current) | 0.63 | 0.63 | 0.56 | 0.47 | 0.72 | 0.92 |
+| source bank, K(127) Ib | 4.15 | 4.17 | 2.61 | 2.23 | 6.83 | 8.44 |
+| node 2 source and source-bank reference | 1.5 | 1.51 | 0.946 | 0.808 | 2.47 | 3.05 |
+| A1 | 0.63 | 0.633 | 0.56 | 0.471 | 0.719 | 0.919 |
 | M3 and M4 | 5.18 | 5.21 | 4.56 | 3.83 | 5.99 | 7.65 |
-| auxiliary quad sources | 0.54 | 0.54 | 0.38 | 0.32 | 0.72 | 0.91 |
-| not itemised (bit 0 dump halves, selectors, leakage) | 0.16 | 0.16 | 0.12 | 0.10 | 0.21 | 0.27 |
-| unit, all of VDD | 12.2 | 12.2 | 9.18 | 7.77 | 16.9 | 21.2 |
-| bias cell | 5.43 | 5.46 | 4.27 | 3.61 | 7.31 | 9.19 |
-| two units and the bias cell | 29.7 | 29.9 | 22.6 | 19.1 | 41.2 | 51.6 |
+| aux quad sources | 0.539 | 0.541 | 0.383 | 0.323 | 0.722 | 0.912 |
+| unit, all of VDD | 12.8 | 12.9 | 9.74 | 8.24 | 17.8 | 22.3 |
+| unit, not itemised | 0.823 | 0.827 | 0.68 | 0.571 | 1.02 | 1.3 |
+| bias cell | 5.43 | 5.46 | 4.27 | 3.61 | 7.31 | 9.18 |
+| two units and the bias cell | 31.1 | 31.2 | 23.8 | 20.1 | 42.8 | 53.7 |
+| M4 gm (uS) | 76.2 | 76.5 | 88.1 | 75 | 65 | 81.1 |
 
-The clock generator and the code drivers are not built and are not in these figures.
-
-As a hand check of the itemising, the node 2 source and the source-bank reference carry 2 Ib, so
-Ib is 0.75 uA at tt, and K(127) Ib = 199 / 36 x 0.75 uA = 4.15 uA, the source bank's reading. The
-items add up to the whole VDD current within 0.16 uA at tt. That is 0.04 uA more than in the
-81f6b49 run, about the 2 Ib / 36 that the dump halves of bit 0 in the two banks carry at g = 127.
-
-### Switches
-
-From `python studies/switch_ron.py` at commit 81f6b49, whose switches 1c1aac6 keeps, worst Ron over
-each switch's range against its rule.
-
-| Switch | W/L (um), both devices | ss_cold | tt | ff_hot | Rule (ss_cold / tt / ff_hot) |
-|---|---|---|---|---|---|
-| S_r2, S_rd, S_r1 | 2.0/0.5 | 3.12 k | 3.05 k | 2.80 k | below 0.2 % of R1: 6.82 / 5.90 / 4.01 k |
-| S1 | 0.42/0.5 | 115 k | 21.3 k | 8.8 k | Ron Ch below 1 us: 250 k |
-| S_out | 2.5/0.5 | 25.9 k | 3.41 k | 1.55 k | K I_R1 Ron below 0.1 V: 32.5 / 21.4 / 10.7 k |
-
-At 2.0 um S_out read 31.7 k at ss_cold, 2.4 % under its limit, so the unit takes 2.5 um.
+Two units and the bias cell draw 53.7 uA at ff_hot with scaled segments, 2.1 uA more than at
+1c1aac6, which is the standing current of two units. That is 6.3 uA under the 60 uA limit but past
+the 52 uA at which the plan starts its cut order, and the clock generator and the code drivers are
+not in it yet. The cuts proposed at 1c1aac6 (one Ia branch for VCN and VB3, the PB and VCP branches
+at half of Ib, I4 by a third) were not simulated.
 
 ## Budgets against the plan
 
-Each line of the plan's budgets that the unit bears on, with the plan's value and the measured one
-from the run above. Lines that need the filter (bandwidth, area of the whole, the glitch and offset
-rows themselves) are not measured here.
-
-### Supply (limit 60 uA, g = 127)
-
-| Item | Plan, tt | Measured, tt | Plan, ff_hot silicon | Measured, ff_hot scaled |
-|---|---|---|---|---|
-| source banks, two | 8.7 | 8.3 | 18.2 | 16.9 |
-| node 2 sources and bank references, two | 3.2 | 3.0 | 6.6 | 6.1 |
-| A1, two | 8 | 1.3 | 10 | 1.8 |
-| M3 and M4, two | 7.5 | 10.4 | 9.4 | 15.3 |
-| A2 and aux tails, two | 1.6 | 1.1 | 2 | 1.8 |
-| bias cell | 2.5 | 5.4 | 4.5 | 9.2 |
-| clock generator and code drivers | below 0.2 | not built | below 0.5 | not built |
-| total | about 32 | 29.7 | about 51 | 51.6 |
-
-The total at ff_hot is 8.4 uA under the limit, but only 0.4 uA under the 52 uA at which the plan
-starts its cut order, and the clock generator and code drivers are not in it yet. With the plan's
-0.5 uA for them it would reach 52.1 uA, past that point. M3 and M4 are 5.9 uA over their line and
-the bias cell 4.7 uA over, while A1 is 8 uA under, because MX carries the node 2 current that the
-plan gave A1 an output stage for. Of M3 and M4, I4 is 3.85 uA per unit at tt, and I3 with the diode
-branch that sets it is 1.34 uA. The bias cell draws 5.43 uA at tt. Ib (0.75 uA) runs in its own
-branch, in the PB diode and in VCP, and the other 3.18 uA in five Ia branches of equal mirrors
-(VCN, VB3, both sides of the Ia loop and the NA diode), about 0.64 uA each. We propose to cut in
-this order before the plan's own order: VCN and VB3 from one Ia branch with stacked diodes (about
-0.64 uA at tt), the PB and VCP branches at half of Ib (about 0.75 uA), then I4 by a third with Cc
-raised to keep the line's pole at twice the crossover at ss_cold. None of these was simulated.
-
-### Hand-over glitch (limit 10 mV)
-
-| Term | Plan | Now |
-|---|---|---|
-| charge sharing, Cpar / (C + Cpar) dV | 3.8 mV with Cpar = 0.1 pF | Cpar of the devices 13 to 19 fF, the wiring not known until layout; hold voltages lie within 0.16 V of VREF at every measured sample, so dV stays near the plan's 0.7 V |
-| crossover residual at step 3 | 1.4 mV from 32 ns responses | 6 mV at tt and 10 mV at ss_cold (estimate below) |
-| switch charge into OUT | 0.2 mV | not measured |
-
-The crossover residual is the charge that OUT misses while one unit's current rises and the other's
-falls, I (tau_falling - tau_rising) for two first-order responses. The incoming unit and the
-outgoing unit move in opposite senses, so their time constants are the two rows of one corner in the
-current-step table. With 0.64 uA at tt the difference of 0.20 us gives 0.13 pC, 6.1 mV on 21 pF.
-With 0.555 uA at ss_cold the difference of 0.41 us gives 0.23 pC, 9.7 mV on 23.5 pF (C at cap high
-and the load). At ff_hot, now that both senses ran, 0.75 uA and a difference of 0.08 us give
-0.06 pC, about half of the tt charge. The estimate alone reaches the limit at ss_cold, so the glitch rows
-will fail unless the two senses are made to settle alike or the loop is made faster. The asymmetry
-comes from the M1 loop, whose M3 drain is pulled up by I3 (0.67 uA at tt, 0.33 uA per M3 device) but
-down by M3 itself. We propose to take the sink bank with narrower fingers (the plan's 0.42 x 20 um
-cell has 1,982 um2 of live gate against 4,700 um2), which cuts the gate line, Cc and the time
-constants by about 2.4, and to raise I3 so that a 0.7 uA step no longer reaches its limit. Step 4
-must also move from 1.1 us to about 8 us after the edge, since the slowest response settles to 1 %
-in 7.2 us.
-
-### Input-referred offset (limit 1 mV)
-
-| Term | Plan | Now |
-|---|---|---|
-| output resistance and finite auto-zero gain, static | 0.22 mV | at most 0.18 mV over 6 to 10 samples at tt, ss_cold and ff_hot, and at most 0.89 mV (seed 3, g = 127, 9 samples) at the ss_cold_4v2 crossing |
-| raw offset to cancel, 3 sigma at 4.2 V | 70 mV | 3 sigma of 85 mV at tt and 68 mV at ff_hot (sigma 28 and 23 mV over 27 and 30 samples), largest sample 70 mV at tt |
-| S1 injection, R1 against R1', hold droop | 0.14 mV | not measured, they need the pingpong bench |
-
-The raw offset at tt is larger than planned because the source bank and the node 2 source add
-their own spread to the sink bank's. At ff_hot it is now inside the plan's line, but the 33d2174
-draw gave 77 mV there, so the line is not shown to be met. The static residual at tt, ss_cold and
-ff_hot is under the plan's 0.22 mV in this draw, where the 33d2174 run reached 0.23 mV, and the
-ss_cold_4v2 crossing is four times that line. The aux range still covers the raw offset at tt and
-ff_hot (full steer at least 165 and 215 nA against a 3 sigma of 108 and 128 nA), and the hold
-voltage stayed within 0.16 V of VREF in every sample.
-
-### Gain at mid-scale (limit 10 V/V within 5 %)
-
-| Term | Plan | Now |
-|---|---|---|
-| mirror ratio, systematic | 0.5 % | gm(64) within 0.3 % of K / R1 at every corner |
-| bank output resistance against R(128) | 1.5 % with 0.5 GOhm | 0.44 GOhm at ff_hot, g = 64, scaled; R(128) of 5.3 MOhm there gives 1.2 %; ss_cold was not part of this run |
-
-### Auto-zero and the M1 loop
-
-| Item | Plan | Now |
-|---|---|---|
-| gma | about gm1 / 5 | gm1 / 7 to gm1 / 3 |
-| auto-zero loop | about 10 kHz, 20 time constants in a half period | time constant 13 to 23 us at g = 0, 22 of them in a half period at ss_cold |
-| gate-line pole against the loop crossover | twice, at ss_cold | 7.0 to 10 times at ss_cold and 3.2 to 3.6 times at ff_hot, 12.0 pF line |
-| step 4 delay | 1.1 us, ten loop time constants | time constants 0.59 to 1.36 us; settling to 1 % takes up to 7.2 us |
-| A1 GBW | at least 5 MHz | not measured by the study; see below |
-
-The Miller capacitor (1.8 pF) and the six segments in series with it were chosen in AC runs of the
-node 2 follower that are not kept in the project. With 0.4 pF and no segments the follower peaked
-about four times near 4 MHz at tt, and a 0.5 V input step then left node 2 wandering by 0.3 V for
-tens of microseconds. The chosen values lower A1's bandwidth well below 5 MHz, because MX carries
-only 0.13 Ib at INP = 0 with INN at VDD - 1.6 V and its pole falls with it. The bandwidth that the
-switch-node input later needs is not known yet, so this is a miss against the plan to be measured
-with the linearity and pingpong benches.
+- Hand-over glitch. The crossover and switch-charge term, measured as the pair above, is at most
+  0.040 pC at any corner, code and input of the port range, 1.9 mV on 21 pF, against the plan's
+  1.6 mV estimate at mid-scale. Charge sharing (Cpar 14 to 19 fF from the devices) and the
+  mismatch between two units are not in it, and the pingpong bench measures the real figure.
+- Offset. The static residual is at most 0.28 mV over ten samples at tt, ss_cold and ff_hot, and
+  at most 1.149 mV over 28 samples at the crossing. S1's injection, R1 against R1' and the hold
+  droop need the pingpong bench.
+- Gain. gm(64) is within 0.3 % of K / R1 at every corner, and Ro of 0.435 GOhm at ff_hot against
+  R(128) of 5.3 MOhm gives 1.2 %.
+- Supply. 53.7 uA at ff_hot scaled for two units and the bias cell, as above.
 
 ## Not done
 
-- No layout of the unit, as the issue says. Both banks are drawn cells, simulated here on their
-  schematics, and the node 2 source is a schematic only.
-- The false DC points listed above are not yet replaced by a start from a supply ramp, and the
-  three runs of the 33d2174 run that stopped with an ngspice error are not explained.
-- The ss_cold corner of Ro, the switch-charge and hold-droop terms, and the crossings other than
-  ss_cold_4v2 were not part of this run.
+- The crossing at g = 127 still has one sample over 1 mV (seed 212, -1.149 mV). The next attempt is
+  to cut the raw offset that the standing current adds, with larger devices in its source and sink,
+  or to take the Rz of attempt 3 in its place, which adds no matched pair; neither was run with the
+  M1 loop change.
+- Seven runs failed (above), four of them at the crossing, and the cause of the ramp ending outside
+  the rails is not known.
+- The aux range at tt has 4 nA of margin over the raw spread, and the spread at ss_cold was not
+  measured.
+- No layout of the unit. Both banks are drawn cells, simulated here on their schematics.
+- Ro at ss_cold and at the crossing with the unit as built, the switch-charge and hold-droop terms,
+  and the crossings other than ss_cold_4v2 were not part of this run. A1's phase margin with the
+  standing current was judged from the step responses only, with no AC run.
