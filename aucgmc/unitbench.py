@@ -50,6 +50,8 @@ def ramp_start(folder: Path, analysis: str, netlist: Path, **options) -> Path:
     The ramp holds every source at its level at t = 0, and a sweep of the hold node starts at its first point.
     """
     folder = Path(folder)
+    state = folder / START_FILE
+    state.unlink(missing_ok=True)
     if analysis == "hold_sweep":
         options = dict(options, vhold=0)
     values = ngspice.run(deck(analysis, netlist, ramp=True, **options), folder, expect=["vn2"],
@@ -58,7 +60,6 @@ def ramp_start(folder: Path, analysis: str, netlist: Path, **options) -> Path:
     if abs(values["vn2"] - inn) > NODE2_TOLERANCE:
         raise measure.MeasureError(f"{folder}: node 2 sits at {values['vn2']:.3f} V after the supply ramp with INN "
                                    f"at {inn} V")
-    state = folder / START_FILE
     if not state.is_file():
         raise measure.MeasureError(f"{folder}: the start run wrote no {START_FILE}")
     lines = [line.replace(".ic ", ".nodeset ", 1) for line in state.read_text().splitlines() if line.startswith(".ic ")]

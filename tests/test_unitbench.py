@@ -132,6 +132,19 @@ def test_start_run_keeps_the_ramped_state(tmp_path):
     assert "start.nodeset" in (tmp_path / "raw" / "deck.sp").read_text()
 
 
+def test_start_state_left_by_an_earlier_run_is_not_reused(tmp_path, monkeypatch):
+    # a start run that writes no state must fail, even where an earlier run left one in its folder
+    netlist = stand_in(tmp_path, "100f")
+    unitbench.run(tmp_path / "raw", "raw", netlist, ["iout"])
+    monkeypatch.setattr(unitbench, "START_FILE", "elsewhere.ic")
+    (tmp_path / "raw" / "start" / "elsewhere.ic").write_text(".ic v(xu.n2) = 1\n")
+    original = unitbench.deck
+    monkeypatch.setattr(unitbench, "deck", lambda *args, **kwargs: original(*args, **kwargs).replace(
+        "wrnodev elsewhere.ic", ""))
+    with pytest.raises(measure.MeasureError, match="wrote no elsewhere.ic"):
+        unitbench.run(tmp_path / "raw", "raw", netlist, ["iout"])
+
+
 def test_start_with_node2_away_from_inn_fails(tmp_path):
     # node 2 held at VSS: the supply ramp ends 1 V from INN, and the run must stop there
     netlist = stand_in(tmp_path, "100f", node2="VSS")
