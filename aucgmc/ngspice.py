@@ -74,8 +74,8 @@ def run(
         )
     except subprocess.TimeoutExpired as expired:
         output = (expired.output or b"").decode(errors="replace")
-        log.write_text(output + f"\nngspice stopped after the {timeout} s time-out\n")
-        raise SimulationError(log, f"no result within {timeout} s") from None
+        log.write_text(output + f"\nngspice stopped by the hang guard after {timeout} s\n")
+        raise SimulationError(log, f"no result within {timeout} s, the hang guard") from None
 
     output = result.stdout.decode(errors="replace")
     log.write_text(output)

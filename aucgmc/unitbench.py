@@ -1,8 +1,9 @@
+import json
 from pathlib import Path
 
 import numpy
 
-from aucgmc import corners, measure, ngspice, render, segments
+from aucgmc import corners, measure, ngspice, render, segments, state
 
 VREF = 1.35
 INN = 1.0
@@ -10,10 +11,21 @@ GM_STEP = 0.02  # V either side of INP = INN
 RO_STEP = 0.1  # V either side of VREF on OUT
 NODE2_TOLERANCE = 0.05  # V between node 2 and INN past which an operating point is not the unit's own
 GM_PLAUSIBLE = (0.5, 2.0)  # gm over K / R1 outside this is a false operating point of the solver
-# Supply ramp of the start run: every source rises over RAMP_RISE and the transient runs to RAMP_STOP.
-# A 1 us step let the ramp end in a false state (node 2 at 3.5 V at ss_cold, INN = 1.1 V, INP = 0 V).
-RAMP_STEP, RAMP_STOP, RAMP_RISE = 0.2e-6, 150e-6, 50e-6
+# Supply ramp of the start run (ngspice's optran): every source rises over RAMP_RISE and the transient runs to
+# RAMP_STOP. A start that ends outside the rails is run again at the next, smaller step. A 0.2 us step ended
+# outside the rails on some mismatch samples and never finished on others, so the first step is 0.1 us.
+RAMP_STOP, RAMP_RISE = 150e-6, 50e-6
+RAMP_STEPS = (0.1e-6, 0.05e-6, 0.025e-6)
+POINT_LIMIT = 2  # accepted time points of an analysis transient, as a multiple of its length over its largest step
+# optran has no limit of its own on time points, so a start run is held only by this guard, far above the
+# longest start (about 2 min with eight runs on eight cores); its firing fails the run.
+HANG_GUARD = 1800  # s
 START_FILE = "start.ic"
+ATTEMPTS_FILE = "attempts.json"
+# State files that each analysis writes, one for each DC solution or transient end.
+STATES = {"gm": ("state_low.ic", "state_high.ic"), "raw": ("state.ic",), "hold_sweep": ("sweep.raw",),
+          "ro": ("state_low.ic", "state_high.ic"), "supply": ("state.ic",), "cpar": ("state.ic",),
+          "current_step": ("state.ic",), "az_settle": ("state.ic",)}
 SIGNAL = dict(live=True, az=False, s1on=False, sout=True)
 AUTO_ZERO = dict(live=False, az=True, s1on=True, sout=False)
 
@@ -24,58 +36,125 @@ def scale(corner: corners.Corner | str, temperature_scaled: bool) -> float:
     return segments.body_factor(corner.temp, corner.res) if temperature_scaled else 1.0
 
 
+def vdd_of(corner: corners.Corner | str) -> float:
+    return (corners.CORNERS[corner] if isinstance(corner, str) else corner).vdd
+
+
 def deck(analysis: str, netlist: Path, corner: str = "tt", code: int = 64, temperature_scaled: bool = False,
-         seed: int | None = None, phases: dict | None = None, ramp: bool = False, start: Path | None = None,
+         seed: int | None = None, phases: dict | None = None, ramp: float | None = None, start: Path | None = None,
          **options) -> str:
-    """The bench for one analysis. With ramp set it is the start run, which reaches the unit's state from a
-    supply ramp and writes it out; start names such a file, whose node voltages the DC solution begins from."""
+    """The bench for one analysis. With ramp set to a time step it is the start run, which reaches the unit's
+    state from a supply ramp and writes it out; start names such a file, whose node voltages the DC solution
+    begins from."""
     if not 0 <= code <= 127:
         raise ValueError(f"gain code {code} is outside 0 to 127")
     settings = dict(step=GM_STEP, ro_step=RO_STEP, sweep_step=0.02, step_at=1e-6, edge=5e-9, tstep=5e-9,
                     tstop=5e-6, data="data.txt", probes=[], cpar_freq=1e5, cpar_bias=VREF - 0.5, initial={},
                     hold_source=True, release=False, inn=INN, dv=0, vhold=VREF)
     settings.update(options)
-    vdd = (corners.CORNERS[corner] if isinstance(corner, str) else corner).vdd
-    return render.render("benches/unit.sp.j2", analysis=analysis, code=code, vref=VREF, vdd=vdd,
+    settings["points"] = point_limit(settings["tstop"], settings["tstep"])
+    return render.render("benches/unit.sp.j2", analysis=analysis, code=code, vref=VREF, vdd=vdd_of(corner),
                          header=corners.header(corner, mismatch=seed is not None, seed=seed),
                          netlist=Path(netlist).resolve(), seg_scale=f"{scale(corner, temperature_scaled):.5f}",
                          phases=phases or SIGNAL, start=Path(start).resolve() if start else None,
-                         ramp=dict(step=RAMP_STEP, stop=RAMP_STOP, rise=RAMP_RISE, file=START_FILE) if ramp else None,
+                         states=STATES.get(analysis, ()),
+                         ramp=dict(step=ramp, stop=RAMP_STOP, rise=RAMP_RISE, file=START_FILE) if ramp else None,
                          **settings)
+
+
+class PointLimit(measure.MeasureError):
+    """A transient stopped on its limit of time points."""
+
+
+def point_limit(stop: float, step: float) -> int:
+    return int(round(POINT_LIMIT * stop / step))
+
+
+def _finished(values: dict, stop: float, step: float, where: str) -> None:
+    """A transient that stopped short of its end hit its point limit."""
+    if values["tend"] < stop * (1 - 1e-6):
+        raise PointLimit(f"{where}: the transient stopped at {values['tend'] * 1e6:.3f} us of "
+                         f"{stop * 1e6:.3f} us on its limit of {point_limit(stop, step)} time points")
 
 
 def ramp_start(folder: Path, analysis: str, netlist: Path, **options) -> Path:
     """Run the bench from a supply ramp and keep the state it reached as .nodeset lines for the DC solution.
 
     The ramp holds every source at its level at t = 0, and a sweep of the hold node starts at its first point.
+    A ramp that ends with a node outside the rails is a state of the solver, and it is run again at the next
+    step of RAMP_STEPS; a ramp that ends inside the rails with node 2 away from INN is a state that the circuit
+    may hold, and it fails without a retry. The attempts are kept in ATTEMPTS_FILE.
     """
     folder = Path(folder)
-    state = folder / START_FILE
-    state.unlink(missing_ok=True)
     if analysis == "hold_sweep":
         options = dict(options, vhold=0)
-    values = ngspice.run(deck(analysis, netlist, ramp=True, **options), folder, expect=["vn2"],
-                         timeout=options.get("timeout", 900))
-    inn = options.get("inn", INN)
-    if abs(values["vn2"] - inn) > NODE2_TOLERANCE:
-        raise measure.MeasureError(f"{folder}: node 2 sits at {values['vn2']:.3f} V after the supply ramp with INN "
+    vdd, inn = vdd_of(options.get("corner", "tt")), options.get("inn", INN)
+    attempts = []
+    record = folder / ATTEMPTS_FILE
+    record.unlink(missing_ok=True)
+    for number, step in enumerate(RAMP_STEPS):
+        where = folder if number == 0 else folder / f"retry{number}"
+        state_file = where / START_FILE
+        state_file.unlink(missing_ok=True)
+        try:
+            ngspice.run(deck(analysis, netlist, ramp=step, **options), where, expect=["vn2"],
+                        timeout=options.get("timeout", HANG_GUARD))
+            if not state_file.is_file():
+                raise measure.MeasureError(f"{where}: the start run wrote no {START_FILE}")
+            nodes = state.read_nodes(state_file)
+            state.check_rails(nodes, vdd, f"{where}: after the supply ramp")
+        except (measure.MeasureError, ngspice.SimulationError) as error:
+            attempts.append(dict(step=step, error=str(error)))
+            record.write_text(json.dumps(attempts, indent=1))
+            if isinstance(error, state.RailError):
+                last = error
+                continue
+            raise
+        attempts.append(dict(step=step, error=None))
+        record.write_text(json.dumps(attempts, indent=1))
+        break
+    else:
+        raise state.RailError(f"{folder}: every start failed, the last at a {RAMP_STEPS[-1] * 1e6:g} us step: {last}")
+    if "xu.n2" not in nodes:
+        raise measure.MeasureError(f"{state_file}: no voltage of node 2")
+    if abs(nodes["xu.n2"] - inn) > NODE2_TOLERANCE:
+        raise measure.MeasureError(f"{where}: node 2 sits at {nodes['xu.n2']:.3f} V after the supply ramp with INN "
                                    f"at {inn} V")
-    if not state.is_file():
-        raise measure.MeasureError(f"{folder}: the start run wrote no {START_FILE}")
-    lines = [line.replace(".ic ", ".nodeset ", 1) for line in state.read_text().splitlines() if line.startswith(".ic ")]
-    if not lines:
-        raise measure.MeasureError(f"{state}: no node voltages")
     nodeset = folder / "start.nodeset"
-    nodeset.write_text("\n".join(lines) + "\n")
+    nodeset.write_text("".join(f".nodeset v({name}) = {value!r}\n" for name, value in nodes.items()))
     return nodeset
+
+
+def retries(folder: Path) -> int:
+    """How many times the start of a run in folder was run again."""
+    record = Path(folder) / "start" / ATTEMPTS_FILE
+    if not record.is_file():
+        raise measure.MeasureError(f"{record}: no record of the start attempts")
+    return len(json.loads(record.read_text())) - 1
+
+
+def check_states(folder: Path, analysis: str, vdd: float) -> None:
+    """Every DC solution and transient end that the analysis wrote lies inside the rails."""
+    for name in STATES[analysis]:
+        path = Path(folder) / name
+        nodes = state.read_raw(path) if name.endswith(".raw") else state.read_nodes(path)
+        state.check_rails(nodes, vdd, f"{path}")
 
 
 def run(folder: Path, analysis: str, netlist: Path, expect: list[str] = (), **options) -> dict:
     """Render and run one bench from a supply ramp, returning its printed values and, where it writes one,
     its table."""
-    start = ramp_start(Path(folder) / "start", analysis, netlist, **options)
+    folder = Path(folder)
+    start = ramp_start(folder / "start", analysis, netlist, **options)
+    for name in STATES[analysis]:
+        (folder / name).unlink(missing_ok=True)
     text = deck(analysis, netlist, start=start, **options)
-    values = ngspice.run(text, folder, expect=list(expect), timeout=options.get("timeout", 900))
+    transient = analysis in ("current_step", "az_settle")
+    values = ngspice.run(text, folder, expect=list(expect) + (["tend"] if transient else []),
+                         timeout=options.get("timeout", HANG_GUARD))
+    if transient:
+        _finished(values, options.get("tstop", 5e-6), options.get("tstep", 5e-9), str(folder))
+    check_states(folder, analysis, vdd_of(options.get("corner", "tt")))
     inn = options.get("inn", INN)
     for name in ("vn2", "vn2low", "vn2high"):
         if name in values and abs(values[name] - inn) > NODE2_TOLERANCE:

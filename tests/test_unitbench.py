@@ -2,7 +2,7 @@ import numpy
 
 import pytest
 
-from aucgmc import measure, unit, unitbench
+from aucgmc import measure, state, unit, unitbench
 
 
 def test_gm_figures_sign_and_hand_value():
@@ -128,8 +128,10 @@ def test_start_run_keeps_the_ramped_state(tmp_path):
     unitbench.run(tmp_path / "raw", "raw", netlist, ["iout", "vn2"])
     nodeset = (tmp_path / "raw" / "start" / "start.nodeset").read_text()
     assert "v(xu.n2)" in nodeset and ".ic" not in nodeset
-    assert "optran" in (tmp_path / "raw" / "start" / "deck.sp").read_text()
+    start = (tmp_path / "raw" / "start" / "deck.sp").read_text()
+    assert "optran 0 0 0 1e-07 0.00015 5e-05" in start
     assert "start.nodeset" in (tmp_path / "raw" / "deck.sp").read_text()
+    assert unitbench.retries(tmp_path / "raw") == 0
 
 
 def test_start_state_left_by_an_earlier_run_is_not_reused(tmp_path, monkeypatch):
@@ -151,6 +153,8 @@ def test_start_with_node2_away_from_inn_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="after the supply ramp"):
         unitbench.run(tmp_path / "raw", "raw", netlist, ["iout"])
     assert not (tmp_path / "raw" / "deck.sp").exists()
+    # inside the rails, so the circuit may hold it: no retry
+    assert unitbench.retries(tmp_path / "raw") == 0
 
 
 def test_start_just_inside_and_past_the_node2_tolerance(tmp_path):
@@ -223,3 +227,89 @@ def test_handover_missing_or_garbled_record_fails():
     garbled["iout"][500] = numpy.nan
     with pytest.raises(measure.MeasureError, match="not finite"):
         unitbench.handover_figures(garbled, good, 1e-6)
+
+
+def probe_node(tmp_path, reference, offset):
+    # the stand-in with one more node, offset volts from reference
+    netlist = stand_in(tmp_path, "100f")
+    netlist.write_text(netlist.read_text().replace(
+        f".ends {unit.NAME}", f"VPROBE probe {reference} {offset}\nRPROBE probe VSS 1meg\n.ends {unit.NAME}"))
+    return netlist
+
+
+@pytest.mark.parametrize("reference, offset, fails", [("VDD", 0.6, "3.9"), ("VDD", 0.4, None), ("VSS", -0.6, "-0.6")])
+def test_start_node_just_inside_and_past_the_rails(tmp_path, reference, offset, fails):
+    netlist = probe_node(tmp_path, reference, offset)
+    if fails is None:
+        unitbench.run(tmp_path / "raw", "raw", netlist, ["iout"])
+        return
+    with pytest.raises(state.RailError, match=rf"farthest xu.probe at {fails} V"):
+        unitbench.run(tmp_path / "raw", "raw", netlist, ["iout"])
+    # a state of the solver: every step was tried
+    assert unitbench.retries(tmp_path / "raw") == len(unitbench.RAMP_STEPS) - 1
+
+
+def with_bad_node(monkeypatch, when):
+    # a node 0.6 V above VDD in the decks that when picks
+    original = unitbench.deck
+
+    def deck(*args, **kwargs):
+        text = original(*args, **kwargs)
+        if when(kwargs.get("ramp")):
+            text = text.replace(".control", "VBAD bad 0 {vdd + 0.6}\nRBAD bad 0 1meg\n.control", 1)
+        return text
+    monkeypatch.setattr(unitbench, "deck", deck)
+
+
+def test_start_outside_the_rails_once_passes_on_the_retry(tmp_path, monkeypatch):
+    with_bad_node(monkeypatch, lambda ramp: ramp == unitbench.RAMP_STEPS[0])
+    unitbench.run(tmp_path / "raw", "raw", stand_in(tmp_path, "100f"), ["iout"])
+    assert unitbench.retries(tmp_path / "raw") == 1
+
+
+def test_start_outside_the_rails_at_every_step_fails(tmp_path, monkeypatch):
+    with_bad_node(monkeypatch, lambda ramp: ramp is not None)
+    with pytest.raises(measure.MeasureError, match="every start failed"):
+        unitbench.run(tmp_path / "raw", "raw", stand_in(tmp_path, "100f"), ["iout"])
+    assert unitbench.retries(tmp_path / "raw") == len(unitbench.RAMP_STEPS) - 1
+
+
+@pytest.mark.parametrize("analysis, expect", [("raw", ["iout"]), ("gm", ["ilow", "ihigh"])])
+def test_dc_solution_outside_the_rails_fails_without_a_retry(tmp_path, monkeypatch, analysis, expect):
+    with_bad_node(monkeypatch, lambda ramp: ramp is None)
+    with pytest.raises(state.RailError, match="farthest bad at 3.9 V"):
+        unitbench.run(tmp_path / analysis, analysis, stand_in(tmp_path, "100f"), expect)
+    assert unitbench.retries(tmp_path / analysis) == 0
+
+
+def test_transient_end_outside_the_rails_fails(tmp_path, monkeypatch):
+    with_bad_node(monkeypatch, lambda ramp: ramp is None)
+    with pytest.raises(state.RailError, match="farthest bad at 3.9 V"):
+        unitbench.run(tmp_path / "step", "current_step", stand_in(tmp_path, "100f"), tstop=2e-6, tstep=20e-9)
+
+
+def test_transient_that_cannot_finish_stops_on_its_point_limit(tmp_path):
+    # a 1 GHz source into an RC inside the stand-in needs far more time points than the limit allows
+    netlist = stand_in(tmp_path, "100f")
+    netlist.write_text(netlist.read_text().replace(
+        f".ends {unit.NAME}", f"VFAST fast VSS sin(0 0.1 1g)\nRFAST fast slow 1k\nCFAST slow VSS 1p\n.ends {unit.NAME}"))
+    with pytest.raises(unitbench.PointLimit, match="on its limit of 200 time points"):
+        unitbench.run(tmp_path / "step", "current_step", netlist, tstop=2e-6, tstep=20e-9)
+
+
+def test_start_that_does_not_finish_fails_on_the_hang_guard_without_a_retry(tmp_path):
+    from aucgmc import ngspice
+    with pytest.raises(ngspice.SimulationError, match="hang guard"):
+        unitbench.run(tmp_path / "raw", "raw", stand_in(tmp_path, "100f"), ["iout"], timeout=0.05)
+    assert unitbench.retries(tmp_path / "raw") == 0
+
+
+def test_point_limit_check_just_short_of_the_end():
+    unitbench._finished({"tend": 150e-6}, 150e-6, 0.2e-6, "case")
+    with pytest.raises(unitbench.PointLimit, match="limit of 1500 time points"):
+        unitbench._finished({"tend": 149.9e-6}, 150e-6, 0.2e-6, "case")
+
+
+def test_retries_without_a_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no record"):
+        unitbench.retries(tmp_path)
