@@ -6,10 +6,13 @@ Writes build/unit/results.json and build/unit/report.md.
 """
 import argparse
 import json
+import math
 import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy
 
 from aucgmc import measure, segments, unit, unitbench
 from aucgmc.corners import CORNERS
@@ -25,7 +28,16 @@ HANDOVER_CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_4v2")
 HANDOVER_CODES = (0, 64)
 STEP4 = 8e-6  # s from the clock edge to S_out of the outgoing unit opening
 CROSSING_SEEDS = range(201, 231)
+# Raw spread against the aux range, as simulated unless the name says scaled
+MARGIN_ENTRIES = ("tt", "ss_cold", "ss_cold_tscale", "ff_hot_tscale", "ss_cold_4v2")
+SWEEP_ENTRIES = ("tt", "tt_tscale", "ss_cold", "ss_cold_tscale", "ff_hot", "ff_hot_tscale", "ss_cold_4v2")
+AUX_MARGIN = 1.5  # smaller aux end over the 3 sigma raw current
 PROBE = "@m.xu.{path}.msky130_fd_pr__{kind}_g5v0d10v5[id]"
+
+
+def entry_corner(entry: str) -> tuple[str, bool]:
+    """The corner of an entry name and whether its segments are scaled."""
+    return entry.removesuffix("_tscale"), entry.endswith("_tscale")
 
 
 def r1_ohms(corner: str, scaled: bool) -> float:
@@ -164,11 +176,12 @@ def main(argv: list[str]) -> int:
                     netlist, c, g, i, d, OUT / "handover" / k))
 
     # RAW OFFSET, AUTO-ZERO OFF
-    for corner in ("tt", "ff_hot"):
+    for entry in MARGIN_ENTRIES:
+        corner, scaled = entry_corner(entry)
         for seed in range(1, SAMPLES + 1):
-            key = f"{corner}_seed{seed}"
-            job("raw", key, lambda c=corner, n=seed, k=key: unitbench.run(
-                OUT / "raw" / k, "raw", netlist, ["iout"], corner=c, seed=n, temperature_scaled=c == "ff_hot"))
+            key = f"{entry}_seed{seed}"
+            job("raw", key, lambda c=corner, s=scaled, n=seed, k=key: unitbench.run(
+                OUT / "raw" / k, "raw", netlist, ["iout"], corner=c, seed=n, temperature_scaled=s))
 
     # OFFSET AFTER AUTO-ZERO, STATIC
     for corner in ("tt", "ss_cold", "ff_hot", "ss_cold_4v2"):
@@ -180,13 +193,12 @@ def main(argv: list[str]) -> int:
                     netlist, c, g, n, OUT / "azoff" / k))
 
     # HOLD SWEEP
-    for corner in SIGN_OFF:
-        for scaled in (False, True):
-            key = f"{corner}{'_tscale' if scaled else ''}"
-            job("sweep", key, lambda c=corner, s=scaled, k=key: {
-                name: value.tolist() for name, value in unitbench.run(
-                    OUT / "sweep" / k, "hold_sweep", netlist, corner=c, temperature_scaled=s,
-                    sweep_step=0.05)["table"].items()})
+    for key in SWEEP_ENTRIES:
+        corner, scaled = entry_corner(key)
+        job("sweep", key, lambda c=corner, s=scaled, k=key: {
+            name: value.tolist() for name, value in unitbench.run(
+                OUT / "sweep" / k, "hold_sweep", netlist, corner=c, temperature_scaled=s,
+                sweep_step=0.05)["table"].items()})
 
     # OUTPUT RESISTANCE AT FF_HOT
     for code in (64, 127):
@@ -247,6 +259,55 @@ def main(argv: list[str]) -> int:
 
 
 
+# AUX RANGE AGAINST THE RAW SPREAD
+def solved(entry) -> bool:
+    return isinstance(entry, dict) and bool(entry) and "error" not in entry
+
+
+def raw_spread(results: dict, entry: str) -> tuple[float, int]:
+    """3 sigma of the raw output current over the solved seeds of one entry, and the count of failed seeds."""
+    raw = results.get("raw", {})
+    good = [raw[key]["iout"] for key in (f"{entry}_seed{seed}" for seed in range(1, SAMPLES + 1))
+            if solved(raw.get(key))]
+    if len(good) < 2:
+        raise measure.MeasureError(f"{entry}: {len(good)} of {SAMPLES} raw runs solved")
+    return 3 * statistics.stdev(good), SAMPLES - len(good)
+
+
+def aux_ends(results: dict, entry: str) -> dict:
+    """Both full-steer ends of the aux current from the hold sweep of one entry."""
+    table = results.get("sweep", {}).get(entry)
+    if not solved(table):
+        raise measure.MeasureError(f"{entry}: no hold sweep")
+    return unitbench.hold_sweep_figures({name: numpy.array(value) for name, value in table.items()}, 0.0)
+
+
+def aux_margin(spreads: dict, ends: dict, entries: tuple[str, ...] = MARGIN_ENTRIES) -> tuple[float, str]:
+    """The smallest ratio of the smaller aux end, by magnitude, to the 3 sigma raw current, and its entry.
+
+    Every entry must have a finite positive spread and two finite ends of the correcting sense.
+    """
+    if not entries:
+        raise measure.MeasureError("no entries to check")
+    ratios = {}
+    for entry in entries:
+        if entry not in spreads or entry not in ends:
+            raise measure.MeasureError(f"{entry}: no raw spread or no aux ends")
+        try:
+            spread, low, high = spreads[entry], ends[entry]["full_low"], ends[entry]["full_high"]
+        except (KeyError, TypeError):
+            raise measure.MeasureError(f"{entry}: the aux ends need full_low and full_high") from None
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (spread, low, high)):
+            raise measure.MeasureError(f"{entry}: a spread or an end is not a finite number")
+        if spread <= 0:
+            raise measure.MeasureError(f"{entry}: the raw spread is {spread:.3g} A")
+        if low <= 0 or high >= 0:
+            raise measure.MeasureError(f"{entry}: the aux ends {low:.3g} A and {high:.3g} A have the wrong sense")
+        ratios[entry] = min(abs(low), abs(high)) / spread
+    where = min(ratios, key=ratios.get)
+    return ratios[where], where
+
+
 # REPORT
 def fmt(value: float, scale: float, digits: int = 3) -> str:
     return f"{value * scale:.{digits}g}" if isinstance(value, (int, float)) else "failed"
@@ -254,7 +315,7 @@ def fmt(value: float, scale: float, digits: int = 3) -> str:
 
 def report(results: dict) -> str:
     lines = []
-    ok = lambda entry: isinstance(entry, dict) and bool(entry) and "error" not in entry
+    ok = solved
     gm = results.get("gm", {})
     lines.append("## gm\n\n| Corner | R1 | gm(0) uS | gm(64) uS | gm(127) uS | gm(64) / (K / R1) | I_out at INP = INN, g = 64 (nA) |")
     lines.append("|---|---|---|---|---|---|---|")
@@ -268,19 +329,43 @@ def report(results: dict) -> str:
                 fmt(cell["gm"], 1e6, 4) for cell in cells) + f" | {cells[1]['gm_ratio']:.4f} | {fmt(cells[1]['iout'], 1e9)} |")
 
     raw = results.get("raw", {})
-    lines.append("\n## Raw offset, 30 samples, g = 64\n\n| Corner | failed runs | mean (mV) | sigma (mV) | largest (mV) | 3 sigma imbalance (nA) |")
+    lines.append("\n## Raw offset, 30 samples, g = 64\n\n| Entry | failed runs | mean (mV) | sigma (mV) | largest (mV) | 3 sigma imbalance (nA) |")
     lines.append("|---|---|---|---|---|---|")
-    for corner in ("tt", "ff_hot"):
-        key = f"{corner}{'_tscale' if corner == 'ff_hot' else ''}_g64"
-        entries = [raw.get(f"{corner}_seed{seed}") for seed in range(1, SAMPLES + 1)]
-        good = [entry["iout"] for entry in entries if ok(entry)]
-        if key not in gm or not ok(gm[key]) or len(good) < 2:
-            lines.append(f"| {corner} | {SAMPLES - len(good)} | failed | | | |")
+    for entry in MARGIN_ENTRIES:
+        key = f"{entry}_g64"
+        good = [raw[name]["iout"] for name in (f"{entry}_seed{seed}" for seed in range(1, SAMPLES + 1))
+                if ok(raw.get(name))]
+        if len(good) < 2:
+            lines.append(f"| {entry} | {SAMPLES - len(good)} | failed | | | |")
+            continue
+        spread = f"{3 * statistics.stdev(good) * 1e9:.1f}"
+        if key not in gm or not ok(gm[key]):
+            lines.append(f"| {entry} | {SAMPLES - len(good)} | no gm run | | | {spread} |")
             continue
         offsets = [value / gm[key]["gm"] for value in good]
-        lines.append(f"| {corner} | {SAMPLES - len(good)} | {statistics.mean(offsets) * 1e3:.2f} | "
-                     f"{statistics.stdev(offsets) * 1e3:.2f} | {max(offsets, key=abs) * 1e3:.2f} | "
-                     f"{3 * statistics.stdev(good) * 1e9:.1f} |")
+        lines.append(f"| {entry} | {SAMPLES - len(good)} | {statistics.mean(offsets) * 1e3:.2f} | "
+                     f"{statistics.stdev(offsets) * 1e3:.2f} | {max(offsets, key=abs) * 1e3:.2f} | {spread} |")
+
+    lines.append("\n## Aux range against the raw spread, g = 64\n\n| Entry | failed raw runs | 3 sigma raw (nA) | "
+                 "I_out at a- = 0 (nA) | I_out at a- = VDD (nA) | smaller end / 3 sigma |")
+    lines.append("|---|---|---|---|---|---|")
+    spreads, ends = {}, {}
+    for entry in MARGIN_ENTRIES:
+        try:
+            spreads[entry], failed = raw_spread(results, entry)
+            ends[entry] = aux_ends(results, entry)
+            ratio, _ = aux_margin(spreads, ends, (entry,))
+        except measure.MeasureError as error:
+            lines.append(f"| {entry} | | failed: {str(error)[:80]} | | | |")
+            continue
+        lines.append(f"| {entry} | {failed} | {spreads[entry] * 1e9:.1f} | {ends[entry]['full_low'] * 1e9:.1f} | "
+                     f"{ends[entry]['full_high'] * 1e9:.1f} | {ratio:.2f} |")
+    try:
+        ratio, where = aux_margin(spreads, ends)
+        verdict = "met" if ratio >= AUX_MARGIN else "missed"
+        lines.append(f"\nSmallest ratio {ratio:.2f} at {where} against {AUX_MARGIN}, {verdict}.")
+    except measure.MeasureError as error:
+        lines.append(f"\nThe margin check did not run: {error}")
 
     azoff = results.get("azoff", {})
     lines.append("\n## Offset after auto-zero, static, INN = 1.0 V\n\n| Corner | Code | nominal (mV) | samples | over 1 mV | worst sample (mV) | raw, worst sample (mV) | hold, lowest (V) |")
@@ -333,7 +418,7 @@ def report(results: dict) -> str:
             lines.append(f"| {key} | | failed: {table['error'][:60]} | | | | |")
             continue
         try:
-            figures = unitbench.hold_sweep_figures({name: __import__("numpy").array(v) for name, v in table.items()}, 0.0)
+            figures = unitbench.hold_sweep_figures({name: numpy.array(v) for name, v in table.items()}, 0.0)
         except measure.MeasureError as error:
             lines.append(f"| {key} | | {error} | | | | |")
             continue

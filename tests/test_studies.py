@@ -10,7 +10,8 @@ import bank_bit0  # noqa: E402
 import bank_gate_line  # noqa: E402
 import bank_output_resistance  # noqa: E402
 import node_capacitance  # noqa: E402
-from aucgmc import ngspice  # noqa: E402
+import unit_characterisation  # noqa: E402
+from aucgmc import measure, ngspice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -99,3 +100,63 @@ def test_output_resistance_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(ngspice.SimulationError):
         bank_output_resistance.measure(tmp_path / "absent.spice", "tt", 64)
+
+
+# AUX RANGE AGAINST THE RAW SPREAD
+def ends(low, high):
+    return dict(full_low=low, full_high=high)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_aux_margin_reports_the_smaller_ratio(order):
+    # tt has 2.0 on its sourcing end, ss_cold 1.2 on its sinking end, whichever comes first
+    spreads = {name: {"tt": 100e-9, "ss_cold": 100e-9}[name] for name in order}
+    table = {name: {"tt": ends(200e-9, -250e-9), "ss_cold": ends(150e-9, -120e-9)}[name] for name in order}
+    ratio, where = unit_characterisation.aux_margin(spreads, table, order)
+    assert where == "ss_cold"
+    assert ratio == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("low, met", [(149.9e-9, False), (150.1e-9, True)])
+def test_aux_margin_either_side_of_the_limit(low, met):
+    ratio, _ = unit_characterisation.aux_margin({"tt": 100e-9}, {"tt": ends(low, -300e-9)}, ("tt",))
+    assert ratio == pytest.approx(low / 100e-9)
+    assert (ratio >= unit_characterisation.AUX_MARGIN) is met
+
+
+def test_aux_margin_missing_corner_fails():
+    spreads = {"tt": 100e-9}
+    table = {"tt": ends(200e-9, -200e-9)}
+    with pytest.raises(measure.MeasureError, match="ss_cold"):
+        unit_characterisation.aux_margin(spreads, table, ("tt", "ss_cold"))
+    entries = unit_characterisation.MARGIN_ENTRIES
+    spreads = {name: 100e-9 for name in entries if name != "ss_cold_4v2"}
+    table = {name: ends(200e-9, -200e-9) for name in entries if name != "ss_cold_4v2"}
+    with pytest.raises(measure.MeasureError, match="ss_cold_4v2"):
+        unit_characterisation.aux_margin(spreads, table)
+
+
+@pytest.mark.parametrize("spread, table", [
+    (100e-9, {"full_low": 200e-9}),
+    (100e-9, {"low": 200e-9, "high": -200e-9}),
+    (100e-9, None),
+    (100e-9, ends(float("nan"), -200e-9)),
+    (100e-9, ends(200e-9, float("-inf"))),
+    (float("nan"), ends(200e-9, -200e-9)),
+    (0.0, ends(200e-9, -200e-9)),
+    ("100n", ends(200e-9, -200e-9)),
+    (100e-9, ends(-200e-9, 200e-9)),
+])
+def test_aux_margin_garbled_table_fails(spread, table):
+    with pytest.raises(measure.MeasureError):
+        unit_characterisation.aux_margin({"tt": spread}, {"tt": table}, ("tt",))
+
+
+def test_aux_margin_without_runs_fails():
+    # no raw runs and no sweep: the check fails instead of reading zero
+    with pytest.raises(measure.MeasureError):
+        unit_characterisation.raw_spread({"raw": {"tt_seed1": {"error": "SimulationError"}}}, "tt")
+    with pytest.raises(measure.MeasureError):
+        unit_characterisation.aux_ends({}, "tt")
+    with pytest.raises(measure.MeasureError):
+        unit_characterisation.aux_margin({}, {}, ())
