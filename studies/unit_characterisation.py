@@ -250,13 +250,41 @@ def main(argv: list[str]) -> int:
         for part, key, value in pool.map(execute, jobs):
             results.setdefault(part, {})[key] = value
             print(part, key, value if part not in ("sweep",) else "table", flush=True)
+    results["starts"] = start_attempts(OUT)
     (OUT / "results.json").write_text(json.dumps(results, indent=1, default=float))
     (OUT / "report.md").write_text(report(results))
-    failed = [(p, k) for p, entries in results.items() for k, v in entries.items() if isinstance(v, dict) and "error" in v]
+    failed = [(p, k) for p, entries in results.items() if p != "starts" for k, v in entries.items()
+              if isinstance(v, dict) and "error" in v]
     for part, key in failed:
         print(f"FAILED {part} {key}: {results[part][key]['error']}", file=sys.stderr)
     return 1 if failed else 0
 
+
+
+# START RUNS AND FAILURES
+CAUSES = (("outside the rails", "outside 0 to"), ("node 2 away from INN", "node 2 sits"),
+          ("node 2 away from INN", "node 2 ends"), ("hang guard", "hang guard"), ("point limit", "time points"))
+
+
+def failure_cause(error: str) -> str:
+    """The cause of a failed entry, from its error text."""
+    for cause, text in CAUSES:
+        if text in error:
+            return cause
+    return "other"
+
+
+def start_attempts(folder: Path) -> dict:
+    """Every start run under folder, and those that needed a retry, from the attempts that each one kept."""
+    records = sorted(Path(folder).rglob(unitbench.ATTEMPTS_FILE))
+    retried = {}
+    for record in records:
+        attempts = json.loads(record.read_text())
+        if not isinstance(attempts, list) or not attempts:
+            raise measure.MeasureError(f"{record}: no attempts")
+        if len(attempts) > 1:
+            retried[str(record.parent.relative_to(folder))] = [entry["error"] for entry in attempts]
+    return {"runs": len(records), "retried": retried}
 
 
 # AUX RANGE AGAINST THE RAW SPREAD
@@ -405,11 +433,23 @@ def report(results: dict) -> str:
                      f"{entry['node2_rise'][0]:.2f} to {entry['node2_rise'][1]:.2f} | "
                      f"{entry['node2_fall'][0]:.2f} to {entry['node2_fall'][1]:.2f} |")
 
-    failed = [f"{part} {key}" for part, entries in results.items() for key, entry in entries.items()
+    entries = {part: found for part, found in results.items() if part != "starts"}
+    failed = [f"{part} {key}" for part, found in entries.items() for key, entry in found.items()
               if isinstance(entry, dict) and "error" in entry]
-    total = sum(len(entries) for entries in results.values())
+    total = sum(len(found) for found in entries.values())
     lines.append(f"\n## Failed runs\n\n{len(failed)} of {total} entries failed.\n")
-    lines += [f"- {name}: {results[name.split()[0]][name.split()[1]]['error'][:160]}" for name in failed]
+    causes = {}
+    for name in failed:
+        cause = failure_cause(entries[name.split()[0]][name.split()[1]]["error"])
+        causes[cause] = causes.get(cause, 0) + 1
+    lines += [f"- {cause}: {count}" for cause, count in sorted(causes.items())]
+    lines += [f"- {name}: {entries[name.split()[0]][name.split()[1]]['error'][:160]}" for name in failed]
+    starts = results.get("starts")
+    if starts:
+        lines.append(f"\n## Start runs\n\n{starts['runs']} start runs, {len(starts['retried'])} of them run again "
+                     "at a smaller step.\n")
+        lines += [f"- {name}: {'; '.join(str(error)[:120] for error in errors)}"
+                  for name, errors in starts["retried"].items()]
 
     lines.append("\n## Hold sweep, g = 64\n\n| Corner | R1 | zero at a- (V) | I_out at a- = 0 (nA) | I_out at a- = VDD (nA) | gma (uS) | gma / gm1 | false points dropped |")
     lines.append("|---|---|---|---|---|---|---|---|")

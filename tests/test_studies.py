@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -160,3 +161,26 @@ def test_aux_margin_without_runs_fails():
         unit_characterisation.aux_ends({}, "tt")
     with pytest.raises(measure.MeasureError):
         unit_characterisation.aux_margin({}, {}, ())
+
+
+@pytest.mark.parametrize("error, cause", [
+    ("RailError: start: 3 nodes lie more than 0.5 V outside 0 to 4.2 V, the farthest xu.n2 at 4.94 V", "outside the rails"),
+    ("MeasureError: start: node 2 sits at 0.700 V after the supply ramp with INN at 1.0 V", "node 2 away from INN"),
+    ("SimulationError: run.log: no result within 1800 s, the hang guard", "hang guard"),
+    ("PointLimit: step: the transient stopped at 3.000 us of 40.000 us on its limit of 4000 time points", "point limit"),
+    ("SimulationError: run.log: Error: unknown subckt", "other"),
+])
+def test_failure_cause_of_each_kind(error, cause):
+    assert unit_characterisation.failure_cause(error) == cause
+
+
+def test_start_attempts_counts_runs_and_retries(tmp_path):
+    for name, attempts in (("a/start", [{"step": 1e-7, "error": None}]),
+                           ("b/start", [{"step": 1e-7, "error": "outside 0 to 4.2 V"}, {"step": 5e-8, "error": None}])):
+        (tmp_path / name).mkdir(parents=True)
+        (tmp_path / name / "attempts.json").write_text(json.dumps(attempts))
+    found = unit_characterisation.start_attempts(tmp_path)
+    assert found["runs"] == 2 and list(found["retried"]) == ["b/start"]
+    (tmp_path / "a/start/attempts.json").write_text("[]")
+    with pytest.raises(measure.MeasureError, match="no attempts"):
+        unit_characterisation.start_attempts(tmp_path)
