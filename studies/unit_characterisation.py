@@ -57,8 +57,9 @@ def supply_probes(params: dict) -> list[tuple[str, str]]:
                    (f"i3d_{k}", PROBE.format(path=f"xloop.xmi3d{k}", kind="pfet"))]
     probes += [(f"m4_{k}", PROBE.format(path=f"xloop.xm4_{k}", kind="nfet")) for k in range(loop["m4"]["count"])]
     probes += [("m4_gm", PROBE.format(path="xloop.xm4_0", kind="nfet").replace("[id]", "[gm]"))]
-    probes += [("aux_pa", PROBE.format(path="xaux.xmpa", kind="pfet")),
-               ("aux_pb", PROBE.format(path="xaux.xmpb", kind="pfet"))]
+    for k in range(params["aux"]["sources"]["outputs"]):
+        probes += [(f"aux_pa{k}", PROBE.format(path=f"xaux.xmpa{k}", kind="pfet")),
+                   (f"aux_pb{k}", PROBE.format(path=f"xaux.xmpb{k}", kind="pfet"))]
     probes += [(f"aux_ps{k}", PROBE.format(path=f"xaux.xmps{k}", kind="pfet"))
                for k in range(params["aux"]["sources"]["diodes"])]
     return probes

@@ -27,14 +27,18 @@ XMTS{{ k }} psrc NA VSS VSS {{ n }} W={{ tails.w }} L={{ tails.l }}
 {% for k in range(sources.diodes) %}
 XMPS{{ k }} psrc psrc VDD VDD {{ p }} W={{ sources.w }} L={{ sources.l }}
 {% endfor %}
-XMPA nl psrc VDD VDD {{ p }} W={{ sources.w }} L={{ sources.l }}
-XMPB nr psrc VDD VDD {{ p }} W={{ sources.w }} L={{ sources.l }}
+{% for k in range(sources.outputs) %}
+XMPA{{ k }} nl psrc VDD VDD {{ p }} W={{ sources.w }} L={{ sources.l }}
+XMPB{{ k }} nr psrc VDD VDD {{ p }} W={{ sources.w }} L={{ sources.l }}
+{% endfor %}
 
 * CASCODES P1 AND P2, GATES AT VSS
 XMP1 REF VSS nl VDD {{ p }} W={{ cascode.w }} L={{ cascode.l }}
 XMP2 dump VSS nr VDD {{ p }} W={{ cascode.w }} L={{ cascode.l }}
 
 * P2 CURRENT TAKEN OUT OF REF BY A MIRROR
-XMSD dump dump VSS VSS {{ n }} W={{ sink.w }} L={{ sink.l }}
-XMSR REF dump VSS VSS {{ n }} W={{ sink.w }} L={{ sink.l }}
+{% for k in range(sink.count) %}
+XMSD{{ k }} dump dump VSS VSS {{ n }} W={{ sink.w }} L={{ sink.l }}
+XMSR{{ k }} REF dump VSS VSS {{ n }} W={{ sink.w }} L={{ sink.l }}
+{% endfor %}
 .ends {{ name }}
