@@ -37,12 +37,15 @@ def test_committed_params_load(params):
 
 
 def test_drawn_devices_keep_the_unit_sizes(params):
-    # The quad is drawn in pieces of one finger, so each device keeps the W / L of the unit's own.
+    # The quad is drawn in pieces of one finger, so each device keeps the W / L of the unit's own, and
+    # the unit's aux path is a whole number of drawn quads in parallel.
     aux = tomllib.loads((PARAMS / "gmc_unit.toml").read_text())["aux"]
     sizes, tails = aux["quad"], aux["tails"]
     for device, pair in (("a", "ab"), ("b", "ab"), ("c", "cd"), ("d", "cd")):
         assert params.aspect(device) == Fraction(nm(sizes[f"w_{pair}"]), nm(sizes[f"l_{pair}"])), device
-    assert (params.tails_ab, params.tails_cd) == (tails["count_ab"], tails["count_cd"])
+    copies = sizes["count_ab"]
+    assert sizes["count_cd"] == copies
+    assert (copies * params.tails_ab, copies * params.tails_cd) == (tails["count_ab"], tails["count_cd"])
     assert (params.tail_width_um, params.tail_length_um) == (tails["w"], tails["l"])
 
 
