@@ -13,7 +13,8 @@ plan as written, so each is kept as our own rows in signoff/gmc_lpf.toml and sta
 signoff/pending until its bench exists. Case B1 comes from the first review of the cells that have
 landed, and its fix is in the mirror bank. Cases F1 to F5 come from a review of the plan after the
 unit schematic, by a reader who had the request, the plan, the unit characterisation and the
-earlier cases and worked cases on copies of the unit's decks.
+earlier cases and worked cases on copies of the unit's decks. Cases G1 to G3 come from a review of
+the unit at d8f0e0f on new mismatch seeds and crossings, and are faults of the unit and its bench.
 
 .. list-table::
    :header-rows: 1
@@ -182,8 +183,8 @@ earlier cases and worked cases on copies of the unit's decks.
      - unit study, offset after auto-zero at seeds 201 to 230. At 9eeb6d1 five of 26 solved samples
        at g = 127 were over 1 mV. With VCP taken from a diode 8 segments below VDD, which cut the
        impact ionisation current of the source bank's b5 cascode, one of 28 is over (-1.149 mV from
-       -112.6 mV raw) and g = 64 is within it at all 28; the miss is listed in
-       doc/unit_characterisation.md
+       -112.6 mV raw) and g = 64 is within it at all 28. With the aux path three times wider (G2)
+       all 30 samples solve at both codes and none is over, worst -0.321 mV at g = 127
    * - U2
      - I3 was returned out of REF by an NMOS unit with its drain at REF (0.46 V) while its twin fed
        the PMOS diode at 2.85 V, and the PMOS source and diode differed as much. 18 to 23 nA stayed
@@ -280,3 +281,42 @@ earlier cases and worked cases on copies of the unit's decks.
      - The first inverter on a slow node is long (L = 8 um drew 16 nA) or a Schmitt trigger, and
        the supply budget has a line for the slow nodes.
      - supply bench at ff_hot with the clock generator; not built yet
+   * - G1
+     - A start on the resistor's false solution. Seven of 273 entries of the unit study failed with
+       node 2 at 4.94, 4.77, 4.41 or -0.48 V after an optran ramp with a 0.2 us step, and one new
+       sample at ss, 4.2 V, -40 C, g = 127 ended with R1's inner nodes at up to 3,541 V. The check
+       of node 2 alone cannot tell such a state from a latch that the circuit holds.
+     - blocks CI
+     - Every start state, DC solution, transient end and hold sweep point is checked against the
+       rails, and a node more than 0.5 V outside them fails the run by name. A start outside the
+       rails runs again at a smaller step, 0.1 us then 0.05 us then 0.025 us. A state inside the
+       rails with node 2 away from INN fails without a retry.
+     - tests/test_state.py and tests/test_unitbench.py (a node 0.6 V above VDD or below VSS fails,
+       0.4 V passes; one start outside the rails passes on its retry; every start outside fails; node
+       2 away from INN fails without a retry); the seven failed entries rerun, all solved without a
+       retry; the retry and failure counts of the unit study
+   * - G2
+     - The aux range after the standing current. The 3 sigma raw current spread at tt grew from
+       108 to 161 nA, against an aux sourcing end of 165 nA, and at ss_cold and at the 4.2 V cold
+       crossing it was not measured.
+     - may block offset_mc
+     - The aux path is three times wider: three times the quad devices, tail units, PA and PB
+       sources, P1 and P2 width and P2 sink, so both full-steer ends and gma triple. Drawing the
+       standing current's source and sink at four times their area, as series pairs, cut the spread
+       by a tenth but moved the output current at INP = INN by 555 nA, and was not kept.
+     - unit study, raw spread and both aux ends at tt, ss_cold, ss_cold scaled, ff_hot scaled and
+       ss_cold_4v2, with their ratio (tests/test_studies.py for the ratio)
+   * - G3
+     - Runs bounded in seconds. Two tt entries failed because a start gave no result within 900 s
+       with eight runs on eight cores, where the run alone takes about 2 min, so the result
+       depended on the load.
+     - blocks CI
+     - The two starts were optran ramps at 0.2 us that had not finished after 5.5 min run alone;
+       at 0.1 us the same deck finished in 42 s, and 0.1 us is now the first step. Analysis
+       transients stop after a fixed count of time points and DC solutions on ngspice's iteration
+       limits. optran has no limit of its own, and a plain transient with ngspice's point count
+       crawled through the low part of the ramp, so the start keeps a wall-clock guard of 1800 s
+       as a hang guard, and its firing fails the run. The start is therefore not yet bounded by a
+       count.
+     - tests/test_unitbench.py (a transient that cannot finish stops on its point limit, a start
+       that passes the guard fails without a retry); the failed-run count of the unit study by cause
