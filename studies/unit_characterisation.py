@@ -293,14 +293,16 @@ def solved(entry) -> bool:
     return isinstance(entry, dict) and bool(entry) and "error" not in entry
 
 
-def raw_spread(results: dict, entry: str) -> tuple[float, int]:
-    """3 sigma of the raw output current over the solved seeds of one entry, and the count of failed seeds."""
+def raw_spread(results: dict, entry: str) -> float:
+    """3 sigma of the raw output current of one entry over every seed.
+
+    A seed that did not solve may be the sample that leaves the aux range, so it fails the spread.
+    """
     raw = results.get("raw", {})
-    good = [raw[key]["iout"] for key in (f"{entry}_seed{seed}" for seed in range(1, SAMPLES + 1))
-            if solved(raw.get(key))]
-    if len(good) < 2:
-        raise measure.MeasureError(f"{entry}: {len(good)} of {SAMPLES} raw runs solved")
-    return 3 * statistics.stdev(good), SAMPLES - len(good)
+    missing = [seed for seed in range(1, SAMPLES + 1) if not solved(raw.get(f"{entry}_seed{seed}"))]
+    if missing:
+        raise measure.MeasureError(f"{entry}: raw seeds {', '.join(map(str, missing))} did not solve")
+    return 3 * statistics.stdev(raw[f"{entry}_seed{seed}"]["iout"] for seed in range(1, SAMPLES + 1))
 
 
 def aux_ends(results: dict, entry: str) -> dict:
@@ -375,19 +377,19 @@ def report(results: dict) -> str:
         lines.append(f"| {entry} | {SAMPLES - len(good)} | {statistics.mean(offsets) * 1e3:.2f} | "
                      f"{statistics.stdev(offsets) * 1e3:.2f} | {max(offsets, key=abs) * 1e3:.2f} | {spread} |")
 
-    lines.append("\n## Aux range against the raw spread, g = 64\n\n| Entry | failed raw runs | 3 sigma raw (nA) | "
+    lines.append("\n## Aux range against the raw spread, g = 64\n\n| Entry | 3 sigma raw (nA) | "
                  "I_out at a- = 0 (nA) | I_out at a- = VDD (nA) | smaller end / 3 sigma |")
-    lines.append("|---|---|---|---|---|---|")
+    lines.append("|---|---|---|---|---|")
     spreads, ends = {}, {}
     for entry in MARGIN_ENTRIES:
         try:
-            spreads[entry], failed = raw_spread(results, entry)
+            spreads[entry] = raw_spread(results, entry)
             ends[entry] = aux_ends(results, entry)
             ratio, _ = aux_margin(spreads, ends, (entry,))
         except measure.MeasureError as error:
-            lines.append(f"| {entry} | | failed: {str(error)[:80]} | | | |")
+            lines.append(f"| {entry} | failed: {str(error)[:80]} | | | |")
             continue
-        lines.append(f"| {entry} | {failed} | {spreads[entry] * 1e9:.1f} | {ends[entry]['full_low'] * 1e9:.1f} | "
+        lines.append(f"| {entry} | {spreads[entry] * 1e9:.1f} | {ends[entry]['full_low'] * 1e9:.1f} | "
                      f"{ends[entry]['full_high'] * 1e9:.1f} | {ratio:.2f} |")
     try:
         ratio, where = aux_margin(spreads, ends)

@@ -1,4 +1,5 @@
 import json
+import statistics
 import sys
 from pathlib import Path
 
@@ -184,3 +185,25 @@ def test_start_attempts_counts_runs_and_retries(tmp_path):
     (tmp_path / "a/start/attempts.json").write_text("[]")
     with pytest.raises(measure.MeasureError, match="no attempts"):
         unit_characterisation.start_attempts(tmp_path)
+
+
+def raw_results(values):
+    return {"raw": {f"tt_seed{seed}": {"iout": value} for seed, value in enumerate(values, 1)}}
+
+
+def test_raw_spread_is_three_sigma_of_every_seed():
+    values = [(-1) ** seed * 10e-9 for seed in range(unit_characterisation.SAMPLES)]
+    assert unit_characterisation.raw_spread(raw_results(values), "tt") == pytest.approx(
+        3 * statistics.stdev(values))
+
+
+@pytest.mark.parametrize("broken", [{"error": "MeasureError: node 2 sits at 3.44 V"}, None, {}])
+def test_raw_spread_with_a_failed_seed_fails(broken):
+    # the seed that did not solve may be the one outside the aux range, so 29 of 30 is no figure
+    results = raw_results([seed * 1e-9 for seed in range(unit_characterisation.SAMPLES)])
+    if broken is None:
+        del results["raw"]["tt_seed28"]
+    else:
+        results["raw"]["tt_seed28"] = broken
+    with pytest.raises(measure.MeasureError, match="28"):
+        unit_characterisation.raw_spread(results, "tt")
