@@ -280,6 +280,7 @@ ends at every entry.
 | baseline, d8f0e0f | | 160.8, 161.2, 146.0, 180.1, 178.9 | 165.4, 126.0, 111.0, 228.6, 112.6 | 0.63 at ss_cold_4v2 |
 | 1 | standing-current source and sink at four times their area, as series pairs of twice the width | 142.7, 150.5, 134.7, 156.9, 159.6 | the sweep never crossed zero | not kept |
 | 2 | aux path three times wider | 184.2, 180.7, 163.3, 208.8, 202.0 | 494.6, 364.6, 322.6, 682.5, 364.3 | 1.80 at ss_cold_4v2, kept |
+| 3 | two quads with their own tails, and three standing-current units in place of six | 127.9, 127.2, 115.1, 143.3, 140.5 | 327, 240, 212, 453, 236 | 1.68 at ss_cold_4v2, not taken in this run |
 
 The baseline and attempt 1 ran on the bench with the 0.2 us start. Attempt 1 gives the standing
 current's share of the spread. With the spread of its source and sink halved, the tt spread fell
@@ -288,6 +289,13 @@ But the series pairs carry less current than the single devices that they mirror
 current at INP = INN moved to 555 nA at tt and the hold sweep could no longer cancel it. A third
 copy of the quad adds its own mismatch, which widened the spread by about a tenth, and triples both
 ends and gma.
+
+Attempt 3 ran on a branch of the unit (try-aux at e5a2391) with the 0.2 us start, and its failed
+starts were run again at 0.1 us. Halving Is cuts the standing current's share of the spread, and
+two quads cover the rest. Its hand-over pairs stayed within 0.037 pC and settled within 6.34 us,
+its crossing offset at g = 127 was within 1 mV at 30 of 30 samples (worst -0.256 mV), and two units
+with the bias cell drew 54.5 uA at ff_hot scaled, 2.9 uA less than the unit as built. It came after
+the run below had started, so it is the first candidate when the supply is cut.
 
 ### Offset after auto-zero
 
@@ -403,7 +411,9 @@ VCN and VB3, the PB and VCP branches at half of Ib, I4 by a third) were not simu
 ## Not done
 
 - The supply of two units and the bias cell is 57.4 uA at ff_hot scaled, 2.6 uA under the limit
-  before the clock generator and the code drivers. The cut order was not simulated.
+  before the clock generator and the code drivers. The cut order was not simulated. Attempt 3 of
+  the aux range (two quads, three standing units) draws 54.5 uA with a margin of 1.68, but its
+  offset at the sign-off corners, Ro, Cpar and the current step were not run.
 - The start run is held by a wall-clock guard of 1800 s, not by a count, because optran has no
   limit of its own and the count-bounded transient that we tried crawled at low VDD ("Testbench").
 - No layout of the unit. Both banks and one quad are drawn cells, simulated here on their
