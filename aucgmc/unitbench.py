@@ -26,6 +26,7 @@ ATTEMPTS_FILE = "attempts.json"
 STATES = {"gm": ("state_low.ic", "state_high.ic"), "raw": ("state.ic",), "hold_sweep": ("sweep.raw",),
           "ro": ("state_low.ic", "state_high.ic"), "supply": ("state.ic",), "cpar": ("state.ic",),
           "current_step": ("state.ic",), "az_settle": ("state.ic",)}
+TRANSIENT = dict(tstep=5e-9, tstop=5e-6)  # largest step and length of an analysis transient
 SIGNAL = dict(live=True, az=False, s1on=False, sout=True)
 AUTO_ZERO = dict(live=False, az=True, s1on=True, sout=False)
 
@@ -48,9 +49,9 @@ def deck(analysis: str, netlist: Path, corner: str = "tt", code: int = 64, tempe
     begins from."""
     if not 0 <= code <= 127:
         raise ValueError(f"gain code {code} is outside 0 to 127")
-    settings = dict(step=GM_STEP, ro_step=RO_STEP, sweep_step=0.02, step_at=1e-6, edge=5e-9, tstep=5e-9,
-                    tstop=5e-6, data="data.txt", probes=[], cpar_freq=1e5, cpar_bias=VREF - 0.5, initial={},
-                    hold_source=True, release=False, inn=INN, dv=0, vhold=VREF)
+    settings = dict(step=GM_STEP, ro_step=RO_STEP, sweep_step=0.02, step_at=1e-6, edge=5e-9,
+                    data="data.txt", probes=[], cpar_freq=1e5, cpar_bias=VREF - 0.5, initial={},
+                    hold_source=True, release=False, inn=INN, dv=0, vhold=VREF, **TRANSIENT)
     settings.update(options)
     settings["points"] = point_limit(settings["tstop"], settings["tstep"])
     return render.render("benches/unit.sp.j2", analysis=analysis, code=code, vref=VREF, vdd=vdd_of(corner),
@@ -153,7 +154,8 @@ def run(folder: Path, analysis: str, netlist: Path, expect: list[str] = (), **op
     values = ngspice.run(text, folder, expect=list(expect) + (["tend"] if transient else []),
                          timeout=options.get("timeout", HANG_GUARD))
     if transient:
-        _finished(values, options.get("tstop", 5e-6), options.get("tstep", 5e-9), str(folder))
+        length = dict(TRANSIENT, **options)
+        _finished(values, length["tstop"], length["tstep"], str(folder))
     check_states(folder, analysis, vdd_of(options.get("corner", "tt")))
     inn = options.get("inn", INN)
     for name in ("vn2", "vn2low", "vn2high"):
