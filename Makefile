@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(shell find aucgmc -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
-.PHONY: all views netlists gds check-rings signoff test clean
+.PHONY: all views netlists gds filter check-rings signoff test clean
 
 all: views signoff
 
@@ -14,6 +14,10 @@ build/.views: $(SOURCES) | $(PYTHON)
 	touch $@
 
 gds netlists: views
+
+# The filter's netlist and bench decks alone, which is what a fault of the filter remakes.
+filter: | $(PYTHON)
+	$(PYTHON) -m aucgmc.build filter
 
 # RING CHECK
 # The GDS list is taken when the recipe runs, after views has written it.

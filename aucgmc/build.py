@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from aucgmc import magic, render, unit
+from aucgmc import filter as lpf, filterbench, magic, render, unit
 from aucgmc.primitives import bank, mim_array, quad, res_array, ring_shared, tg
 from aucgmc.primitives.centroid import CentroidError
 from aucgmc.primitives.parameters import PARAMS
@@ -169,12 +169,27 @@ def build_unit(out: Path) -> None:
     write_views(out, unit.NAME, unit.netlist())
 
 
+# The filter's benches as signoff runs them: name, bench and gain code.
+FILTER_BENCHES = [("lpf_pingpong", "pingpong", 64), ("lpf_pingpong_g0", "pingpong", 0), ("lpf_step", "step", 64),
+                  ("lpf_supply", "supply", filterbench.SUPPLY_CODE[0])]
+
+
+def build_filter(out: Path) -> None:
+    write_views(out, lpf.NAME, lpf.netlist())
+    (out / "bench").mkdir(parents=True, exist_ok=True)
+    for name, bench, code in FILTER_BENCHES:
+        (out / "bench" / f"{name}.sp").write_text(filterbench.deck(bench, code))
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m aucgmc.build")
-    parser.add_argument("what", choices=["netlists", "all"])
+    parser.add_argument("what", choices=["netlists", "all", "filter"])
     parser.add_argument("--out", default="build", type=Path)
     args = parser.parse_args(argv)
     try:
+        if args.what == "filter":
+            build_filter(args.out)
+            return 0
         build_bank("prim_bank_n", args.out, layout=args.what == "all")
         build_bank("prim_bank_p", args.out, layout=args.what == "all", polarity="p")
         build_tg(args.out, layout=args.what == "all")
@@ -183,6 +198,7 @@ def main(argv=None) -> int:
         build_res_array(args.out, layout=args.what == "all")
         build_mim_array(args.out, layout=args.what == "all")
         build_unit(args.out)
+        build_filter(args.out)
     except (bank.ParameterError, CentroidError, magic.MagicError, render.RenderError, ValueError) as error:
         print(f"build: {error}", file=sys.stderr)
         return 1

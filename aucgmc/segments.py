@@ -70,13 +70,31 @@ def _count(where: str, key: str, value) -> None:
         raise ParameterError(f"{where}: {key} = {value!r} must be a whole number of at least 1")
 
 
-def string_netlist(name: str, count: int, length_um: float = LENGTH_UM) -> str:
+def head_length_um(res: str = "nom") -> float:
+    """Body length with the resistance of the two heads of one segment."""
+    width = WIDTH_UM - 0.056
+    return 2 * 188.2 / (width + 1.41) * HEAD_SCALE[res] * width / _sheet(res)
+
+
+def merged_body_um(count: int, length_um: float = LENGTH_UM) -> float:
+    """Body length of one device with the nominal resistance of count segments in series."""
+    return count * (length_um - LENGTH_FIXED_UM) + (count - 1) * head_length_um()
+
+
+def string_netlist(name: str, count: int, length_um: float = LENGTH_UM, merged: bool = False) -> str:
+    """count segments in series; merged, one device of their summed resistance stands for them.
+
+    A merged string simulates about count times faster. Its body carries the voltage coefficient at the
+    field of the whole string, which is the same field as each segment's, and its substrate coefficient at
+    the voltage of its low end instead of each segment's own.
+    """
     if not isinstance(name, str) or not name.isidentifier():
         raise ParameterError(f"resistor string: name {name!r} is not a cell name")
     _count(name, "count", count)
     _positive(name, "length_um", length_um, least=LENGTH_FIXED_UM)
     return render.render("unit/segments.sp.j2", name=name, count=count, length_um=length_um,
-                         length_fixed_um=LENGTH_FIXED_UM, model=MODEL)
+                         length_fixed_um=LENGTH_FIXED_UM, model=MODEL, merged=merged,
+                         body_um=merged_body_um(count, length_um))
 
 
 def mim_capacitance(units: int, width_um: float, length_um: float, cap: str = "nom") -> float:

@@ -15,6 +15,8 @@ landed, and its fix is in the mirror bank. Cases F1 to F5 come from a review of 
 unit schematic, by a reader who had the request, the plan, the unit characterisation and the
 earlier cases and worked cases on copies of the unit's decks. Cases G1 to G3 come from a review of
 the unit at d8f0e0f on new mismatch seeds and crossings, and are faults of the unit and its bench.
+Cases H1 to H3 were found while the filter schematic and its benches were built, in runs of the
+filter's own benches, and are faults of the filter and of its simulation.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +322,35 @@ the unit at d8f0e0f on new mismatch seeds and crossings, and are faults of the u
        count.
      - tests/test_unitbench.py (a transient that cannot finish stops on its point limit, a start
        that passes the guard fails without a retry); the failed-run count of the unit study by cause
+   * - H1
+     - Floating logic nodes. The clock generator's first S1 and S_out gates were NOR and NAND
+       gates. The node between their two series devices floats while both are off, and in a run of
+       the clock generator alone at ff_hot it was driven by channel charge to -4.4 V and +41.7 V,
+       since the schematic's devices carry no junction capacitance. The supply bench's last state
+       failed the rail check on it.
+     - blocks supply
+     - Transmission-gate muxes make the four gate signals, so every node of the logic is driven at
+       all times.
+     - the rail check of every filter run's start and last state; studies/filter_clock.py
+   * - H2
+     - Time steps at clock edges. With ngspice's trtol of 7, runs at 4.2 V accepted steps in which
+       an inverter output reached 15 V and a segment string's inner node ran to hundreds of
+       kilovolts, and the offsets of runs that passed moved by up to 0.63 mV against trtol = 1 or
+       reltol = 1e-4, which agree within 0.01 mV. The start ramp at a 1 us step also ended with a
+       delay string's inner node at -723 kV on one ff_hot sample with scaled segments.
+     - blocks offset_mc, offset_mc_cold_4v2
+     - The filter benches run at trtol = 1. The deck checks every segment string's inner nodes in
+       the start state and runs the start again at 0.5 us and 0.25 us while one is outside the
+       rails (start_retries).
+     - seeds 12, 14 and 18 at ss, 4.2 V, -40 C and seed 1 at ff_hot with scaled segments, rerun
+       (doc/filter.md, "Start"); the post step's rail checks (tests/test_filterbench.py)
+   * - H3
+     - Run time. The filter's 662 segments, each a voltage-dependent resistor of the kit, took 13 of
+       the 15 ms of a Newton iteration, and one pingpong run took 276 s at tt.
+     - blocks CI
+     - Each segment string is simulated as one device of the string's resistance
+       (segments.string_netlist with merged); LVS merges series resistors and does not compare
+       their bodies. The pingpong short form starts from one ramp and reads levels and time
+       constants from three samples of a first-order response.
+     - tests/test_filter.py (a merged string of 54 against the segments at three corners);
+       studies/filter_merged.py (the step and supply benches with both forms)

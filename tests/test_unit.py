@@ -39,8 +39,14 @@ def test_s_r1_is_the_s_r2_cell(netlist):
 
 
 def test_input_resistors_have_the_planned_segment_count(netlist):
-    body = subckt(netlist.read_text(), unit.CELLS["r1"])
-    assert len(re.findall(rf"^XR\d+ .* {segments.MODEL} ", body, re.M)) == 54
+    text = netlist.read_text()
+    assert re.search(rf"^\* {unit.CELLS['r1']}: 54 res_xhigh_po_0p69 segments in series", text, re.M)
+    body = subckt(text, unit.CELLS["r1"])
+    devices = re.findall(rf"^XR\d+ a b sub {segments.MODEL} l=\{{ 0.0592 \+ (\S+) \* seg_scale \}}$", body, re.M)
+    assert devices == [f"{segments.merged_body_um(54):.4f}"]
+
+    segmented = subckt(unit.netlist(merged=False), unit.CELLS["r1"])
+    assert len(re.findall(rf"^XR\d+ .* {segments.MODEL} ", segmented, re.M)) == 54
 
 
 def test_node2_source_copies_the_source_bank_reference(netlist):

@@ -24,6 +24,11 @@ XMVB3 VB3 VB3 VSS VSS {{ n }} W={{ cascode.wb3 }} L={{ cascode.lb3 }}
 * at 4.2 V, where impact ionisation in the b5 cascode sets the unit's output resistance.
 XRC VDD vcp_source VSS {{ rc_string }} seg_scale={seg_scale}
 XMVCP VCP VCP vcp_source VDD {{ p }} W={{ cascode.wp }} L={{ cascode.lp }}
+* VCP drives the cascode gates of both units and is kicked at every hand-over. Without these
+* capacitors the diode's source, held only by RC, ran to -4.5 kV in a transient step at 4.2 V, a false
+* solution of the segment model.
+XMDCP VDD VCP VDD VDD {{ p }} W={{ decap.wp }} L={{ decap.lp }}
+XMDCS VSS vcp_source VSS VSS {{ n }} W={{ decap.wn }} L={{ decap.ln }}
 {% else %}
 XMVCP VCP VCP VDD VDD {{ p }} W={{ cascode.wp }} L={{ cascode.lp }}
 {% endif %}

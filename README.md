@@ -13,6 +13,7 @@ On a fresh machine, from the clone:
     make          # builds every view under build/ and runs sign-off on every configuration
     make test     # unit tests
     make check-rings  # KLayout guard-ring check on every GDS under build/gds
+    make filter       # the filter's netlist and bench decks alone, as a fault of the filter remakes them
 
 Each of them makes a virtual environment in .venv on first use (Python 3.11, jinja2, numpy and pytest).
 `make PYTHON=...` takes another interpreter. CI runs `.ci/run`, which installs what is missing,

@@ -6,6 +6,11 @@ Gm-C Filter" (section IV.A, Fig. 7 to 9). The unit and its bias cell are schemat
 aucgmc/params/gmc_unit.toml by aucgmc/unit.py into views/gmc_unit.spice. Nothing of the unit is
 laid out yet, apart from its two banks, prim_bank_n and prim_bank_p.
 
+Since the filter was built around it (doc/filter.md), each segment string of the unit and the bias
+cell is simulated as one device of the string's resistance, and the bias cell carries two
+decoupling capacitors, on VCP and on the source of the VCP diode. The figures below are from the
+segmented netlist of b99b932 and were not run again on the present one.
+
 ## Circuit
 
 Node 2 is held at INN by A1, and the current (INP - INN) / R1 flows into it through R1 and S_r2. A

@@ -1,0 +1,168 @@
+# Filter
+
+The filter gmc_lpf is the ping-pong auto-zeroed first-order Gm-C low-pass of "A Continuous,
+Low-Glitch, Low-Offset, Programmable Gain and Bandwidth Gm-C Filter" (section II), built around two
+units of doc/unit_characterisation.md on one bias cell. It is a schematic so far. aucgmc/filter.py
+renders it from aucgmc/params/gmc_lpf.toml and the templates in aucgmc/templates/filter/, with the
+units and the bias cell, into views/gmc_lpf.spice, which sign-off holds equal to the build.
+
+    OUT = VREF - G * (INP - INN) / (1 + s R(b) C),   G = K(g) R(b) / R1
+
+## Circuit
+
+| Block | Contents |
+|---|---|
+| units A and B | gmc_unit twice, each with its own hold node, output and switch signals (live, az, s1on, sout and their complements, suffix _a or _b) |
+| bias | one gmc_bias for both units |
+| R(b) | 14 fixed segments from OUT, then bit groups of 128, 64 ... 1 segments down to VREF; bit i's group is shorted by a 10/0.5 um transmission gate when the bit is 0 |
+| C | 20 cap_mim_m3_1 units of 22.21 um, top plate on OUT and bottom plate on VREF |
+| clock generator | an input buffer and four delays in one chain, each a segment string into nfet and pfet gate capacitance read by two inverters; the step 4 and step 5 delays are read by an inverter of L = 8 um; transmission-gate muxes make the S1 and S_out signals |
+| code drivers | two inverters per bit; G goes to both units' selectors, B gives BN, which closes the bit's gate, and BP |
+
+Every element is a kit device: g5v0d10v5 transistors, res_xhigh_po_0p69 strings and cap_mim_m3_1
+units. The bench adds its sources, the 1 pF load on OUT and ideal switches of its own only.
+
+### Clock sequence
+
+CLK high makes unit A live and unit B auto-zero. Each edge runs the five steps of the plan, with A
+coming in on the rising edge and B on the falling one. One signal, the output of the step 3 delay,
+turns one unit live and the other to auto-zero, so the two happen at one instant. Because the
+delays are one chain, the steps keep their order at every corner.
+
+| Step | Action | Signal |
+|---|---|---|
+| 1 | S1 of the incoming unit opens | s1on falls |
+| 2 | S_out of the incoming unit closes | sout rises |
+| 3 | the incoming unit goes live, the outgoing one to auto-zero | live and az change |
+| 4 | S_out of the outgoing unit opens | sout falls |
+| 5 | S1 of the outgoing unit closes | s1on rises |
+
+Delays after the CLK edge from `python studies/filter_clock.py` (the clock generator alone, 1 kHz,
+trtol = 1), for unit A coming in on the rising edge and unit B on the falling one, in us:
+
+| Corner | Step 1 | Step 2 | Step 3 | Step 4 | Step 5 |
+|---|---|---|---|---|---|
+| tt | 0.005 / 0.006 | 0.056 / 0.059 | 0.108 / 0.113 | 9.38 / 8.74 | 9.50 / 8.85 |
+| ss_cold | 0.006 / 0.006 | 0.059 / 0.064 | 0.114 / 0.123 | 9.76 / 9.68 | 9.89 / 9.81 |
+| ff_hot | 0.005 / 0.005 | 0.053 / 0.052 | 0.101 / 0.098 | 8.60 / 7.68 | 8.72 / 7.78 |
+| ss_cold, scaled segments | 0.006 / 0.006 | 0.069 / 0.074 | 0.134 / 0.144 | 11.49 / 11.43 | 11.65 / 11.59 |
+| ff_hot, scaled segments | 0.005 / 0.005 | 0.043 / 0.043 | 0.082 / 0.080 | 6.84 / 6.10 | 6.94 / 6.19 |
+
+Step 4 comes 0.6 to 0.9 us earlier after the falling edge, because the long inverter on the step 4
+node switches below half of VDD. With the silicon temperature coefficient at ff_hot, step 4 comes
+6.1 us after the falling edge, against the 6.6 us within which every hand-over pair of the unit
+study settled to 1 % at any corner (doc/unit_characterisation.md). Those pairs settled faster at
+ff_hot than at ss_cold, but the margin at ff_hot with scaled segments has not been measured on the
+filter.
+
+The S1 and S_out signals were first drawn as NOR and NAND gates. The node between the two series
+devices of such a gate floats while both are off, and at ff_hot it was driven by channel charge to
+-4.4 V and +41.7 V, because the schematic's devices carry no junction capacitance. Transmission-gate
+muxes drive every node of the logic at all times, and no node of the clock generator leaves the
+rails now.
+
+### Supply of the clock generator
+
+The clock generator alone draws 0.041 uA on average at tt, 0.017 uA at ss_cold and 0.128 uA at
+ff_hot (0.112 uA with scaled segments), of which 0.019 uA at ff_hot is static, in the same run of
+studies/filter_clock.py. The long inverters on the step 4 and step 5 nodes hold the shoot-through
+of the slow RC nodes to that, inside the budget's 0.5 uA static and 0.5 uA dynamic lines.
+
+## Simulation view of the segment strings
+
+Each string of segments is simulated as one res_xhigh_po_0p69 device whose body has the nominal
+resistance of the whole string, heads included (segments.string_netlist with merged). LVS merges
+series resistors and does not compare resistor bodies, so the layout keeps its segments. Each
+segment was a voltage-dependent resistor whose expression ngspice evaluates on every iteration, and
+the 662 segments of the filter took about 13 of the 15 ms of one iteration. Merged, the filter
+simulates three to four times faster.
+
+The merged device carries the body's voltage coefficient at the field of the whole string, which is
+each segment's field, and its substrate coefficient at the voltage of its low end rather than at each
+segment's own. Against the segmented string of 54 (tests/test_filter.py) it is within 0.014 % at
+tt, 0.030 % at ss_cold and 0.063 % at ff_hot. studies/filter_merged.py runs the step and supply benches at tt with both forms.
+
+## Benches
+
+The benches are one template, aucgmc/templates/benches/lpf.sp.j2, rendered by aucgmc/filterbench.py
+into build/bench/lpf_*.sp. Each deck writes its start state, its last state and a record of OUT,
+INP, INN, VREF, CLK, node 2 and the hold node of both units and the VDD current, and the post step
+(`python -m aucgmc.filterbench post`) reads them and prints the figures.
+
+| Bench | Codes | Figures |
+|---|---|---|
+| pingpong | g = 64 (pingpong_g0: g = 0), b = 0 | offset_mv of the worse unit, glitch_mv the largest of four hand-overs, glitch_step_v the smallest OUT - VREF across them, gain_a and gain_b |
+| step | g = 64, b = 0, 255 and 128 | bw_fastest_khz (the slower unit at b = 0), bw_slowest_khz (the faster unit at b = 255), gain_mid (the unit farther from 10 V/V), and each unit's own figures |
+| supply | g = 127, b = 128 | idd_ua, the mean VDD current over one CLK period |
+
+### Start
+
+Every run starts from a supply ramp. ngspice's optran ramps every source over 40 us and runs on to
+150 us, with CLK high, so unit B auto-zeroes during the ramp while unit A is live with its hold node
+wherever Ch's coupling to VREF left it. The transient then starts from that state. Its state at
+1 ns is checked in the deck for a segment string's inner node outside the rails, where the resistor
+model's false solutions sit, and the start is run again at a ramp step of 0.5 us and then 0.25 us
+while one is (start_retries counts them). The post step then fails the run if any node of the start
+state or of the state 0.5 us before the end is more than 0.5 V outside 0 V to VDD, if node 2 of
+either unit is more than 50 mV from INN in the start state or at any reading time, or if the record
+stops short of its length. A failed run prints no figure.
+
+The truncation error is held to trtol = 1. With ngspice's default of 7, runs at 4.2 V accepted time
+steps at clock edges in which an inverter output rose to 15 V and a string's inner node ran to
+hundreds of kilovolts. At ss, 4.2 V, -40 C three seeds that failed that way passed at trtol = 1,
+with the same offsets within 0.01 mV as at reltol = 1e-4, while trtol = 7 moved the offset of a
+seed that passed by 0.63 mV (0.766 against 0.132 mV). The cost is about twice the run time.
+
+### Short forms
+
+All three benches start the same way and stay short by design. Quiet time costs little, because
+ngspice's step may reach 5 us there, while each CLK edge costs about 230 time points at trtol = 1, so
+the pingpong short form has the six edges that its figures need and reads each offset at the end of a
+whole half period. The times below are from the start of the transient.
+
+| Bench | Sequence |
+|---|---|
+| pingpong | 30 us: B in. 430 to 530 us: B's output at INP = INN, the last 0.1 ms of its half period. 530 us: INP steps by 0.25 V / G(g, 0). 540, 548, 556 us: B's response, extrapolated to its final value. 565 us: A in, 575, 583, 591 us: A's response. 600 us: INP back to INN. 965 to 1065 us: A's output, the last 0.1 ms of its half period. 1065 us: INP set for OUT 0.52 V below VREF from the smaller gain. 1165 us: B in, 1195 us: A in, the glitch of each. 1205 us: INP set for OUT 0.52 V above VREF. 1335 us: B in, 1365 us: A in. 1377 us: end |
+| step | 20 us: B in at INP - INN = -10 mV and b = 0. 40 us: +10 mV, fc(0). 62 us: b = 255, fc(255). 235 us: b = 128, fc(128) and the +10 mV level. 330 us: -10 mV, the -10 mV level. 425 us: A in. Then b = 0, 255 and 128 and +10 mV again for unit A. 840 us: end |
+| supply | 10 us: B in. 70 us: A in. 130 us: end |
+
+The offset is read at the end of a half period, as the plan defines it, because the live unit's
+output keeps moving after its hand-over. In the long form at tt on seed 7, unit A's output above VREF
+fell from 0.157 mV 50 us after A went live to 0.070 mV at the end of its half period, while its hold
+node rose by about 0.13 uV/us. A first short form that read the offset 50 us after the hand-over
+gave -0.153 mV for unit A where the long form gives -0.076 mV. The present short form reads both
+units after 400 us of their half period and agrees with the long form within 0.002 mV on that seed
+(tests/test_filter_forms.py).
+
+A level or a time constant comes from three samples Delta apart of a first-order response,
+x = (y3 - y2) / (y2 - y1), final = y1 + (y2 - y1) / (1 - x) and tau = -Delta / ln x, so a response
+needs no time to settle. A change of code or of the live unit leaves OUT on one pole, so a response
+may start from a state that has not settled. fc is 1 / (2 pi tau). The gain is
+-dOUT / d(INP - INN) between the two levels at b = 128, and the pingpong gain of a unit is its
+output at the probe level against its output at INP = INN. The glitch is the largest deviation of
+OUT within 2 us of a hand-over from the line that OUT followed over the 4 us before it. The supply
+current is the charge drawn in the 60 us after each edge plus the static current of the last 10 us
+of each window times the rest of its half period, over 1 ms. A PWL source with a corner at every
+reading time makes each of them a time point. The limit of ngspice's step is 5 us.
+
+The pingpong bench also has a long form for the datasheet, pingpong_long: CLK at 1 kHz, each level
+held for a whole half period, and the offset and the gains read from the last 0.1 ms of a half
+period. On mismatch seed 7 at tt the two forms agree within 0.0011 mV on both offsets (0.0350 and
+-0.0319 mV short, 0.0351 and -0.0308 mV long), within 0.07 mV on each of the four glitches and
+within 0.04 % on the gains, in the run of tests/test_filter_forms.py that precedes the commit of this
+note. The same run's step bench at tt gave gains of 9.870 and 9.857 V/V against K(64) R(128) / R1 =
+9.934 from the segment counts, and fc of 9.83 and 9.84 kHz at b = 0, 0.983 and 0.970 kHz at b = 128
+and 0.520 and 0.516 kHz at b = 255 against 9.855, 0.972 and 0.513 kHz from the model card's segment
+and MIM unit with the 1 pF load.
+
+## Results on the schematic
+
+The figures come from the CI run of this change and are entered with it.
+
+## CI time
+
+The time table comes from the same CI run.
+
+## Not done
+
+Entered with the figures.
