@@ -35,8 +35,8 @@ filter's own benches, and are faults of the filter and of its simulation.
      - The transfer is stated as inverting, as in the reference, where Vo (0.85 V) lies below Vref
        (1.35 V). The step bench takes the gain as -dOUT / d(INP - INN), so a wrong sense reads as a
        negative gain and fails the row.
-     - unit bench: gm sign, -dI_out / d(INP - INN); row gain and the sign test of its measurement
-       not run yet, added with the step bench
+     - unit bench: gm sign, -dI_out / d(INP - INN); step bench and row gain on the schematic
+       (doc/filter.md); tests/test_filterbench.py (a non-inverting unit reads as a negative gain)
    * - DR2
      - At ff_hot with b = 0 (tau_RC = 12 us), X went live and Y left OUT at the same step. X's
        current could rise only as fast as the sink-bank gate line settled, 230 ns for 1.8 pF with
@@ -46,8 +46,8 @@ filter's own benches, and are faults of the filter and of its simulation.
        on OUT, and Y leaves OUT 1 us later. The gate line now measures 12.0 pF extracted (10.8 pF on
        the schematic) for the first sink bank, not 1.8 pF. M4, the loop crossover and the step 4
        delay are set again from that figure in the unit design.
-     - unit bench: sink-bank gate-line pole and current step; rows glitch and glitch_mc at b = 0 not
-       run yet, added with the pingpong bench
+     - unit bench: sink-bank gate-line pole and current step; pingpong bench, rows glitch and
+       glitch_mc at b = 0 on the schematic (doc/filter.md)
    * - DR3
      - With one thin cascode per cell, about 100 drains (0.16 pF) sit on each unit output. At
        ff_hot with dV of 0.7 to 0.85 V, charge sharing alone gave 7 to 9 mV of glitch.
@@ -55,15 +55,16 @@ filter's own benches, and are faults of the filter and of its simulation.
      - One cascode per bit group, 8 per bank. Cpar is held to 0.1 pF after extraction, the glitch
        budget is recomputed at ff_hot with cap low and the load, and a locked glitch_mc row runs
        30 samples.
-     - row glitch_mc not run yet, added with the pingpong bench; the glitch equation study on
-       extracted Cpar is not done yet, because the filter is not extracted
+     - row glitch_mc on the schematic (doc/filter.md); the glitch equation study on extracted Cpar
+       is not done yet, because the filter is not extracted
    * - DR4
      - The glitch bench set OUT exactly 0.5 V from VREF. Residual offset and gain error then left
        one unit and sign at 0.4998 V, under the glitch_step limit.
      - blocks glitch_step
      - INP is set from the gain measured in the same run, so that OUT sits 0.52 V from VREF, and
        glitch_step_v is the smallest of the four hand-overs (two signs, two units).
-     - row glitch_step not run yet, added with the pingpong bench
+     - pingpong bench, row glitch_step on the schematic (doc/filter.md); tests/test_filterbench.py
+       (the level is set from the smaller gain, a level off the gains fails)
    * - DR5
      - In silicon R * C is 1.55 times nominal at ss_cold. With 17 fixed segments, 52 kOhm of
        switches and the 2 pF load that the specification allows, fc(0) came to 4.8 to 4.9 kHz.
@@ -73,7 +74,7 @@ filter's own benches, and are faults of the filter and of its simulation.
      - 14 fixed segments, which give fc(0) = 5.8 kHz at ss_cold and fc(255) = 0.85 kHz at ff_hot
        with the silicon coefficient. A CI run of our own scales the segment lengths for temperature
        on the extracted netlist and holds the same limits.
-     - row bw_fastest not run yet, added with the step bench; the segment-length scale and one
+     - row bw_fastest on the schematic (doc/filter.md); the segment-length scale and one
        segment against the model card's hand value at -40 C and 125 C in tests/test_segments.py;
        the temperature-scaled CI run on the extracted filter not built yet
    * - DR6
@@ -87,8 +88,8 @@ filter's own benches, and are faults of the filter and of its simulation.
        temperature-scaled run holds supply. The gate line now measures 12.0 pF extracted (10.8 pF
        on the schematic), not 1.8 pF, so M4, the loop crossover and the step 4 delay are set again
        from that figure in the unit design.
-     - unit bench: supply breakdown at g = 127; row supply not run yet, added with the supply
-       bench; the temperature-scaled run not run yet
+     - unit bench: supply breakdown at g = 127; supply bench, row supply on the schematic
+       (doc/filter.md); the temperature-scaled run not built yet
    * - DR7
      - After power-up Ch is at 0 V, so a- sits about 1 V below VREF. A current-cancelling quad with
        equal tails gives no current at full steer, and in about half the samples the bank imbalance
@@ -105,16 +106,17 @@ filter's own benches, and are faults of the filter and of its simulation.
      - fault not caught
      - The fault entry must fail spec:offset_mc, where the patched unit shows its raw offset in
        almost every sample.
-     - [[fault]] swapped_hold_phases not run yet, added with hold switch S1 and the pingpong bench
+     - [[fault]] swapped_hold_phases, caught by spec:offset_mc on the schematic (doc/filter.md)
    * - DR9
      - With CLK held after one auto-zero, the gain of only one unit was measured, so a mis-sized
        reference cell in the other unit went unseen. The fault also rails the unit (0.3 uA of DC
        imbalance) instead of moving its gain by 10 %.
      - fault caught by chance
-     - The step bench measures both units and reports the one farther from 10 V/V. The patch
-       comment states that the unit rails.
-     - row gain not run yet, added with the step bench; [[fault]] missized_mirror_unit not run yet,
-       added with the sink bank template and layout of the filter
+     - The step bench measures both units and reports the one farther from 10 V/V. On the filter
+       schematic the patched unit does not rail: its imbalance of about 0.38 Ib stays inside the
+       aux range and its gain falls to 8.6 to 8.7 V/V, which the patch comment now states.
+     - step bench; [[fault]] missized_mirror_unit on the filter template, caught by spec:gain on the
+       schematic (doc/filter.md); its layout half comes with the filter layout
    * - DR10
      - With three fault copies, each rebuilt and re-extracted, the plan's own stage times came to
        79 minutes on two cores before the primitives and unit tests, against a 60 minute limit.
@@ -122,15 +124,15 @@ filter's own benches, and are faults of the filter and of its simulation.
      - A two-core time table lists every stage. Fault builds remake only the filter, the ring fault
        stops at its GDS and the KLayout check, and a bench run takes at most 30 s and a Monte Carlo
        run at most 20 s.
-     - CI time reported by every issue that changes the filter; not measured yet, because the
-       filter stages are not built
+     - CI time reported by every issue that changes the filter (doc/filter.md, "CI time"); the
+       runs of the filter schematic alone need more than 60 minutes on two cores
    * - DR11
      - At ff_hot and 4.2 V the raw offset is 70 mV at 3 sigma, Vs sits 0.33 V off VREF and
        dV = 0.83 V. With Cpar = 0.2 pF the glitch reached 9.9 mV.
      - degrades margin
      - Cpar is held to 0.1 pF, the aux range is sized at 4.2 V and 125 C, and glitch_mc is a locked
        row.
-     - row glitch_mc not run yet, added with the pingpong bench
+     - row glitch_mc on the schematic (doc/filter.md)
    * - DR12
      - Cascoded cells simulate at 22 to 37 GOhm at ff_hot, so 34 cells in parallel give 0.35 to
        0.5 GOhm rather than 5 GOhm. That is 1.5 % of gain error and 0.2 mV of offset.
@@ -142,8 +144,8 @@ filter's own benches, and are faults of the filter and of its simulation.
        leaves about 0.1 mV of A1 offset.
      - minor
      - S_r1 is an exact copy of S_r2.
-     - unit template: S_r1 is an exact copy of S_r2; rows offset and offset_mc not run yet, added
-       with the pingpong bench
+     - unit template: S_r1 is an exact copy of S_r2; rows offset and offset_mc on the schematic
+       (doc/filter.md)
    * - R1
      - Every bench holds INN at 1.0 V, while the port allows 0.8 V to VDD - 1.6 V. At ff_hot the
        A1 input pair and the Ib source into node 2 then see 3.2 V of headroom instead of 1.6 V.
@@ -154,7 +156,8 @@ filter's own benches, and are faults of the filter and of its simulation.
      - The step and pingpong benches take a parameter inn_high (INN = 0.8 V at 0, VDD - 1.6 V at
        1), and offset, glitch and gain are held to the specification's limits at both ends of the
        range at every corner.
-     - rows offset_inn, glitch_inn, gain_inn; not run yet, added with the step and pingpong benches
+     - rows offset_inn, glitch_inn, gain_inn on the schematic with INN at 1.0 V and VDD - 1.6 V;
+       INN at 0.8 V not run yet
    * - R2
      - Mismatch runs only at the typical corner, but the raw offset is largest at 4.2 V and 125 C.
        From tt to ff_hot Ib rises 2.1 times and the aux tails only 1.2 to 1.3 times, so an aux
@@ -163,8 +166,8 @@ filter's own benches, and are faults of the filter and of its simulation.
      - may block offset and glitch
      - A 30-sample pingpong Monte Carlo at ff_hot with the segment lengths scaled for temperature
        (tscale = 1), held to 1 mV of offset and 10 mV of glitch.
-     - rows offset_mc_hot, glitch_mc_hot; not run yet, added with the pingpong bench and the
-       segment temperature scale
+     - rows offset_mc_hot, glitch_mc_hot on the schematic (doc/filter.md), with tscale = 1
+       scaling the segments for 125 C at res low
    * - R3
      - The power-up row runs at corners only, where the bank imbalance is near zero, so any
        full-steer aux current of the right sign passes. A quad whose current peaks near balance but
@@ -249,7 +252,7 @@ filter's own benches, and are faults of the filter and of its simulation.
        of Ib. The glitch rows are also held at g = 0 and b = 0 with the input set for a 0.52 V step,
        at INN = 1.0 V and VDD - 1.6 V.
      - unit study, hand-over pairs at tt, ss_cold, ff_hot and ss_cold_4v2 (doc/unit_characterisation.md);
-       own glitch rows at g = 0 not run yet, added with the pingpong bench
+       own rows glitch_g0 and glitch_step_g0 on the schematic (doc/filter.md)
    * - F2
      - CI time. The time table booked 30 Monte Carlo runs, but the rows kept need about 180 sample
        runs. One unit takes 8 s to load and 19 s per ms of transient, so a 3 ms pingpong run of two
@@ -258,7 +261,8 @@ filter's own benches, and are faults of the filter and of its simulation.
      - Short forms by design: offset and glitch from one run, rows that share their samples, hold
        nodes started from their auto-zero operating points with one hand-over each way,
        breakpoints at the clock steps, and powerup at b = 0 read after the first live phase.
-     - CI time table of the filter issues; not measured yet, because the filter is not built
+     - CI time table of the filter issues (doc/filter.md, "CI time"); the short forms are built,
+       but the measured runs need more than 60 minutes on two cores, so this case is not met
    * - F3
      - The high hold start. With VDD ramped from 0 V a hold node set to VDD drains through S1's
        pfet junction into its n-well, to 1.35 V within 10 ns and 0.80 V within 1 us at ff_hot, so
@@ -282,7 +286,7 @@ filter's own benches, and are faults of the filter and of its simulation.
      - degrades margin
      - The first inverter on a slow node is long (L = 8 um drew 16 nA) or a Schmitt trigger, and
        the supply budget has a line for the slow nodes.
-     - supply bench at ff_hot with the clock generator; not built yet
+     - supply bench at ff_hot with the clock generator; studies/filter_clock.py for its own share
    * - G1
      - A start on the resistor's false solution. Seven of 273 entries of the unit study failed with
        node 2 at 4.94, 4.77, 4.41 or -0.48 V after an optran ramp with a 0.2 us step, and one new

@@ -157,12 +157,96 @@ and MIM unit with the 1 pF load.
 
 ## Results on the schematic
 
-The figures come from the CI run of this change and are entered with it.
+The figures below are from the sign-off runs of the CI run of 6d5e4f0 (its spec check), tabulated
+by `python studies/filter_results.py`. The circuit, the netlist and the benches are the same in the
+commit that adds this note. Every row is also pending as not laid out.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gain (gain_mid, V/V) | 9.5 to 10.5 | 9.857 | 9.900 | 9.767 |
+| bw_fastest (kHz) | at least 5 | 9.83 | 7.51 | 12.99 |
+| bw_slowest (kHz) | at most 1 | 0.520 | 0.401 | 0.699 |
+| supply (uA, g = 127) | at most 60 | 33.22 | 25.28 | 45.82 |
+| offset (mV) | at most 1 | 0.0048 | 0.0222 | 0.0311 |
+| glitch (mV) | at most 10 | 1.96 | 1.87 | 2.59 |
+| glitch_step (V) | at least 0.5 | 0.5190 | 0.5155 | 0.5195 |
+| glitch_g0, INN 1.0 V / VDD - 1.6 V (mV) | at most 10 | 2.36 / 2.46 | 3.64 / 3.57 | 2.53 / 2.37 |
+| glitch_step_g0, INN 1.0 V / VDD - 1.6 V (V) | at least 0.5 | 0.5191 / 0.5196 | 0.5157 / 0.5156 | 0.5194 / 0.5194 |
+| gain_inn at VDD - 1.6 V (V/V) | 9.5 to 10.5 | 9.856 | 9.899 | 9.771 |
+| offset_inn at VDD - 1.6 V (mV) | at most 1 | 0.0007 | 0.0229 | 0.0243 |
+| glitch_inn at VDD - 1.6 V (mV) | at most 10 | 1.99 | 1.80 | 2.51 |
+
+The rows with inn_high = 0 run at INN = 1.0 V and give the figures of the plain rows. The supply at
+ff_hot is the sign-off corner's, without the segments' temperature coefficient, and the clock
+generator's own share is in "Supply of the clock generator".
+
+| Sample set (30 samples each) | Largest offset (mV) | Largest glitch (mV) | Smallest step (V) |
+|---|---|---|---|
+| tt (offset_mc, glitch_mc) | 0.131 | 2.31 | 0.5187 |
+| ss, 4.2 V, -40 C (offset_mc_cold_4v2) | 0.330 | 2.45 | 0.5173 |
+| ff_hot, scaled segments (offset_mc_hot, glitch_mc_hot), 29 of 30 | 0.255 | 2.96 | 0.5188 |
+
+The 30 samples of the ss, 4.2 V, -40 C crossing, offset of each unit in mV:
+
+| Samples | Offset A | Offset B |
+|---|---|---|
+| 1 to 5 | 0.194, -0.081, 0.201, 0.106, 0.122 | -0.010, 0.200, 0.138, 0.199, 0.007 |
+| 6 to 10 | -0.059, 0.107, 0.066, 0.202, 0.114 | -0.006, -0.017, -0.050, 0.233, 0.140 |
+| 11 to 15 | 0.064, -0.062, 0.025, -0.064, 0.283 | 0.066, -0.045, 0.115, 0.078, 0.106 |
+| 16 to 20 | 0.058, 0.302, 0.221, 0.055, 0.177 | 0.218, -0.012, -0.013, 0.044, 0.249 |
+| 21 to 25 | 0.169, 0.050, -0.089, 0.330, 0.164 | -0.062, 0.227, 0.255, -0.024, -0.044 |
+| 26 to 30 | 0.145, -0.027, -0.060, 0.009, -0.012 | 0.245, -0.061, -0.053, 0.077, 0.239 |
+
+Sample 29 of the ff_hot set with scaled segments gave no figure. Late in its transient the inner node
+of unit A's Miller series string stood at -8.4 kV and unit A's node 2 at 5.4 V, a false solution of
+the segment model, and the post step's rail check on the last state failed the run. It has its own
+pending rows. Two samples that had failed the same way on the bias cell's VCP diode source pass with
+the decoupling capacitors on VCP and on that source.
+
+Both faults are caught on the schematic (the sign-off run on the working tree before 6d5e4f0,
+without the bias decoupling capacitors): missized_mirror_unit moves unit B's gain to 8.61 V/V at
+ss_cold (8.61 to 8.75 V/V over the three corners), and swapped_hold_phases gives offsets of 1.85 to
+104.5 mV over the 30 samples at tt. The layout half of missized_mirror_unit comes with the filter's
+layout.
 
 ## CI time
 
-The time table comes from the same CI run.
+Each run prints its ngspice time, and `python studies/filter_ci_time.py` sums them by sample set.
+The figures are from the spec check of the CI run of 6d5e4f0 on this eight-core machine, with eight
+runs at once, and the fault runs from the sign-off run before it. The two-core and eight-core
+columns divide the summed run time by the cores, so the two-core column carries the eight-run load
+and reads somewhat high.
+
+| Sample set | Runs | s per run | min on 2 cores | min on 8 cores |
+|---|---|---|---|---|
+| pingpong, tt, offset_mc and glitch_mc | 30 | 115 | 28.6 | 7.2 |
+| pingpong, ss, 4.2 V, -40 C | 30 | 135 | 33.6 | 8.4 |
+| pingpong, ff_hot with scaled segments | 30 | 111 | 27.8 | 6.9 |
+| pingpong, three corners and INN at both ends | 9 | 88 to 119 | 7.8 | 2.0 |
+| pingpong_g0, three corners and INN at both ends | 6 | 85 to 115 | 5.3 | 1.3 |
+| step, three corners and INN at both ends | 9 | 65 to 88 | 5.4 | 1.4 |
+| supply, three corners | 3 | 52 to 66 | 1.4 | 0.4 |
+| fault swapped_hold_phases, pingpong at tt | 30 | 93 | 23.2 | 5.8 |
+| fault missized_mirror_unit, step | 3 | 56 | 1.4 | 0.4 |
+| all | 150 | | 135 | 34 |
+
+The spec check of that CI run took 28.1 min and `make test` 6.6 min (692 tests, of which
+tests/test_filter_forms.py runs three benches at once for about 2.5 min). The whole CI run is in
+the closing record of this change. On two cores the filter's runs alone come to about 2.2 hours,
+so CI does not end within 60 minutes on two cores, and F2 and DR10 of the design review stay open.
 
 ## Not done
 
-Entered with the figures.
+- Nothing of the filter is laid out, so every row stays pending as not laid out, and its schematic
+  item holds the schematic.
+- The powerup and linearity benches, the step-resolution figures, our own temperature-scaled CI run
+  and the crossings come with the next issue. The own rows offset_inn, glitch_inn and gain_inn run
+  with INN at 1.0 V and at VDD - 1.6 V (inn_high = 0 and 1), but not at 0.8 V.
+- A transient of a filter bench is bounded by signoff's limit of 30 minutes per run, not by a count
+  of time points, and the start ramp has no count of its own, as in the unit bench.
+- studies/filter_merged.py, which runs the step and supply benches with segmented and merged strings,
+  was not run on this netlist. The comparison that stands is the 54-segment string of
+  tests/test_filter.py.
+- With the silicon temperature coefficient at ff_hot, step 4 comes 6.1 us after the falling edge,
+  and the settling of a hand-over at that corner against it was not measured on the filter.
+- The CI time on two cores is far above 60 minutes (see "CI time").
