@@ -25,6 +25,7 @@ CORNERS = {
     "tt": Corner("tt", "tt", 3.3, 27),
     "ss_cold": Corner("ss_cold", "ss", 2.7, -40, "high", "high"),
     "ff_hot": Corner("ff_hot", "ff", 4.2, 125, "low", "low"),
+    "ss_cold_3v3": Corner("ss_cold_3v3", "ss", 3.3, -40),
     "ss_cold_4v2": Corner("ss_cold_4v2", "ss", 4.2, -40, "high", "high"),
     "ff_hot_2v7": Corner("ff_hot_2v7", "ff", 2.7, 125, "low", "low"),
     "ss_cold_rc_low": Corner("ss_cold_rc_low", "ss", 2.7, -40, "low", "low"),

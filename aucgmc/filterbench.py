@@ -58,6 +58,8 @@ PINGPONG = dict(
     glitch=[(1165 * US, "b", -1), (1195 * US, "a", -1), (1335 * US, "b", 1), (1365 * US, "a", 1)],
     tmax=5 * US,
 )
+# The offset form: the pingpong bench up to unit A's reading, for offset rows that have no glitch row.
+PINGPONG_OFFSET = dict(PINGPONG, length=PINGPONG["offset_a"][1] + 5 * US, edges=PINGPONG["edges"][:2], glitch=[])
 # The long form for the datasheet: CLK at 1 kHz, each level held for a whole half period, and every
 # figure read from the last 0.1 ms of a half period.
 PINGPONG_LONG = dict(
@@ -87,6 +89,33 @@ STEP = dict(
 )
 SUPPLY_CODE = (127, 128)
 SUPPLY = dict(length=130 * US, edges=[10 * US, 70 * US], window=60 * US, static=10 * US, period=1e-3, tmax=2 * US)
+# Power-up at b = 0 with both hold nodes tied to a rail through the supply ramp. CLK runs at 1 kHz from high, so
+# unit B auto-zeroes first and unit A from the first edge on. Unit A is read 5 RC at ss_cold into its first live
+# phase. Unit B is read at the end of its first live phase, because 5 RC after its edge OUT still carries a
+# millivolt of the excursion that unit A made with its empty hold node, which the filter's promise of two CLK
+# periods plus 5 RC does not include. A probe step on INP gives each unit's gain. Unit B's probe ends 350 us
+# before unit A's auto-zero does, because a step of INP that late moved A's stored offset by 0.67 mV at ss_cold.
+POWERUP_WINDOW = 10 * US
+POWERUP_GAIN = Sample(8 * US, 8 * US)  # after the probe step
+POWERUP_PROBE = 30 * US
+
+
+def _powerup(edges: list[float], reads: dict[str, tuple[float, float]], length: float) -> dict:
+    """A power-up timeline; reads gives each unit's offset reading and probe step times."""
+    timeline = dict(length=length, edges=edges, release=2 * US, tmax=5 * US, probes=[])
+    for name, (read, probe) in reads.items():
+        timeline[f"offset_{name}"] = (read, read + POWERUP_WINDOW)
+        timeline[f"gain_{name}"] = Sample(probe + POWERUP_GAIN.start, POWERUP_GAIN.delta)
+        timeline["probes"].append((probe, probe + POWERUP_PROBE))
+    return timeline
+
+
+POWERUP = _powerup([500 * US, 1000 * US], dict(b=(950 * US, 620 * US), a=(1106 * US, 1116 * US)), 1146 * US)
+# The long form reads each unit 5 RC at ss_cold after two CLK periods, as the filter promises.
+POWERUP_LONG = _powerup([500 * US * k for k in range(1, 6)], dict(a=(2106 * US, 2116 * US), b=(2606 * US, 2616 * US)),
+                        2646 * US)
+POWERUP_COLUMNS = COLUMNS + ["tie_high", "tie_low"]
+HOLD_TIED = 0.02  # V from VDD that a tied hold node may sit when its switch opens
 GAIN_TARGET = 10.0
 FIRST_AT = 1e-9  # the start state is written at the first breakpoint of the transient
 LAST_BEFORE = 0.5e-6  # and the last state this long before the end
@@ -129,8 +158,8 @@ def _marks(times: list[float]) -> str:
 
 def marks(bench: str) -> list[float]:
     """Every time at which a figure of the bench reads the record."""
-    if bench in ("pingpong", "pingpong_long"):
-        p = PINGPONG if bench == "pingpong" else PINGPONG_LONG
+    if bench in ("pingpong", "pingpong_long", "offset"):
+        p = dict(pingpong=PINGPONG, pingpong_long=PINGPONG_LONG, offset=PINGPONG_OFFSET)[bench]
         times = [*p["offset_a"], *p["offset_b"], *_span(p["gain_a"]), *_span(p["gain_b"])]
         for edge, _, _ in p["glitch"]:
             times += [edge - TREND, edge, edge + GLITCH_WINDOW]
@@ -142,6 +171,9 @@ def marks(bench: str) -> list[float]:
     if bench == "supply":
         p = SUPPLY
         return [time for edge in p["edges"] for time in (edge + p["window"] - p["static"], edge + p["window"])]
+    if bench in ("powerup", "powerup_long"):
+        p = POWERUP if bench == "powerup" else POWERUP_LONG
+        return [p["release"], *p["offset_a"], *p["offset_b"], *_span(p["gain_a"]), *_span(p["gain_b"])]
     raise ValueError(f"no filter bench named {bench!r}")
 
 
@@ -153,6 +185,13 @@ def _clock_pwl(edges: list[float]) -> str:
         points += [(t, "{vdd}" if level else "0"), (t + EDGE, "{vdd}" if new else "0")]
         level = new
     return _pwl(points)
+
+
+def _gain_pwl(code: int, bit: int, schedule: list[tuple[float, int]] | None = None) -> str:
+    """One gain code bit at a level, or over a schedule of (time, code)."""
+    if schedule is not None:
+        return f"pwl({_code_pwl(schedule, bit)})"
+    return "{vdd}" if (code // 2 ** bit) % 2 else "0"
 
 
 def _span(spec: "Sample | tuple") -> tuple[float, ...]:
@@ -255,15 +294,17 @@ def deck(bench: str, code: int = 64, netlist: Path | None = None, corner: str | 
         raise ValueError(f"gain code {code!r} is not a whole number from 0 to 127")
     header = corners.header(corner or "tt", mismatch=seed is not None, seed=seed) if netlist else ""
     quiet = {bit: _code_pwl([(0.0, 0)], bit) for bit in range(8)}
-    if bench in ("pingpong", "pingpong_long"):
-        p = PINGPONG if bench == "pingpong" else PINGPONG_LONG
+    if bench in ("pingpong", "pingpong_long", "offset"):
+        p = dict(pingpong=PINGPONG, pingpong_long=PINGPONG_LONG, offset=PINGPONG_OFFSET)[bench]
         probe = probe_step(code)
         inp = [(0.0, 0), (p["probe_at"], 0), (p["probe_at"] + EDGE, probe)]
         if "probe_off" in p:
             inp += [(p["probe_off"], probe), (p["probe_off"] + EDGE, 0)]
-        settings = dict(about=f"offset and hand-over glitch at b = 0{', long form' if p is PINGPONG_LONG else ''}",
-                        inp_pwl=_pwl(inp), clk_pwl=_clock_pwl(p["edges"]), band_pwl=quiet,
-                        stops=pingpong_stops(code, timeline=p), length=p["length"], tmax=p["tmax"])
+        about = dict(pingpong="offset and hand-over glitch at b = 0", offset="offset at b = 0",
+                     pingpong_long="offset and hand-over glitch at b = 0, long form")[bench]
+        settings = dict(about=about, inp_pwl=_pwl(inp), clk_pwl=_clock_pwl(p["edges"]), band_pwl=quiet,
+                        stops=pingpong_stops(code, timeline=p) if p["glitch"] else [], length=p["length"],
+                        tmax=p["tmax"])
     elif bench == "step":
         p = STEP
         settings = dict(about="20 mV input steps at b = 0, 255 and 128, unit B and then unit A",
@@ -276,15 +317,27 @@ def deck(bench: str, code: int = 64, netlist: Path | None = None, corner: str | 
                         clk_pwl=_clock_pwl(p["edges"]),
                         band_pwl={bit: _code_pwl([(0.0, SUPPLY_CODE[1])], bit) for bit in range(8)},
                         stops=[], length=p["length"], tmax=p["tmax"])
+    elif bench in ("powerup", "powerup_long"):
+        p = POWERUP if bench == "powerup" else POWERUP_LONG
+        probe = probe_step(code)
+        inp = [(0.0, 0)]
+        for on, off in p["probes"]:
+            inp += [(on, 0), (on + EDGE, probe), (off, probe), (off + EDGE, 0)]
+        settings = dict(about=f"offset after power-up from 0 V at b = 0{', long form' if p is POWERUP_LONG else ''}",
+                        inp_pwl=_pwl(inp), clk_pwl=_clock_pwl(p["edges"]), band_pwl=quiet,
+                        powerup=dict(release=f"{p['release']:g}", release_end=f"{p['release'] + EDGE:g}"),
+                        stops=[], length=p["length"], tmax=p["tmax"])
     else:
         raise ValueError(f"no filter bench named {bench!r}")
+    settings.setdefault("gain_pwl", {bit: _gain_pwl(code, bit) for bit in range(7)})
     settings["tstop"], settings["tmax"] = f"{settings.pop('length'):g}", f"{tmax or settings['tmax']:g}"
     settings.update(mark_pwl=_marks(marks(bench)), first_at=f"{FIRST_AT:g}",
                     last_at=f"{float(settings['tstop']) - LAST_BEFORE:g}")
     return render.render("benches/lpf.sp.j2", bench=bench, gain_code=code, header=header,
                          netlist=Path(netlist).resolve() if netlist else "", vref=VREF, load=LOAD,
-                         tscale=tscale, scaled=_scaled(scaled_corner), ramp=_ramp(ramp or RAMP), inner_nodes=inner_nodes(), margin=state.RAIL_MARGIN, files=FILES, columns=COLUMNS,
-                         tstep="0.1u", **settings)
+                         tscale=tscale, scaled=_scaled(scaled_corner), ramp=_ramp(ramp or RAMP), inner_nodes=inner_nodes(), margin=state.RAIL_MARGIN, files=FILES,
+                         columns=POWERUP_COLUMNS if "powerup" in settings else COLUMNS, tstep="0.1u",
+                         **{"powerup": None, **settings})
 
 
 # FIGURES
@@ -309,12 +362,12 @@ def extrapolated(t: numpy.ndarray, y: numpy.ndarray, sample: Sample) -> tuple[fl
     return y1 + (y2 - y1) / (1 - ratio), -sample.delta / math.log(ratio)
 
 
-def _columns(table: dict) -> tuple[numpy.ndarray, dict]:
-    missing = [name for name in ["x", *COLUMNS] if name not in table]
+def _columns(table: dict, names: list[str] = COLUMNS) -> tuple[numpy.ndarray, dict]:
+    missing = [name for name in ["x", *names] if name not in table]
     if missing:
         raise BenchError(f"the record has no {', '.join(missing)}")
     t, _ = measure._series(table["x"], table["out"], "time", "out")
-    columns = {name: numpy.asarray(table[name], dtype=float) for name in COLUMNS}
+    columns = {name: numpy.asarray(table[name], dtype=float) for name in names}
     if (numpy.diff(t) < 0).any():
         raise BenchError("time falls from one sample to the next")
 
@@ -328,8 +381,7 @@ def check_record(t: numpy.ndarray, columns: dict, vdd: float, length: float, che
     at INN at every check time."""
     if t[-1] < length * (1 - 1e-6):
         raise BenchError(f"the transient stopped at {t[-1] * 1e6:.3f} us of {length * 1e6:.3f} us")
-    for name in COLUMNS:
-        values = columns[name]
+    for name, values in columns.items():
         if not numpy.isfinite(values).all():
             raise BenchError(f"{name} holds a value that is not finite")
         if name == "idd":
@@ -360,17 +412,11 @@ def glitch(t: numpy.ndarray, out: numpy.ndarray, edge: float) -> float:
     return float(numpy.abs(values - before - slope * (times - edge)).max())
 
 
-def pingpong_figures(table: dict, vdd: float, code: int, band: int = 0, timeline: dict = PINGPONG) -> dict:
-    """Offset of the worse unit, the largest glitch of four hand-overs and the smallest step across them."""
-    p = timeline
-    t, c = _columns(table)
-    checks = [p["offset_b"][1], p["offset_a"][1], _span(p["gain_a"])[-1], _span(p["gain_b"])[-1]]
-    checks += [e - 0.5 * US for e, _, _ in p["glitch"]]
-    check_record(t, c, vdd, p["length"], checks + [p["length"]])
+def _unit_offsets(t: numpy.ndarray, c: dict, p: dict) -> tuple[dict, dict, float]:
+    """Offset and gain of each unit from its reading at INP = INN and its probe step, and the longest time
+    constant of the probe responses."""
     vref = _window_mean(t, c["vref"], p["offset_b"])
     difference = c["inp"] - c["inn"]
-
-    # OFFSET AND GAIN OF EACH UNIT
     out0 = dict(a=_window_mean(t, c["out"], p["offset_a"]), b=_window_mean(t, c["out"], p["offset_b"]))
     zero = {name: _window_mean(t, difference, p[f"offset_{name}"]) for name in "ab"}
     gains, taus = {}, []
@@ -383,6 +429,32 @@ def pingpong_figures(table: dict, vdd: float, code: int, band: int = 0, timeline
     if min(gains.values()) <= 0:
         raise BenchError(f"the gain is not inverting: {gains['a']:.4g} and {gains['b']:.4g} V/V")
     offsets = {name: -(out0[name] - vref) / gains[name] - zero[name] for name in "ab"}
+    return offsets, gains, tau
+
+
+def _offset_checks(p: dict) -> list[float]:
+    return [p["offset_b"][1], p["offset_a"][1], _span(p["gain_a"])[-1], _span(p["gain_b"])[-1], p["length"]]
+
+
+def offset_figures(table: dict, vdd: float, code: int, timeline: dict | None = None) -> dict:
+    """Offset of the worse unit from the first two half periods of the pingpong bench."""
+    p = timeline or PINGPONG_OFFSET
+    t, c = _columns(table)
+    check_record(t, c, vdd, p["length"], _offset_checks(p))
+    offsets, gains, tau = _unit_offsets(t, c, p)
+    return dict(offset_mv=abs(larger(offsets)[1]) * 1e3, offset_a_mv=offsets["a"] * 1e3, offset_b_mv=offsets["b"] * 1e3,
+                gain_a=gains["a"], gain_b=gains["b"], **({} if math.isnan(tau) else dict(tau_us=tau * 1e6)))
+
+
+def pingpong_figures(table: dict, vdd: float, code: int, band: int = 0, timeline: dict = PINGPONG) -> dict:
+    """Offset of the worse unit, the largest glitch of four hand-overs and the smallest step across them."""
+    p = timeline
+    t, c = _columns(table)
+    checks = _offset_checks(p) + [e - 0.5 * US for e, _, _ in p["glitch"]]
+    check_record(t, c, vdd, p["length"], checks)
+    offsets, gains, tau = _unit_offsets(t, c, p)
+    vref = _window_mean(t, c["vref"], p["offset_b"])
+    difference = c["inp"] - c["inn"]
 
     # HAND-OVERS
     level = GLITCH_TARGET / min(gains.values())
@@ -401,6 +473,56 @@ def pingpong_figures(table: dict, vdd: float, code: int, band: int = 0, timeline
     return dict(offset_mv=abs(larger(offsets)[1]) * 1e3, offset_a_mv=offsets["a"] * 1e3, offset_b_mv=offsets["b"] * 1e3,
                 gain_a=gains["a"], gain_b=gains["b"], glitch_mv=max(glitches) * 1e3, glitch_step_v=min(steps),
                 **({} if math.isnan(tau) else dict(tau_us=tau * 1e6)), **named)
+
+
+def tied_holds(t: numpy.ndarray, columns: dict, vdd: float) -> dict:
+    """Both hold nodes at the rail of their bench switch at the moment it opens."""
+    figures = {}
+    for tie, rail in (("tie_high", vdd), ("tie_low", 0.0)):
+        closed = numpy.flatnonzero(columns[tie] > 0.5)
+        if not closed.size:
+            continue
+        opened = float(t[closed[-1]])
+        for name in "ab":
+            hold = float(columns[f"hold_{name}"][closed[-1]])
+            if abs(hold - rail) > HOLD_TIED:
+                raise BenchError(f"hold node {name.upper()} sits at {hold:.4f} V when its switch to {rail:g} V opens "
+                                 f"at {opened * 1e6:.3f} us")
+            figures[f"hold_tied_{name}_v"] = hold
+    if not figures:
+        raise BenchError("no bench switch tied the hold nodes through the supply ramp")
+    if len(figures) > 2:
+        raise BenchError("the hold nodes were tied to both rails")
+    return figures
+
+
+def powerup_figures(table: dict, vdd: float, code: int, timeline: dict = POWERUP) -> dict:
+    """Offset of the worse unit 5 RC into its first live phase after power-up, with the gain from a probe step
+    that follows the reading."""
+    p = timeline
+    t, c = _columns(table, POWERUP_COLUMNS)
+    checks = [p[f"offset_{name}"][1] for name in "ab"] + [_span(p[f"gain_{name}"])[-1] for name in "ab"]
+    check_record(t, c, vdd, p["length"], checks + [p["length"]])
+    figures = tied_holds(t, c, vdd)
+    difference = c["inp"] - c["inn"]
+    offsets = {}
+    for name in "ab":
+        window = p[f"offset_{name}"]
+        out0 = _window_mean(t, c["out"], window)
+        vref = _window_mean(t, c["vref"], window)
+        zero = _window_mean(t, difference, window)
+        final, _ = extrapolated(t, c["out"], p[f"gain_{name}"])
+        probe = float(numpy.interp(_span(p[f"gain_{name}"])[-1], t, difference))
+        if probe - zero <= 0:
+            raise BenchError(f"unit {name.upper()}: no probe step on INP after the offset reading")
+        gain = -(final - out0) / (probe - zero)
+        if gain <= 0:
+            raise BenchError(f"unit {name.upper()}: the gain is not inverting ({gain:.4g} V/V)")
+        offsets[name] = -(out0 - vref) / gain - zero
+        figures[f"gain_{name}"] = gain
+        figures[f"hold_{name}_v"] = _window_mean(t, c[f"hold_{name}"], window)
+    return dict(startup_offset_mv=abs(larger(offsets)[1]) * 1e3, startup_offset_a_mv=offsets["a"] * 1e3,
+                startup_offset_b_mv=offsets["b"] * 1e3, **figures)
 
 
 def larger(values: dict[str, float]) -> tuple[str, float]:
@@ -491,9 +613,14 @@ def post(bench: str, folder: Path, code: int) -> dict:
             raise BenchError(f"node 2 of unit {name.upper()} sits at {node2:.3f} V after the supply ramp with INN "
                              f"at {first['inn']:.3f} V")
     state.check_rails(state.read_nodes(folder / FILES["last"]), vdd, f"{folder / FILES['last']}")
+    if bench in ("powerup", "powerup_long"):
+        table = measure.read_wrdata(folder / FILES["data"], POWERUP_COLUMNS)
+        return powerup_figures(table, vdd, code, timeline=POWERUP if bench == "powerup" else POWERUP_LONG)
     table = measure.read_wrdata(folder / FILES["data"], COLUMNS)
     if bench in ("pingpong", "pingpong_long"):
         return pingpong_figures(table, vdd, code, timeline=PINGPONG if bench == "pingpong" else PINGPONG_LONG)
+    if bench == "offset":
+        return offset_figures(table, vdd, code)
     if bench not in FIGURES:
         raise BenchError(f"no filter bench named {bench!r}")
     return FIGURES[bench](table, vdd)
@@ -502,7 +629,7 @@ def post(bench: str, folder: Path, code: int) -> dict:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m aucgmc.filterbench")
     parser.add_argument("action", choices=["post"])
-    parser.add_argument("bench", choices=sorted(FIGURES) + ["pingpong_long"])
+    parser.add_argument("bench", choices=sorted(FIGURES) + ["offset", "pingpong_long", "powerup", "powerup_long"])
     parser.add_argument("--code", type=int, default=64)
     parser.add_argument("--folder", type=Path, default=None)
     args = parser.parse_args(argv)

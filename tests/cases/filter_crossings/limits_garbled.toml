@@ -1,0 +1,3 @@
+[[spec]]
+name = "gain"
+figure = "step.gain_mid

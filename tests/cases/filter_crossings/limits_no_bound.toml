@@ -1,0 +1,4 @@
+[[spec]]
+name = "gain"
+figure = "step.gain_mid"
+unit = "V/V"
