@@ -2,9 +2,9 @@ PYTHON ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(shell find aucgmc -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
-.PHONY: all views netlists gds filter check-rings signoff test clean
+.PHONY: all views netlists gds filter check-rings signoff scaled test clean
 
-all: views signoff
+all: views signoff scaled
 
 # VIEWS
 views: build/.views
@@ -29,12 +29,22 @@ check-rings: views
 	done; exit $$status
 
 # SIGN-OFF
-# Every configuration runs whole, and the target fails if any of them fails.
-signoff: views
-	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config =="; \
-		signoff run $$config || status=1; \
-	done; exit $$status
+# One target per configuration, so that make -j runs them side by side; with -k every configuration runs
+# whole and the target fails if any of them fails. SIGNOFF_JOBS sets signoff's cores.
+SIGNOFFS := $(CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: $(SIGNOFFS)
+
+signoff: $(SIGNOFFS)
+
+$(SIGNOFFS): signoff-%: views
+	signoff run signoff/$*.toml $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS))
+
+# TEMPERATURE-SCALED RUN
+# The step and supply benches at ss_cold and ff_hot with every xhigh_po segment scaled for temperature.
+SCALED_JOBS ?= 4
+
+scaled: views
+	$(PYTHON) -m aucgmc.scaledrun --out build/scaled --jobs $(SCALED_JOBS)
 
 test: | $(PYTHON)
 	$(PYTHON) -m pytest -q

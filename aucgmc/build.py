@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from aucgmc import filter as lpf, filterbench, magic, render, unit
+from aucgmc import filter as lpf, filterbench, linearity, magic, render, unit
 from aucgmc.primitives import bank, mim_array, quad, res_array, ring_shared, tg
 from aucgmc.primitives.centroid import CentroidError
 from aucgmc.primitives.parameters import PARAMS
@@ -171,7 +171,8 @@ def build_unit(out: Path) -> None:
 
 # The filter's benches as signoff runs them: name, bench and gain code.
 FILTER_BENCHES = [("lpf_pingpong", "pingpong", 64), ("lpf_pingpong_g0", "pingpong", 0), ("lpf_step", "step", 64),
-                  ("lpf_supply", "supply", filterbench.SUPPLY_CODE[0])]
+                  ("lpf_supply", "supply", filterbench.SUPPLY_CODE[0]), ("lpf_offset", "offset", 64),
+                  ("lpf_powerup", "powerup", 64)]
 
 
 def build_filter(out: Path) -> None:
@@ -179,6 +180,7 @@ def build_filter(out: Path) -> None:
     (out / "bench").mkdir(parents=True, exist_ok=True)
     for name, bench, code in FILTER_BENCHES:
         (out / "bench" / f"{name}.sp").write_text(filterbench.deck(bench, code))
+    (out / "bench" / "lpf_linearity.sp").write_text(linearity.deck(64))
 
 
 def main(argv=None) -> int:

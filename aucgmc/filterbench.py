@@ -76,17 +76,67 @@ PINGPONG_LONG = dict(
     tmax=5 * US,
 )
 STEP_INPUT = 0.01  # V either side of INP = INN
-STEP = dict(
-    length=840 * US,
-    edges=[20 * US, 425 * US],
-    input=[(0.0, -1), (40 * US, 1), (330 * US, -1), (745 * US, 1)],
-    codes=[(0.0, 0), (62 * US, 255), (235 * US, 128), (445 * US, 0), (470 * US, 255), (650 * US, 128)],
-    fastest=dict(b=Sample(50 * US, 5 * US), a=Sample(455 * US, 5 * US)),
-    slowest=dict(b=Sample(72 * US, 80 * US), a=Sample(480 * US, 80 * US)),
-    mid_high=dict(b=Sample(245 * US, 40 * US), a=Sample(755 * US, 40 * US)),
-    mid_low=dict(b=Sample(340 * US, 40 * US), a=Sample(660 * US, 40 * US)),
-    tmax=2 * US,
-)
+# Band codes around 5 kHz at ss_cold, tt and ff_hot, each next to its neighbour, with the carries into bit 3
+# and bit 4 among them. R(b) and C are shared, so unit B alone gives them.
+LADDER = [7, 8, 9, 10, 13, 14, 15, 16, 22, 23, 24, 25]
+LADDER_INPUT = 5  # steps of STEP_INPUT, so that OUT moves 0.15 to 0.27 V at these codes
+LADDER_PERIOD = 32 * US
+LADDER_SAMPLE = Sample(6 * US, 12 * US)  # after each code change
+# The gain on both sides of the mid-scale carry of g comes from a low and a high level at each code, in the
+# same order, so that the two codes see the same transitions and the extrapolations err alike. It is taken
+# at b = 0, where a level settles within 60 us, and the step is scaled to b = 128 by the gain there, because
+# R(b) / R1 does not depend on g. A change of g alone moves OUT by the part of the unit's raw imbalance that
+# the held correction no longer matches (about 3 mV at b = 128 at tt), which the level pairs take out.
+CARRY = (64, 63)
+CARRY_LEVEL = 60 * US
+CARRY_SAMPLE = Sample(20 * US, 12 * US)  # after each level change
+
+
+def _carry(start: float, first: int) -> tuple[list, list, dict]:
+    """Inputs, gain codes and samples of the four carry levels from start, the first at level first."""
+    inputs, samples = [], {}
+    for k, (code, level) in enumerate([(CARRY[0], first), (CARRY[0], -first), (CARRY[1], first), (CARRY[1], -first)]):
+        time = start + k * CARRY_LEVEL
+        inputs.append((time, level))
+        samples[f"{'high' if level > 0 else 'low'}_{code}"] = Sample(time + CARRY_SAMPLE.start, CARRY_SAMPLE.delta)
+    gains = [(start + 2 * CARRY_LEVEL, CARRY[1]), (start + 4 * CARRY_LEVEL, CARRY[0])]
+    return inputs, gains, samples
+
+
+def _step() -> dict:
+    """Unit B live from the first edge with b = 0, the carry levels, b = 255, 128 and the band ladder, then
+    unit A from the second edge with b = 0, the carry levels, b = 255 and 128."""
+    block = 4 * CARRY_LEVEL
+    carry_b, gains_b, samples_b = _carry(62 * US, -1)
+    ladder_start = 425 * US + block
+    ladder = [(ladder_start + k * LADDER_PERIOD, code) for k, code in enumerate(LADDER)]
+    edge = ladder[-1][0] + LADDER_SAMPLE.start + 2 * LADDER_SAMPLE.delta + 4 * US
+    a = edge - 425 * US
+    carry_a, gains_a, samples_a = _carry(470 * US + a, 1)
+    return dict(
+        length=840 * US + a + block,
+        edges=[20 * US, edge],
+        input=[(0.0, -1), (40 * US, 1), *carry_b, (330 * US + block, -1)]
+        + [(time, LADDER_INPUT * (-1) ** k) for k, (time, _) in enumerate(ladder)]
+        + [(edge - 2 * US, -1), *carry_a, (745 * US + a + block, 1)],
+        codes=[(0.0, 0), (62 * US + block, 255), (235 * US + block, 128), *ladder, (445 * US + a, 0),
+               (470 * US + a + block, 255), (650 * US + a + block, 128)],
+        gains=[(0.0, CARRY[0]), *gains_b, *gains_a],
+        fastest=dict(b=Sample(50 * US, 5 * US), a=Sample(455 * US + a, 5 * US)),
+        slowest=dict(b=Sample(72 * US + block, 80 * US), a=Sample(480 * US + a + block, 80 * US)),
+        mid_high=dict(b=Sample(245 * US + block, 40 * US), a=Sample(755 * US + a + block, 40 * US)),
+        mid_low=dict(b=Sample(340 * US + block, 40 * US), a=Sample(660 * US + a + block, 40 * US)),
+        **{f"carry_{level}": dict(b=samples_b[level], a=samples_a[level])
+           for level in ("high_64", "low_64", "high_63", "low_63")},
+        ladder=[(code, Sample(time + LADDER_SAMPLE.start, LADDER_SAMPLE.delta)) for time, code in ladder],
+        tmax=2 * US,
+    )
+
+
+STEP = _step()
+STEP_GROUPS = ("fastest", "slowest", "mid_high", "mid_low", "carry_high_64", "carry_low_64", "carry_high_63",
+               "carry_low_63")
+BAND_RANGE = (1.0, 5.0)  # kHz, where adjacent band codes are compared
 SUPPLY_CODE = (127, 128)
 SUPPLY = dict(length=130 * US, edges=[10 * US, 70 * US], window=60 * US, static=10 * US, period=1e-3, tmax=2 * US)
 # Power-up at b = 0 with both hold nodes tied to a rail through the supply ramp. CLK runs at 1 kHz from high, so
@@ -166,8 +216,8 @@ def marks(bench: str) -> list[float]:
         return times
     if bench == "step":
         p = STEP
-        return [time for group in ("fastest", "slowest", "mid_high", "mid_low") for sample in p[group].values()
-                for time in sample.times()]
+        samples = [sample for group in STEP_GROUPS for sample in p[group].values()]
+        return [time for sample in samples + [sample for _, sample in p["ladder"]] for time in sample.times()]
     if bench == "supply":
         p = SUPPLY
         return [time for edge in p["edges"] for time in (edge + p["window"] - p["static"], edge + p["window"])]
@@ -307,9 +357,11 @@ def deck(bench: str, code: int = 64, netlist: Path | None = None, corner: str | 
                         tmax=p["tmax"])
     elif bench == "step":
         p = STEP
-        settings = dict(about="20 mV input steps at b = 0, 255 and 128, unit B and then unit A",
+        settings = dict(about="20 mV input steps at b = 0, 255 and 128 and across the carry of g, unit B with the "
+                              "band ladder and then unit A",
                         inp_pwl=_step_pwl([(time, sign * STEP_INPUT) for time, sign in p["input"]]),
                         clk_pwl=_clock_pwl(p["edges"]), band_pwl={bit: _code_pwl(p["codes"], bit) for bit in range(8)},
+                        gain_pwl={bit: _gain_pwl(code, bit, p["gains"]) for bit in range(7)},
                         stops=[], length=p["length"], tmax=p["tmax"])
     elif bench == "supply":
         p = SUPPLY
@@ -542,30 +594,62 @@ def farther(values: dict[str, float], target: float) -> tuple[str, float]:
 
 
 def step_figures(table: dict, vdd: float, timeline: dict = STEP) -> dict:
-    """fc at b = 0 and 255 and the gain at b = 128 of both units, each from three samples of its first-order
-    response; the row figures are the worse unit of each."""
+    """fc at b = 0 and 255, the gain at b = 128 on both sides of the carry of g, and fc over the band ladder,
+    each from three samples of a first-order response. The row figures are the worse unit of each, and the
+    largest fc step between ladder neighbours that both lie inside BAND_RANGE."""
     p = timeline
     t, c = _columns(table)
-    samples = [sample for group in ("fastest", "slowest", "mid_high", "mid_low") for sample in p[group].values()]
+    samples = [sample for group in STEP_GROUPS for sample in p[group].values()]
+    samples += [sample for _, sample in p["ladder"]]
     check_record(t, c, vdd, p["length"], [sample.times()[2] for sample in samples] + [p["length"]])
     difference = c["inp"] - c["inn"]
+    applied = lambda sample: float(numpy.interp(sample.times()[2], t, difference))
     figures = {}
     for name in "ab":
         _, tau_fast = extrapolated(t, c["out"], p["fastest"][name])
         _, tau_slow = extrapolated(t, c["out"], p["slowest"][name])
-        high, tau_high = extrapolated(t, c["out"], p["mid_high"][name])
-        low, tau_low = extrapolated(t, c["out"], p["mid_low"][name])
-        applied = [float(numpy.interp(p[group][name].times()[2], t, difference)) for group in ("mid_high", "mid_low")]
-        if applied[0] <= applied[1]:
-            raise BenchError(f"unit {name.upper()}: INP - INN is not higher in the high step ({applied[0]:.4f} V) "
-                             f"than in the low one ({applied[1]:.4f} V)")
+        high_mid, tau_high = extrapolated(t, c["out"], p["mid_high"][name])
+        low_mid, tau_low = extrapolated(t, c["out"], p["mid_low"][name])
+        levels = {group: applied(p[group][name]) for group in STEP_GROUPS[2:]}
+        finals = {group: extrapolated(t, c["out"], p[group][name])[0] for group in STEP_GROUPS[4:]}
+        finals.update(mid_high=high_mid, mid_low=low_mid)
+        pairs = {"mid": ("mid_high", "mid_low"), **{code: (f"carry_high_{code}", f"carry_low_{code}") for code in CARRY}}
+        gains = {}
+        for key, (high, low) in pairs.items():
+            if levels[high] <= levels[low]:
+                raise BenchError(f"unit {name.upper()}: INP - INN is not higher in the high step ({levels[high]:.4f} V) "
+                                 f"than in the low one ({levels[low]:.4f} V), {high} against {low}")
+            gains[key] = -(finals[high] - finals[low]) / (levels[high] - levels[low])
+        gain = gains["mid"]
+        carried = gain * gains[CARRY[1]] / gains[CARRY[0]]
         figures.update({f"fc_fastest_{name}_khz": 1e-3 / (2 * math.pi * tau_fast),
                         f"fc_slowest_{name}_khz": 1e-3 / (2 * math.pi * tau_slow),
                         f"fc_mid_{name}_khz": 1e-3 / (2 * math.pi * (tau_high + tau_low) / 2),
-                        f"gain_{name}": -(high - low) / (applied[0] - applied[1])})
+                        f"gain_{name}": gain, f"gain_carry_{name}": carried,
+                        f"gain_step_{name}_vv": gain - carried})
     figures["bw_fastest_khz"] = min(figures["fc_fastest_a_khz"], figures["fc_fastest_b_khz"])
     figures["bw_slowest_khz"] = max(figures["fc_slowest_a_khz"], figures["fc_slowest_b_khz"])
     figures["gain_mid"] = farther(dict(a=figures["gain_a"], b=figures["gain_b"]), GAIN_TARGET)[1]
+    figures["gain_step_vv"] = abs(larger(dict(a=figures["gain_step_a_vv"], b=figures["gain_step_b_vv"]))[1])
+    figures.update(band_steps(t, c["out"], p["ladder"]))
+    return figures
+
+
+def band_steps(t: numpy.ndarray, out: numpy.ndarray, ladder: list[tuple[int, Sample]]) -> dict:
+    """fc at each ladder code, and the largest step between adjacent codes inside BAND_RANGE."""
+    fc = {}
+    for code, sample in ladder:
+        _, tau = extrapolated(t, out, sample)
+        fc[code] = 1e-3 / (2 * math.pi * tau)
+    figures = {f"fc_b{code}_khz": value for code, value in fc.items()}
+    inside = lambda value: BAND_RANGE[0] <= value <= BAND_RANGE[1]
+    steps = {code: 1e3 * (fc[code] - fc[code + 1]) for code in fc
+             if code + 1 in fc and inside(fc[code]) and inside(fc[code + 1])}
+    if not steps:
+        raise BenchError(f"no pair of adjacent ladder codes lies inside {BAND_RANGE[0]:g} to {BAND_RANGE[1]:g} kHz "
+                         f"(fc {', '.join(f'{value:.3f}' for value in fc.values())} kHz)")
+    code = max(sorted(steps), key=lambda key: abs(steps[key]))
+    figures.update(bw_step_hz=abs(steps[code]), bw_step_code=code)
     return figures
 
 

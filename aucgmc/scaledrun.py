@@ -38,22 +38,54 @@ class Limit:
     row: str
     bench: str
     figure: str
-    pick: str  # "min" or "max", the side that the limit bounds
-    bound: float
+    low: float | None
+    high: float | None
     unit: str
 
     @property
     def key(self) -> str:
         return f"{self.bench}.{self.figure}"
 
+    @property
+    def pick(self) -> str:
+        """The side that a one-sided limit bounds, "min" or "max"."""
+        if (self.low is None) == (self.high is None):
+            raise ScaledError(f"row {self.row}: bounded on both sides, not on one")
+        return "min" if self.high is None else "max"
+
+    @property
+    def bound(self) -> float:
+        return self.low if self.pick == "min" else self.high
+
     def met(self, value: float) -> bool:
-        return value >= self.bound if self.pick == "min" else value <= self.bound
+        return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
+
+    def margin(self, value: float) -> float:
+        """Distance from value to the nearer bound, negative past it."""
+        sides = []
+        if self.low is not None:
+            sides.append(value - self.low)
+        if self.high is not None:
+            sides.append(self.high - value)
+        return min(sides)
+
+    def text(self) -> str:
+        if self.low is not None and self.high is not None:
+            return f"{self.low:g} to {self.high:g} {self.unit}".strip()
+        return f"{self.pick} {self.bound:g} {self.unit}".strip()
 
 
 # LIMITS AND PENDING ROWS
 
-def limits(path: Path = LIMITS, rows: tuple[str, ...] = ROWS) -> dict[str, Limit]:
-    """The rows that the scaled run judges, as the specification gives them."""
+def _bound(value, row: str, side: str, path: Path) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ScaledError(f"{path}: row {row}: {side} = {value!r} is not a number")
+    return float(value)
+
+
+def limits(path: Path = LIMITS, rows: tuple[str, ...] = ROWS, benches: tuple[str, ...] = tuple(CODES),
+           two_sided: bool = False) -> dict[str, Limit]:
+    """The rows to judge, as the specification gives them. Without two_sided each row bounds one side."""
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())
@@ -74,15 +106,18 @@ def limits(path: Path = LIMITS, rows: tuple[str, ...] = ROWS) -> dict[str, Limit
         if not isinstance(figure, str) or figure.count(".") != 1 or not all(figure.split(".")):
             raise ScaledError(f"{path}: row {name}: figure {figure!r} is not BENCH.FIGURE")
         bench, key = figure.split(".")
-        if bench not in CODES:
-            raise ScaledError(f"{path}: row {name}: bench {bench!r} is not one of {', '.join(CODES)}")
+        if bench not in benches:
+            raise ScaledError(f"{path}: row {name}: bench {bench!r} is not one of {', '.join(benches)}")
         sides = [side for side in ("min", "max") if side in spec]
-        if len(sides) != 1:
+        if two_sided and not sides:
+            raise ScaledError(f"{path}: row {name}: neither min nor max")
+        if not two_sided and len(sides) != 1:
             raise ScaledError(f"{path}: row {name}: expected exactly one of min and max, found {sides or 'none'}")
-        bound = spec[sides[0]]
-        if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not math.isfinite(bound):
-            raise ScaledError(f"{path}: row {name}: {sides[0]} = {bound!r} is not a number")
-        found[name] = Limit(name, bench, key, sides[0], float(bound), str(spec.get("unit", "")))
+        bounds = {side: _bound(spec[side], name, side, path) for side in sides}
+        low, high = bounds.get("min"), bounds.get("max")
+        if low is not None and high is not None and low > high:
+            raise ScaledError(f"{path}: row {name}: min {low:g} is above max {high:g}")
+        found[name] = Limit(name, bench, key, low, high, str(spec.get("unit", "")))
     return found
 
 
@@ -116,7 +151,7 @@ def pending(path: Path = PENDING, rows: tuple[str, ...] = ROWS) -> dict[str, str
 
 # JUDGING
 
-def _finite(value) -> bool:
+def finite(value) -> bool:
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
@@ -127,7 +162,7 @@ def judge(rows: dict[str, Limit], figures: dict[str, dict[str, float]], open_row
     for row, limit in rows.items():
         values = {corner: figures.get(corner, {}).get(limit.key) for corner in names}
         verdict = dict(row=row, limit=limit, values=values, corner=None, value=None, reason=open_rows.get(row))
-        if not all(_finite(value) for value in values.values()):
+        if not all(finite(value) for value in values.values()):
             verdict["status"] = "no figure"
             verdicts.append(verdict)
             continue
@@ -155,7 +190,7 @@ def check_scale(printed: dict, corner: str) -> float:
     name = corners.CORNERS[corner]
     factor = segments.body_factor(name.temp, name.res)
     scale = printed_value(printed, "seg_scale_run", corner)
-    if not _finite(scale) or abs(scale - factor) > SCALE_TOLERANCE:
+    if not finite(scale) or abs(scale - factor) > SCALE_TOLERANCE:
         raise ScaledError(f"{corner}: the run scaled the segments by {scale!r}, but the body factor at "
                           f"{name.temp:g} C, res {name.res} is {factor:.6f}")
     return scale
@@ -166,7 +201,7 @@ def check_segment(simulated: float, corner: str) -> dict:
     both heads."""
     name = corners.CORNERS[corner]
     hand = segments.segment_ohms(name.temp, name.res)
-    if not _finite(simulated) or simulated <= 0:
+    if not finite(simulated) or simulated <= 0:
         raise ScaledError(f"{corner}: the segment resistance {simulated!r} is not a positive number")
     deviation = simulated / hand - 1
     if abs(deviation) > SEGMENT_TOLERANCE:
@@ -188,36 +223,43 @@ def segment_deck(corner: str, scale: float) -> str:
             + f"let r_segment = {SEGMENT_VOLTS} / -i(vseg)[length(time) - 1]\nprint r_segment\n.endc\n.end\n")
 
 
-def _fresh(folder: Path) -> Path:
+def fresh(folder: Path) -> Path:
     # Clear the folder, so that a run which writes nothing is not judged on an earlier run's files.
     if folder.exists():
         shutil.rmtree(folder)
     return folder
 
 
+def bench_deck(corner: str, bench: str, netlist: Path, code: int | None = None, ramp: dict | None = None) -> str:
+    return filterbench.deck(bench, code=CODES[bench] if code is None else code, netlist=netlist, corner=corner,
+                            tscale=1, scaled_corner=corner, ramp=ramp)
+
+
 def run_bench(corner: str, bench: str, out: Path, netlist: Path, timeout: float = TIMEOUT) -> dict:
-    text = filterbench.deck(bench, code=CODES[bench], netlist=netlist, corner=corner, tscale=1,
-                            scaled_corner=corner)
-    folder = _fresh(out / f"{corner}_{bench}")
-    return read_run(corner, bench, folder, ngspice.run(text, folder, timeout=timeout))
+    folder = fresh(out / f"{corner}_{bench}")
+    return read_run(corner, bench, folder, ngspice.run(bench_deck(corner, bench, netlist), folder, timeout=timeout))
 
 
-def read_run(corner: str, bench: str, folder: Path, printed: dict) -> dict:
+def bench_figures(bench: str, folder: Path, code: int | None = None) -> dict:
+    """The figures that a bench run wrote in folder, as {BENCH.FIGURE: value}."""
+    figures = filterbench.post(bench, folder, CODES[bench] if code is None else code)
+    return {f"{bench}.{key}": value for key, value in figures.items()}
+
+
+def read_run(corner: str, bench: str, folder: Path, printed: dict, code: int | None = None) -> dict:
     """The scale and figures of one bench run from what ngspice printed and what the deck wrote in folder."""
-    scale = check_scale(printed, corner)
-    figures = filterbench.post(bench, folder, CODES[bench])
-    return dict(scale=scale, figures={f"{bench}.{key}": value for key, value in figures.items()})
+    return dict(scale=check_scale(printed, corner), figures=bench_figures(bench, folder, code))
 
 
 def run_segment(corner: str, scale: float, out: Path, timeout: float = TIMEOUT) -> dict:
-    folder = _fresh(out / f"{corner}_segment")
+    folder = fresh(out / f"{corner}_segment")
     printed = ngspice.run(segment_deck(corner, scale), folder, timeout=timeout)
     state.check_rails(state.read_nodes(folder / SEGMENT_STATE), SEGMENT_VOLTS, f"{folder / SEGMENT_STATE}")
     simulated = printed_value(printed, "r_segment", corner)
     return dict(simulated=simulated, scale=scale, **check_segment(simulated, corner))
 
 
-def _attempt(work, *args) -> tuple[dict | None, str | None]:
+def attempt(work, *args) -> tuple[dict | None, str | None]:
     try:
         return work(*args), None
     except (ngspice.SimulationError, measure.MeasureError, ScaledError, ValueError, OSError) as error:
@@ -227,11 +269,18 @@ def _attempt(work, *args) -> tuple[dict | None, str | None]:
         return None, f"{type(error).__name__}: {error}"
 
 
+def check_tools(netlist: Path) -> None:
+    if not Path(netlist).is_file():
+        raise ScaledError(f"{netlist}: no filter netlist; build it first (make filter)")
+    if shutil.which("ngspice") is None:
+        raise ScaledError("ngspice is not on PATH")
+
+
 def run_all(out: Path, netlist: Path, jobs: int, timeout: float = TIMEOUT) -> tuple[dict, dict, list[str]]:
     """Every bench at every corner, then one segment at each corner with the scale its step run printed."""
     tasks = [(corner, bench) for corner in CORNERS for bench in CODES]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = dict(zip(tasks, pool.map(lambda task: _attempt(run_bench, *task, out, netlist, timeout), tasks)))
+        results = dict(zip(tasks, pool.map(lambda task: attempt(run_bench, *task, out, netlist, timeout), tasks)))
     figures = {corner: {} for corner in CORNERS}
     errors = []
     for (corner, bench), (result, error) in results.items():
@@ -247,7 +296,7 @@ def run_all(out: Path, netlist: Path, jobs: int, timeout: float = TIMEOUT) -> tu
         if step is None:
             errors.append(f"{corner} segment: no seg_scale from the step run to check")
             continue
-        result, error = _attempt(run_segment, corner, step["scale"], out, timeout)
+        result, error = attempt(run_segment, corner, step["scale"], out, timeout)
         if error:
             errors.append(f"{corner} segment: {error}")
         else:
@@ -258,7 +307,7 @@ def run_all(out: Path, netlist: Path, jobs: int, timeout: float = TIMEOUT) -> tu
 # REPORT
 
 def _number(value) -> str:
-    return measure.engineering(value) if _finite(value) else "none"
+    return measure.engineering(value) if finite(value) else "none"
 
 
 def report(verdicts: list[dict], checked: dict, errors: list[str], names: tuple[str, ...] = CORNERS) -> tuple[str, bool]:
@@ -267,7 +316,7 @@ def report(verdicts: list[dict], checked: dict, errors: list[str], names: tuple[
     for verdict in verdicts:
         limit = verdict["limit"]
         row = {"row": verdict["row"], "figure": limit.key,
-               "limit": f"{limit.pick} {limit.bound:g} {limit.unit}".strip()}
+               "limit": limit.text()}
         row.update({corner: _number(verdict["values"][corner]) for corner in names})
         row.update({"worse corner": verdict["corner"] or "none", "verdict": verdict["status"]})
         rows.append(row)
@@ -289,7 +338,7 @@ def report(verdicts: list[dict], checked: dict, errors: list[str], names: tuple[
             lines.append(f"fail {verdict['row']}: {verdict['value']:.4g} {verdict['limit'].unit} at "
                          f"{verdict['corner']}, {verdict['limit'].pick} {verdict['limit'].bound:g}")
         elif verdict["status"] == "no figure":
-            missing = [corner for corner, value in verdict["values"].items() if not _finite(value)]
+            missing = [corner for corner, value in verdict["values"].items() if not finite(value)]
             lines.append(f"fail {verdict['row']}: no figure at {', '.join(missing)}")
     lines += [f"error {error}" for error in errors]
     passed = not errors and bool(verdicts) and not any(verdict["status"] in FAILING for verdict in verdicts)
@@ -317,10 +366,7 @@ def main(argv=None) -> int:
     try:
         rows = limits(args.limits)
         open_rows = pending(args.pending)
-        if not args.netlist.is_file():
-            raise ScaledError(f"{args.netlist}: no filter netlist; build it first (make filter)")
-        if shutil.which("ngspice") is None:
-            raise ScaledError("ngspice is not on PATH")
+        check_tools(args.netlist)
     except ScaledError as error:
         print(f"scaledrun: {error}")
         print("SCALED FAIL")

@@ -1,23 +1,18 @@
 import argparse
 import json
-import math
 import re
-import shutil
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
-from aucgmc import filterbench, measure, ngspice, scaledrun
+from aucgmc import build, filterbench, measure, ngspice, scaledrun
+from aucgmc.scaledrun import Limit, ScaledError, finite
 
 CROSSINGS = ("ss_cold_3v3", "ff_hot_2v7", "ss_cold_4v2", "ss_cold_rc_low", "ff_hot_rc_high")
 CODES = {"step": 64, "supply": filterbench.SUPPLY_CODE[0], "pingpong": 64}
 ROWS = ("gain", "bw_fastest", "bw_slowest", "supply", "offset", "glitch", "glitch_step")
-LIMITS = Path("signoff/gmc_lpf.limits.toml")
-NETLIST = Path("build/spice/gmc_lpf.spice")
-OUT = Path("build/crossings")
+OUT = build.ROOT / "build" / "crossings"
 JOBS = 3
 TIMEOUT = 3600.0  # hang guard only
 RETRY = "half_ramp"
@@ -26,80 +21,13 @@ LOG_COUNTS = {"iterations": "Total iterations", "transient_iterations": "Transie
               "timepoints": "Accepted timepoints", "analysis_s": "Total analysis time (seconds)"}
 
 
-class CrossingError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Limit:
-    row: str
-    bench: str
-    figure: str
-    low: float | None
-    high: float | None
-    unit: str
-
-    @property
-    def key(self) -> str:
-        return f"{self.bench}.{self.figure}"
-
-    def met(self, value: float) -> bool:
-        return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
-
-    def text(self) -> str:
-        if self.low is not None and self.high is not None:
-            return f"{self.low:g} to {self.high:g} {self.unit}".strip()
-        if self.low is not None:
-            return f"min {self.low:g} {self.unit}".strip()
-        return f"max {self.high:g} {self.unit}".strip()
-
-
 # LIMITS
 
-def _bound(value, row: str, side: str, path: Path) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CrossingError(f"{path}: row {row}: {side} = {value!r} is not a number")
-    return float(value)
-
-
-def limits(path: Path = LIMITS, rows: tuple[str, ...] = ROWS) -> dict[str, Limit]:
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CrossingError(f"{path}: cannot read the limits ({error.strerror or error})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CrossingError(f"{path}: not TOML ({error})") from None
-    specs = table.get("spec")
-    if not isinstance(specs, list) or not all(isinstance(spec, dict) for spec in specs):
-        raise CrossingError(f"{path}: no [[spec]] rows")
-    found = {}
-    for name in rows:
-        matching = [spec for spec in specs if spec.get("name") == name]
-        if len(matching) != 1:
-            raise CrossingError(f"{path}: {len(matching)} rows named {name!r}, expected exactly one")
-        spec = matching[0]
-        figure = spec.get("figure")
-        if not isinstance(figure, str) or figure.count(".") != 1 or not all(figure.split(".")):
-            raise CrossingError(f"{path}: row {name}: figure {figure!r} is not BENCH.FIGURE")
-        bench, key = figure.split(".")
-        if bench not in CODES:
-            raise CrossingError(f"{path}: row {name}: bench {bench!r} is not one of {', '.join(CODES)}")
-        if "min" not in spec and "max" not in spec:
-            raise CrossingError(f"{path}: row {name}: neither min nor max")
-        low = _bound(spec["min"], name, "min", path) if "min" in spec else None
-        high = _bound(spec["max"], name, "max", path) if "max" in spec else None
-        if low is not None and high is not None and low > high:
-            raise CrossingError(f"{path}: row {name}: min {low:g} is above max {high:g}")
-        found[name] = Limit(name, bench, key, low, high, str(spec.get("unit", "")))
-    return found
+def limits(path: Path = scaledrun.LIMITS, rows: tuple[str, ...] = ROWS) -> dict[str, Limit]:
+    return scaledrun.limits(path, rows, tuple(CODES), two_sided=True)
 
 
 # JUDGING
-
-def _finite(value) -> bool:
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
-
 
 def judge(rows: dict[str, Limit], figures: dict[str, dict[str, float]],
           names: tuple[str, ...] = CROSSINGS) -> dict[str, dict[str, dict]]:
@@ -110,7 +38,7 @@ def judge(rows: dict[str, Limit], figures: dict[str, dict[str, float]],
         verdicts[name] = {}
         for row, limit in rows.items():
             value = found.get(limit.key)
-            if not _finite(value):
+            if not finite(value):
                 verdicts[name][row] = dict(value=None, status="failed")
             else:
                 verdicts[name][row] = dict(value=float(value), status="pass" if limit.met(value) else "miss")
@@ -123,17 +51,10 @@ def worst(verdicts: dict[str, dict[str, dict]], rows: dict[str, Limit]) -> dict[
     picked = {}
     for row, limit in rows.items():
         values = {name: verdicts[name][row]["value"] for name in verdicts}
-        if not values or not all(_finite(value) for value in values.values()):
+        if not values or not all(finite(value) for value in values.values()):
             picked[row] = None
             continue
-        margins = {}
-        for name, value in values.items():
-            sides = []
-            if limit.low is not None:
-                sides.append(value - limit.low)
-            if limit.high is not None:
-                sides.append(limit.high - value)
-            margins[name] = min(sides)
+        margins = {name: limit.margin(value) for name, value in values.items()}
         name = min(sorted(margins), key=lambda key: margins[key])
         picked[row] = (name, values[name])
     return picked
@@ -176,12 +97,9 @@ def render_all(out: Path, netlist: Path, names: tuple[str, ...] = CROSSINGS) -> 
     for crossing in names:
         for bench, code in CODES.items():
             for retry in (False, True):
-                folder = run_folder(out, crossing, bench, retry)
-                if folder.exists():
-                    shutil.rmtree(folder)
+                folder = scaledrun.fresh(run_folder(out, crossing, bench, retry))
                 folder.mkdir(parents=True)
-                text = filterbench.deck(bench, code, netlist=netlist, corner=crossing, tscale=1,
-                                        scaled_corner=crossing, ramp=half_ramp() if retry else None)
+                text = scaledrun.bench_deck(crossing, bench, netlist, code, half_ramp() if retry else None)
                 (folder / "deck.sp").write_text(text)
             tasks.append((crossing, bench))
     return tasks
@@ -200,22 +118,19 @@ def log_counts(log: Path) -> dict:
     return counts
 
 
+def _read(record: dict, crossing: str, bench: str, folder: Path, timeout: float) -> None:
+    printed = ngspice.run(folder / "deck.sp", folder, timeout=timeout)
+    record["start_retries"] = scaledrun.printed_value(printed, "start_retries", crossing)
+    record["scale"] = scaledrun.check_scale(printed, crossing)
+    record["figures"] = scaledrun.bench_figures(bench, folder, CODES[bench])
+
+
 def run_once(crossing: str, bench: str, folder: Path, timeout: float = TIMEOUT) -> dict:
     for name in OUTPUTS:
         (folder / name).unlink(missing_ok=True)
     record = dict(crossing=crossing, bench=bench, folder=str(folder), figures={}, error=None)
     start = time.monotonic()
-    try:
-        printed = ngspice.run(folder / "deck.sp", folder, timeout=timeout)
-        record["start_retries"] = scaledrun.printed_value(printed, "start_retries", crossing)
-        record["scale"] = scaledrun.check_scale(printed, crossing)
-        figures = filterbench.post(bench, folder, CODES[bench])
-        record["figures"] = {f"{bench}.{key}": value for key, value in figures.items()}
-    except (ngspice.SimulationError, measure.MeasureError, scaledrun.ScaledError, ValueError, OSError) as error:
-        record["error"] = str(error)
-    except Exception as error:
-        # A crash in one run is that run's failure, so the other runs are still judged.
-        record["error"] = f"{type(error).__name__}: {error}"
+    _, record["error"] = scaledrun.attempt(_read, record, crossing, bench, folder, timeout)
     record["wall_s"] = time.monotonic() - start
     record.update(log_counts(folder / "run.log"))
     return record
@@ -274,8 +189,8 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python studies/filter_crossings.py")
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--jobs", type=int, default=JOBS)
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
-    parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--netlist", type=Path, default=scaledrun.NETLIST)
+    parser.add_argument("--limits", type=Path, default=scaledrun.LIMITS)
     parser.add_argument("--only", nargs="+", choices=CROSSINGS, default=list(CROSSINGS))
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= JOBS:
@@ -284,11 +199,8 @@ def main(argv=None) -> int:
     # INPUTS BEFORE ANY RUN
     try:
         rows = limits(args.limits)
-        if not args.netlist.is_file():
-            raise CrossingError(f"{args.netlist}: no filter netlist; build it first (make filter)")
-        if shutil.which("ngspice") is None:
-            raise CrossingError("ngspice is not on PATH")
-    except CrossingError as error:
+        scaledrun.check_tools(args.netlist)
+    except ScaledError as error:
         print(f"filter_crossings: {error}")
         print("CROSSINGS FAIL")
         return 1

@@ -1,11 +1,3 @@
-"""Whether a unit's hold node in auto-zero can stay away from its operating point after power-up.
-
-Usage: python studies/hold_latch.py [--workers N] [--only PART ...] [--old WORKTREE] [--seeds FIRST LAST]
-
-Parts: probe (aux current against an ammeter), reproduce (the ss_cold_4v2 seed 201 case on the unit of
-9eeb6d1, with --old naming a worktree at that commit), hand (settling against the hold sweep), starts
-(the present unit at ss_cold_4v2 and ff_hot). Writes one JSON file of results for each part under build/hold_latch/.
-"""
 import argparse
 import json
 import math
@@ -418,7 +410,11 @@ def hand_settle_time(a_minus, current, zero: float, gma: float, capacitance: flo
         raise LatchError(f"start {start:g} V must lie above {zero + linear:g} V and inside the sweep")
     grid = numpy.linspace(zero + linear, start, 400)
     drive = -numpy.interp(grid, a_minus, current)
-    if (drive <= 0).any():
+
+    # The sweep's own points are checked as well, because a stall between two grid points is lost to
+    # the interpolation.
+    slew = (a_minus >= zero + linear) & (a_minus <= start)
+    if (drive <= 0).any() or (current[slew] >= 0).any():
         raise LatchError("the sweep current does not pull the hold node down over the whole slew")
     return float(numpy.trapezoid(capacitance / drive, grid) + capacitance / gma * math.log(linear / band))
 

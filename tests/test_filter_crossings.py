@@ -9,9 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "studies"))
 
 import filter_crossings as crossings  # noqa: E402
+from aucgmc import scaledrun  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "filter_crossings"
-ROWS = crossings.limits(ROOT / crossings.LIMITS)
+ROWS = crossings.limits()
 
 
 def figures(name: str) -> dict:
@@ -50,7 +51,7 @@ def test_limits_follow_the_specification_rows():
     ("no_such_limits.toml", ("gain",), "cannot read the limits"),
 ])
 def test_missing_or_garbled_limits_fail(name, rows, message):
-    with pytest.raises(crossings.CrossingError, match=re.escape(message)):
+    with pytest.raises(scaledrun.ScaledError, match=re.escape(message)):
         crossings.limits(CASES / name, rows)
 
 
@@ -62,7 +63,7 @@ def test_met_case_passes_everywhere():
     assert crossings.passed(verdicts, [])
 
 
-def _past(limit: crossings.Limit, side: str, factor: float) -> float:
+def _past(limit: scaledrun.Limit, side: str, factor: float) -> float:
     return limit.low * (1 - factor) if side == "low" else limit.high * (1 + factor)
 
 

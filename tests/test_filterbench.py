@@ -6,16 +6,11 @@ from pathlib import Path
 import numpy
 import pytest
 
+import benchrecords
 from aucgmc import filterbench, measure, segments, state
+from benchrecords import CODE, GRID, HALF, INN, US, VDD, VREF
 
 CASES = Path(__file__).resolve().parent / "cases" / "filterbench"
-US = 1e-6
-GRID = 0.1 * US
-HALF = GRID / 2
-VDD = 3.3
-INN = 1.0
-VREF = filterbench.VREF
-CODE = 64
 BASE = dict(out=VREF, inp=INN, inn=INN, vref=VREF, clk=VDD, n2_a=INN, n2_b=INN, hold_a=VREF, hold_b=VREF,
             idd=-20e-6)
 
@@ -85,17 +80,18 @@ def handovers(gains: dict, offsets: dict) -> list[tuple[float, float, float]]:
 
 
 # SYNTHETIC STEP RECORD
-# Between events OUT relaxes to VREF - G (INP - INN) of the live unit at the present code, with that
-# unit's time constant at that code.
+# Between events OUT relaxes to VREF - G (INP - INN) of the live unit at the present codes, with the time
+# constant of the present band code.
 def at(schedule: list[tuple[float, float]], time: float) -> float:
     return [value for start, value in schedule if start <= time][-1]
 
 
-def step_record(units: dict, sense: float = 1.0) -> dict:
+def step_record(units: dict, sense: float = 1.0, taus: dict | None = None) -> dict:
     p = filterbench.STEP
     t = grid(p["length"])
     inputs = [(time, sign * filterbench.STEP_INPUT) for time, sign in p["input"]]
-    events = sorted({0.0, *p["edges"], *(time for time, _ in inputs), *(time for time, _ in p["codes"])})
+    events = sorted({0.0, *p["edges"], *(time for time, _ in inputs), *(time for time, _ in p["codes"]),
+                     *(time for time, _ in p["gains"])})
     difference = numpy.full_like(t, inputs[0][1])
     for time, value in inputs[1:]:
         difference[t > time] = value
@@ -105,8 +101,9 @@ def step_record(units: dict, sense: float = 1.0) -> dict:
     for start, stop in zip(events, events[1:] + [p["length"]]):
         name = "b" if sum(edge <= start for edge in p["edges"]) % 2 else "a"
         code = at(p["codes"], start)
-        target = VREF - sense * units[name]["gain"][code] * at(inputs, start)
-        tau = units[name]["tau"][code]
+        gain = units[name]["gain"][code] * (units[name]["carry"] if at(p["gains"], start) == 63 else 1.0)
+        target = VREF - sense * gain * at(inputs, start)
+        tau = (taus or LADDER_TAUS).get(code) or units[name]["tau"][code]
         value = target if value is None else value
         inside = (t >= start) & (t <= stop)
         out[inside] = target + (value - target) * numpy.exp(-(t[inside] - start) / tau)
@@ -114,8 +111,13 @@ def step_record(units: dict, sense: float = 1.0) -> dict:
     return flat(t, out=out, inp=INN + difference, clk=clock(t, p["edges"]))
 
 
-def step_unit(fast: float, slow: float, mid: float, gain: float) -> dict:
-    return dict(tau={0: fast, 255: slow, 128: mid}, gain={0: 0.98, 255: 19.4, 128: gain})
+# fc over the ladder as 1 / (2 pi RC) with R of 14 + b segments, 9.95 kHz at b = 0
+LADDER_TAUS = {code: 16 * US * (14 + code) / 14 for code in filterbench.LADDER}
+
+
+def step_unit(fast: float, slow: float, mid: float, gain: float, carry: float = 135 / 136) -> dict:
+    gains = {0: 0.98, 255: 19.4, 128: gain, **{code: 0.98 * (14 + code) / 14 for code in filterbench.LADDER}}
+    return dict(tau={0: fast, 255: slow, 128: mid}, gain=gains, carry=carry)
 
 
 def fc_khz(tau: float) -> float:
@@ -206,6 +208,79 @@ def test_step_figures_hand_values_follow_the_worse_unit(worse, worse_gain):
     assert figures["bw_fastest_khz"] == pytest.approx(fc_khz(3.6 * US), rel=1e-6)
     assert figures["bw_slowest_khz"] == pytest.approx(fc_khz(62 * US), rel=1e-6)
     assert figures["gain_mid"] == pytest.approx(worse_gain, rel=1e-6)
+
+
+@pytest.mark.parametrize("larger_step", ["a", "b"])
+def test_gain_step_hand_values_follow_the_larger_step(larger_step):
+    # the hand LSB at the carry is G / 136; the other unit steps by half of that
+    units = {name: step_unit(3.0 * US, 70 * US, 35 * US, 9.934, carry=1 - (1 if name == larger_step else 0.5) / 136)
+             for name in "ab"}
+    figures = filterbench.step_figures(step_record(units), VDD)
+    other = "ab".replace(larger_step, "")
+    assert figures[f"gain_step_{larger_step}_vv"] == pytest.approx(9.934 / 136, rel=1e-4)
+    assert figures[f"gain_step_{other}_vv"] == pytest.approx(9.934 / 272, rel=1e-4)
+    assert figures["gain_step_vv"] == pytest.approx(0.07304, abs=1e-4)
+
+
+def test_gain_step_of_a_falling_carry_reads_its_size():
+    # a gain that rises across 64 -> 63 is a step all the same
+    units = {name: step_unit(3.0 * US, 70 * US, 35 * US, 9.934, carry=1 + 1 / 136) for name in "ab"}
+    figures = filterbench.step_figures(step_record(units), VDD)
+    assert figures["gain_step_a_vv"] == pytest.approx(-9.934 / 136, rel=1e-4)
+    assert figures["gain_step_vv"] == pytest.approx(9.934 / 136, rel=1e-4)
+
+
+def test_band_steps_hand_values():
+    # fc = 9.947 kHz * 14 / (14 + b) is inside 1 to 5 kHz from b = 14
+    taus = LADDER_TAUS
+    units = dict(a=step_unit(3.0 * US, 70 * US, 35 * US, 9.9), b=step_unit(3.0 * US, 70 * US, 35 * US, 9.9))
+    figures = filterbench.step_figures(step_record(units, taus=taus), VDD)
+    fc = {code: fc_khz(tau) for code, tau in taus.items()}
+    inside = {code: 1e3 * (fc[code] - fc[code + 1]) for code in fc if code + 1 in fc and fc[code] <= 5.0}
+    assert figures["bw_step_code"] == min(inside)
+    assert figures["bw_step_hz"] == pytest.approx(inside[min(inside)], rel=1e-4)
+    for code in filterbench.LADDER:
+        assert figures[f"fc_b{code}_khz"] == pytest.approx(fc[code], rel=1e-6)
+
+
+@pytest.mark.parametrize("bump_code", [14, 23])
+def test_band_steps_pick_the_larger_step_in_either_order(bump_code):
+    # one code slower than its neighbours gives the largest step, wherever it lies in the ladder
+    taus = dict(LADDER_TAUS)
+    taus[bump_code + 1] *= 1.2
+    units = dict(a=step_unit(3.0 * US, 70 * US, 35 * US, 9.9), b=step_unit(3.0 * US, 70 * US, 35 * US, 9.9))
+    figures = filterbench.step_figures(step_record(units, taus=taus), VDD)
+    assert figures["bw_step_code"] == bump_code
+    assert figures["bw_step_hz"] == pytest.approx(1e3 * (fc_khz(taus[bump_code]) - fc_khz(taus[bump_code + 1])),
+                                                 rel=1e-4)
+
+
+@pytest.mark.parametrize("fc_23, fails", [(4.999, False), (5.001, True)])
+def test_band_steps_range_just_inside_and_past(fc_23, fails):
+    # only the pair (23, 24) can lie inside, with b = 23 just inside or just past 5 kHz
+    fc = {code: 6.0 for code in filterbench.LADDER}
+    fc[23], fc[24] = fc_23, 4.9
+    taus = {code: 1e-3 / (2 * math.pi * value) for code, value in fc.items()}
+    units = dict(a=step_unit(3.0 * US, 70 * US, 35 * US, 9.9), b=step_unit(3.0 * US, 70 * US, 35 * US, 9.9))
+    record = step_record(units, taus=taus)
+    if fails:
+        with pytest.raises(filterbench.BenchError, match="no pair of adjacent ladder codes"):
+            filterbench.step_figures(record, VDD)
+    else:
+        figures = filterbench.step_figures(record, VDD)
+        assert figures["bw_step_code"] == 23
+        assert figures["bw_step_hz"] == pytest.approx(99.0, rel=1e-4)
+
+
+def test_gain_step_with_the_carry_levels_swapped_fails():
+    units = dict(a=step_unit(3.0 * US, 70 * US, 35 * US, 10.1), b=step_unit(3.0 * US, 70 * US, 35 * US, 9.9))
+    table = step_record(units)
+    t = table["x"]
+    sample = filterbench.STEP["carry_high_63"]["b"]
+    inside = (t > sample.start - 5 * US) & (t < sample.times()[2] + 5 * US)
+    table["inp"] = numpy.where(inside, 2 * INN - table["inp"], table["inp"])
+    with pytest.raises(filterbench.BenchError, match="carry_high_63 against carry_low_63"):
+        filterbench.step_figures(table, VDD)
 
 
 def test_step_figures_non_inverting_unit_reads_negative():
@@ -364,18 +439,7 @@ def test_supply_current_of_the_wrong_sign_fails():
 # POST AND COMMAND LINE
 def run_folder(tmp_path: Path, first: str | None = "good.ic", last: str | None = "good.ic",
                data: str | dict | None = None) -> Path:
-    folder = tmp_path / "run"
-    folder.mkdir()
-    for key, name in (("first", first), ("last", last)):
-        if name is not None:
-            shutil.copy(CASES / name, folder / filterbench.FILES[key])
-    if isinstance(data, str):
-        shutil.copy(CASES / data, folder / filterbench.FILES["data"])
-    elif data is not None:
-        rows = numpy.column_stack([data["x"]] + [data[name] for name in filterbench.COLUMNS])
-        numpy.savetxt(folder / filterbench.FILES["data"], rows, fmt="%.12e",
-                      header=" ".join(["time", *filterbench.COLUMNS]), comments="")
-    return folder
+    return benchrecords.run_folder(tmp_path, CASES, filterbench.COLUMNS, first, last, data)
 
 
 def test_post_reads_a_written_run(tmp_path, capsys):

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "studies"))
 
 import hold_latch  # noqa: E402
-from aucgmc import measure  # noqa: E402
+from aucgmc import measure, state  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "hold_latch"
 COLUMNS = [f"v({node})" for node in hold_latch.CHECKS] + ["iaux"]
@@ -220,3 +220,171 @@ def test_hand_time_fails_for_a_start_outside_the_sweep(start):
     a_minus = [0.02 * k for k in range(211)]
     with pytest.raises(hold_latch.LatchError, match="start"):
         hold_latch.hand_settle_time(a_minus, [-1e-6] * 211, 1.3, 0.5e-6, 4.5e-12, start)
+
+
+# SETTLING LIMITS
+
+@pytest.mark.parametrize("offset, settles", [(0.99e-3, True), (1.01e-3, False), (-0.99e-3, True), (-1.01e-3, False)])
+def test_final_value_just_inside_or_past_the_band(offset, settles):
+    assert decide("exponential.txt", REFERENCE + offset)["settled"] is settles
+
+
+def _flat_record(end: float) -> tuple[list[float], list[float]]:
+    t = [k * 1e-6 for k in range(int(round(end * 1e6)))] + [end]
+    return t, [REFERENCE] * len(t)
+
+
+def test_record_ending_at_the_half_period_is_read():
+    t, hold = _flat_record(RELEASE + WINDOW)
+    assert hold_latch.settling(t, hold, RELEASE, REFERENCE, BAND, WINDOW)["settle_time"] == 0.0
+
+
+def test_record_ending_just_before_the_half_period_fails():
+    t, hold = _flat_record(RELEASE + WINDOW - 1e-9)
+    with pytest.raises(hold_latch.LatchError, match="before the half period ends"):
+        hold_latch.settling(t, hold, RELEASE, REFERENCE, BAND, WINDOW)
+
+
+@pytest.mark.parametrize("release, fails", [(0.0, False), (-1e-9, True), (660e-6 - 1e-9, False), (660e-6, True)])
+def test_release_at_the_ends_of_the_record(release, fails):
+    t, hold = _flat_record(660e-6)
+    if fails:
+        with pytest.raises(hold_latch.LatchError, match="outside the record"):
+            hold_latch.settling(t, hold, release, REFERENCE, BAND, 1e-9)
+    else:
+        hold_latch.settling(t, hold, release, REFERENCE, BAND, 1e-9)
+
+
+def test_hold_record_with_a_gap_fails():
+    table = record("exponential.txt")
+    hold = table["v(hold)"].copy()
+    hold[40] = math.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        hold_latch.settling(table["x"], hold, RELEASE, REFERENCE, BAND, WINDOW)
+
+
+# TRANSIENT CHECKS
+
+STATE = ".ic v(hold) = 1.3\n.ic v(xu.n2) = 1.0\n"
+TSTOP = 660e-6
+
+
+def fake_run(tend: float = TSTOP, state: str = STATE, data: str | None = None):
+    text = data if data is not None else (CASES / "exponential.txt").read_text()
+
+    def run(deck, folder, expect=(), timeout=0):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in ("release.ic", "end.ic"):
+            (folder / name).write_text(state)
+        (folder / hold_latch.DATA).write_text(text)
+        return {"tend": tend}
+
+    return run
+
+
+def with_probe(column: str, value: float) -> str:
+    lines = (CASES / "exponential.txt").read_text().splitlines()
+    index = lines[0].split().index(column)
+    fields = lines[20].split()
+    fields[index] = f"{value:.9e}"
+    lines[20] = " " + " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+def run_transient(tmp_path, monkeypatch, **fake):
+    monkeypatch.setattr(hold_latch.ngspice, "run", fake_run(**fake))
+    return hold_latch.transient(tmp_path, "* deck", "ss_cold_4v2", TSTOP, ["release.ic", "end.ic"])
+
+
+def test_transient_that_reaches_its_end_is_read(tmp_path, monkeypatch):
+    run = run_transient(tmp_path, monkeypatch)
+    assert run["table"]["x"][-1] == pytest.approx(TSTOP)
+
+
+def test_transient_stopped_just_short_fails(tmp_path, monkeypatch):
+    with pytest.raises(hold_latch.LatchError, match="stopped at"):
+        run_transient(tmp_path, monkeypatch, tend=TSTOP * (1 - 2e-6))
+
+
+@pytest.mark.parametrize("value, fails", [(4.2 + 0.4, False), (4.2 + 0.6, True), (-0.4, False), (-0.6, True)])
+def test_probed_node_just_past_the_rails_fails(tmp_path, monkeypatch, value, fails):
+    data = with_probe("v(xu.g)", value)
+    if fails:
+        with pytest.raises(state.RailError, match="xu.g"):
+            run_transient(tmp_path, monkeypatch, data=data)
+    else:
+        run_transient(tmp_path, monkeypatch, data=data)
+
+
+@pytest.mark.parametrize("value, fails", [(4.2 + 0.4, False), (4.2 + 0.6, True)])
+def test_state_node_just_past_the_rails_fails(tmp_path, monkeypatch, value, fails):
+    text = STATE + f".ic v(xu.xbn.n4) = {value}\n"
+    if fails:
+        with pytest.raises(state.RailError, match="xu.xbn.n4"):
+            run_transient(tmp_path, monkeypatch, state=text)
+    else:
+        run_transient(tmp_path, monkeypatch, state=text)
+
+
+@pytest.mark.parametrize("text", ["", ".ic v(hold) = x\n"])
+def test_missing_or_garbled_state_fails(tmp_path, monkeypatch, text):
+    with pytest.raises(measure.MeasureError):
+        run_transient(tmp_path, monkeypatch, state=text)
+
+
+# RETRY OF A START OUTSIDE THE RAILS
+
+def run_powerup(tmp_path, monkeypatch, outcomes: list) -> tuple[dict, list[str]]:
+    decks = []
+
+    def run(folder, text, corner, tstop, states):
+        decks.append(text)
+        outcome = outcomes[len(decks) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return {"table": outcome}
+
+    netlist = tmp_path / "unit.spice"
+    netlist.write_text(NETLIST)
+    monkeypatch.setattr(hold_latch, "transient", run)
+    return hold_latch.powerup(tmp_path, netlist, "ss_cold_4v2", 3, None), decks
+
+
+def test_start_outside_the_rails_passes_on_its_retry(tmp_path, monkeypatch):
+    result, decks = run_powerup(tmp_path, monkeypatch, [state.RailError("xu.xbn.n3 at 6.359 V"), {"x": []}])
+    assert result["retry"] == "xu.xbn.n3 at 6.359 V"
+    assert result["tied"] == 4.2
+    assert f"tran {hold_latch.TMAX / 25:g} " in decks[1] and f" {hold_latch.TMAX / 5:g} uic" in decks[1]
+
+
+def test_start_outside_the_rails_twice_is_voided(tmp_path, monkeypatch):
+    with pytest.raises(state.RailError, match="13.68 V"):
+        run_powerup(tmp_path, monkeypatch, [state.RailError("14.99 V"), state.RailError("xu.xbn.n4 at 13.68 V")])
+
+
+def test_start_that_stops_short_is_not_retried(tmp_path, monkeypatch):
+    with pytest.raises(hold_latch.LatchError, match="stopped"):
+        run_powerup(tmp_path, monkeypatch, [hold_latch.LatchError("the transient stopped at 12.0 us"), {"x": []}])
+
+
+# HAND ESTIMATE LIMITS
+
+@pytest.mark.parametrize("start, fails", [(1.4, True), (1.4 + 1e-6, False), (4.2, False), (4.2 + 1e-6, True)])
+def test_hand_start_at_the_ends_of_its_range(start, fails):
+    a_minus = [0.02 * k for k in range(211)]
+    current = [-1e-6 if v > 1.3 else 1e-6 for v in a_minus]
+    if fails:
+        with pytest.raises(hold_latch.LatchError, match="start"):
+            hold_latch.hand_settle_time(a_minus, current, 1.3, 0.5e-6, 4.5e-12, start)
+    else:
+        assert hold_latch.hand_settle_time(a_minus, current, 1.3, 0.5e-6, 4.5e-12, start) > 0
+
+
+def test_hand_time_fails_where_the_sweep_current_just_turns():
+    # pulls down everywhere but at one sweep point near the top, where it pushes by 1 pA
+    a_minus = [0.02 * k for k in range(211)]
+    current = [-1e-6] * 211
+    current[200] = 1e-12
+    with pytest.raises(hold_latch.LatchError, match="does not pull"):
+        hold_latch.hand_settle_time(a_minus, current, 1.3, 0.5e-6, 4.5e-12, 4.2)

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
+import benchrecords
 from aucgmc import filter as lpf, filterbench, linearity, measure, ngspice, segments, state, unit
 
 CASES = Path(__file__).resolve().parent / "cases" / "linearity"
@@ -192,18 +193,7 @@ def test_record_columns_hold_those_that_the_record_check_reads():
 # POST AND COMMAND LINE
 def run_folder(tmp_path: Path, first: str | None = "good.ic", last: str | None = "good.ic",
                data: str | dict | None = None) -> Path:
-    folder = tmp_path / "run"
-    folder.mkdir()
-    for key, name in (("first", first), ("last", last)):
-        if name is not None:
-            shutil.copy(CASES / name, folder / filterbench.FILES[key])
-    if isinstance(data, str):
-        shutil.copy(CASES / data, folder / filterbench.FILES["data"])
-    elif data is not None:
-        rows = numpy.column_stack([data["x"]] + [data[name] for name in linearity.COLUMNS])
-        numpy.savetxt(folder / filterbench.FILES["data"], rows, fmt="%.9e",
-                      header=" ".join(["time", *linearity.COLUMNS]), comments="")
-    return folder
+    return benchrecords.run_folder(tmp_path, CASES, linearity.COLUMNS, first, last, data)
 
 
 def test_post_reads_a_written_run(tmp_path, capsys):

@@ -5,14 +5,8 @@ import numpy
 import pytest
 
 from aucgmc import filterbench, measure, state
+from benchrecords import CODE, GRID, HALF, INN, US, VDD, VREF
 
-US = 1e-6
-GRID = 0.1 * US
-HALF = GRID / 2
-VDD = 3.3
-INN = 1.0
-VREF = filterbench.VREF
-CODE = 64
 TAU = 8 * US
 P = filterbench.POWERUP
 

@@ -50,6 +50,14 @@ def test_missing_or_garbled_limits_fail(name, message):
         scaledrun.limits(CASES / name)
 
 
+def test_two_sided_limit_has_no_single_bound():
+    limit = scaledrun.Limit("gain", "step", "gain_mid", 9.5, 10.5, "V/V")
+    assert limit.text() == "9.5 to 10.5 V/V"
+    assert (limit.margin(9.6), limit.margin(10.6)) == pytest.approx((0.1, -0.1))
+    with pytest.raises(scaledrun.ScaledError, match="both sides"):
+        limit.bound
+
+
 # JUDGING
 
 @pytest.mark.parametrize("row", sorted(ROWS))
@@ -193,8 +201,8 @@ def test_run_output_gives_the_supply_figure():
 def test_garbled_run_output_fails():
     with pytest.raises(measure.MeasureError, match="not a number"):
         scaledrun.read_run("ff_hot", "supply", CASES / "garbled_run", {"const.seg_scale_run": FACTORS["ff_hot"]})
-    result, error = scaledrun._attempt(scaledrun.read_run, "ff_hot", "supply", CASES / "garbled_run",
-                                       {"const.seg_scale_run": FACTORS["ff_hot"]})
+    result, error = scaledrun.attempt(scaledrun.read_run, "ff_hot", "supply", CASES / "garbled_run",
+                                      {"const.seg_scale_run": FACTORS["ff_hot"]})
     assert result is None and "not a number" in error
 
 
@@ -284,5 +292,5 @@ def test_failed_runs_give_no_figure(tmp_path, monkeypatch):
 
 
 def test_crash_in_a_run_is_its_failure():
-    result, error = scaledrun._attempt(lambda: {}["seg_scale_run"])
+    result, error = scaledrun.attempt(lambda: {}["seg_scale_run"])
     assert result is None and error == "KeyError: 'seg_scale_run'"
