@@ -10,14 +10,16 @@ Magic runs in batch to write .mag and GDS under build/, and the benches are plai
 
 On a fresh machine, from the clone:
 
-    make          # builds every view under build/ and runs sign-off on every configuration
+    make          # builds every view under build/, runs sign-off on every configuration and the scaled run
     make test     # unit tests
     make check-rings  # KLayout guard-ring check on every GDS under build/gds
     make filter       # the filter's netlist and bench decks alone, as a fault of the filter remakes them
+    make scaled       # the step and supply benches at ss_cold and ff_hot with temperature-scaled segments
 
 Each of them makes a virtual environment in .venv on first use (Python 3.11, jinja2, numpy and pytest).
 `make PYTHON=...` takes another interpreter. CI runs `.ci/run`, which installs what is missing,
-calls `make` and `make test` and prints signoff/pending.
+builds the views, then runs `make test` and `make` side by side (`make -k -j 4 test all`, with signoff on
+twice the machine's cores) and prints signoff/pending.
 
 ## Sign-off
 

@@ -92,8 +92,11 @@ INP, INN, VREF, CLK, node 2 and the hold node of both units and the VDD current,
 | Bench | Codes | Figures |
 |---|---|---|
 | pingpong | g = 64 (pingpong_g0: g = 0), b = 0 | offset_mv of the worse unit, glitch_mv the largest of four hand-overs, glitch_step_v the smallest OUT - VREF across them, gain_a and gain_b |
-| step | g = 64, b = 0, 255 and 128 | bw_fastest_khz (the slower unit at b = 0), bw_slowest_khz (the faster unit at b = 255), gain_mid (the unit farther from 10 V/V), and each unit's own figures |
+| offset | g = 64, b = 0 | offset_mv, from the pingpong bench cut after unit A's reading, for offset rows without a glitch row |
+| step | g = 64 and 63, b = 0, 255, 128 and a ladder around 5 kHz | bw_fastest_khz (the slower unit at b = 0), bw_slowest_khz (the faster unit at b = 255), gain_mid (the unit farther from 10 V/V), gain_step_vv (the larger step at the carry of g), bw_step_hz (the largest step between adjacent ladder codes inside 1 to 5 kHz), and each unit's own figures |
 | supply | g = 127, b = 128 | idd_ua, the mean VDD current over one CLK period |
+| powerup | g = 64, b = 0 | startup_offset_mv of the worse unit after a power-up with both hold nodes on a rail |
+| linearity | g = 64, b = 0 | gm_nonlinearity_db of the worse unit, and each unit's gm and input range within -67 dB |
 
 ### Start
 
@@ -123,8 +126,11 @@ whole half period. The times below are from the start of the transient.
 | Bench | Sequence |
 |---|---|
 | pingpong | 30 us: B in. 430 to 530 us: B's output at INP = INN, the last 0.1 ms of its half period. 530 us: INP steps by 0.25 V / G(g, 0). 540, 548, 556 us: B's response, extrapolated to its final value. 565 us: A in, 575, 583, 591 us: A's response. 600 us: INP back to INN. 965 to 1065 us: A's output, the last 0.1 ms of its half period. 1065 us: INP set for OUT 0.52 V below VREF from the smaller gain. 1165 us: B in, 1195 us: A in, the glitch of each. 1205 us: INP set for OUT 0.52 V above VREF. 1335 us: B in, 1365 us: A in. 1377 us: end |
-| step | 20 us: B in at INP - INN = -10 mV and b = 0. 40 us: +10 mV, fc(0). 62 us: b = 255, fc(255). 235 us: b = 128, fc(128) and the +10 mV level. 330 us: -10 mV, the -10 mV level. 425 us: A in. Then b = 0, 255 and 128 and +10 mV again for unit A. 840 us: end |
+| offset | the pingpong sequence to 1070 us, with the edges at 30 and 565 us only |
+| step | 20 us: B in at INP - INN = -10 mV, b = 0 and g = 64. 40 us: +10 mV, fc(0). 62 to 302 us: the carry levels, -10 and +10 mV at g = 64 and then at g = 63, 60 us each. 302 us: g = 64 and b = 255, fc(255). 475 us: b = 128, fc(128) and the +10 mV level. 570 us: -10 mV, the -10 mV level. 665 to 1049 us: the band ladder, b = 7, 8, 9, 10, 13, 14, 15, 16, 22, 23, 24 and 25 for 32 us each with INP - INN alternating between +50 and -50 mV, fc of each. 1051 us: A in. Then b = 0, the carry levels, b = 255 and 128 for unit A. 1706 us: end |
 | supply | 10 us: B in. 70 us: A in. 130 us: end |
+| powerup | The supply ramp with both hold nodes tied to VSS (hold_start = 0) or to VDD (1), released at 2 us. 500 us: B in. 620 to 650 us: INP steps by 0.25 V / G(g, 0), B's gain. 950 to 960 us: B's output at the end of its first live phase. 1000 us: A in. 1106 to 1116 us: A's output, 5 RC at ss_cold into its first live phase. 1116 to 1146 us: the probe step again, A's gain. 1146 us: end |
+| linearity | OUT on a 0 V source to VREF, whose current is the output current. 20 us: B in. 60 us: INP from -6 % of VDD up to 106 % and back, 0 V to VDD taking 300 us each way (78 to 378 us up, 414 to 714 us down), unit B's current. 782 us: A in after 762 us of auto-zero, and the same sweep for unit A from 822 us. 1499 us: end |
 
 The offset is read at the end of a half period, as the plan defines it, because the live unit's
 output keeps moving after its hand-over. In the long form at tt on seed 7, unit A's output above VREF
