@@ -76,9 +76,10 @@ PINGPONG_LONG = dict(
     tmax=5 * US,
 )
 STEP_INPUT = 0.01  # V either side of INP = INN
-# Band codes around 5 kHz at ss_cold, tt and ff_hot, each next to its neighbour, with the carries into bit 3
-# and bit 4 among them. R(b) and C are shared, so unit B alone gives them.
-LADDER = [7, 8, 9, 10, 13, 14, 15, 16, 22, 23, 24, 25]
+# Band codes around 5 kHz at ss_cold, tt, ff_hot and ff_hot with scaled segments, each next to its
+# neighbour, with the carries into bit 3 and bit 4 among them. R(b) and C are shared, so unit B alone
+# gives them.
+LADDER = [7, 8, 9, 10, 13, 14, 15, 16, 22, 23, 24, 25, 32, 33]
 LADDER_INPUT = 5  # steps of STEP_INPUT, so that OUT moves 0.15 to 0.27 V at these codes
 LADDER_PERIOD = 32 * US
 LADDER_SAMPLE = Sample(6 * US, 12 * US)  # after each code change

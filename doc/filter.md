@@ -127,7 +127,7 @@ whole half period. The times below are from the start of the transient.
 |---|---|
 | pingpong | 30 us: B in. 430 to 530 us: B's output at INP = INN, the last 0.1 ms of its half period. 530 us: INP steps by 0.25 V / G(g, 0). 540, 548, 556 us: B's response, extrapolated to its final value. 565 us: A in, 575, 583, 591 us: A's response. 600 us: INP back to INN. 965 to 1065 us: A's output, the last 0.1 ms of its half period. 1065 us: INP set for OUT 0.52 V below VREF from the smaller gain. 1165 us: B in, 1195 us: A in, the glitch of each. 1205 us: INP set for OUT 0.52 V above VREF. 1335 us: B in, 1365 us: A in. 1377 us: end |
 | offset | the pingpong sequence to 1070 us, with the edges at 30 and 565 us only |
-| step | 20 us: B in at INP - INN = -10 mV, b = 0 and g = 64. 40 us: +10 mV, fc(0). 62 to 302 us: the carry levels, -10 and +10 mV at g = 64 and then at g = 63, 60 us each. 302 us: g = 64 and b = 255, fc(255). 475 us: b = 128, fc(128) and the +10 mV level. 570 us: -10 mV, the -10 mV level. 665 to 1049 us: the band ladder, b = 7, 8, 9, 10, 13, 14, 15, 16, 22, 23, 24 and 25 for 32 us each with INP - INN alternating between +50 and -50 mV, fc of each. 1051 us: A in. Then b = 0, the carry levels, b = 255 and 128 for unit A. 1706 us: end |
+| step | 20 us: B in at INP - INN = -10 mV, b = 0 and g = 64. 40 us: +10 mV, fc(0). 62 to 302 us: the carry levels, -10 and +10 mV at g = 64 and then at g = 63, 60 us each. 302 us: g = 64 and b = 255, fc(255). 475 us: b = 128, fc(128) and the +10 mV level. 570 us: -10 mV, the -10 mV level. 665 to 1113 us: the band ladder, b = 7, 8, 9, 10, 13, 14, 15, 16, 22, 23, 24, 25, 32 and 33 for 32 us each with INP - INN alternating between +50 and -50 mV, fc of each. 1115 us: A in. Then b = 0, the carry levels, b = 255 and 128 for unit A. 1770 us: end |
 | supply | 10 us: B in. 70 us: A in. 130 us: end |
 | powerup | The supply ramp with both hold nodes tied to VSS (hold_start = 0) or to VDD (1), released at 2 us. 500 us: B in. 620 to 650 us: INP steps by 0.25 V / G(g, 0), B's gain. 950 to 960 us: B's output at the end of its first live phase. 1000 us: A in. 1106 to 1116 us: A's output, 5 RC at ss_cold into its first live phase. 1116 to 1146 us: the probe step again, A's gain. 1146 us: end |
 | linearity | OUT on a 0 V source to VREF, whose current is the output current. 20 us: B in. 60 us: INP from -6 % of VDD up to 106 % and back, 0 V to VDD taking 300 us each way (78 to 378 us up, 414 to 714 us down), unit B's current. 782 us: A in after 762 us of auto-zero, and the same sweep for unit A from 822 us. 1499 us: end |
