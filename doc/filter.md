@@ -161,6 +161,100 @@ note. The same run's step bench at tt gave gains of 9.870 and 9.857 V/V against 
 and 0.520 and 0.516 kHz at b = 255 against 9.855, 0.972 and 0.513 kHz from the model card's segment
 and MIM unit with the 1 pF load.
 
+### Power-up
+
+The filter promises a valid output two CLK periods plus 5 RC after power-up, and both hold nodes
+may start anywhere. The powerup bench holds both ends: hold_start = 0 ties both hold nodes to VSS
+through a bench switch during the supply ramp and hold_start = 1 ties them to VDD, and both
+switches open at 2 us. A hold node set to VDD without the tie drains through S1's pfet junction
+while VDD is still low (the design review, F3), so an untied high start is really a low one. The
+post step fails a run whose hold nodes are not within 20 mV of their tie rail when the switches
+open, or that has no tie or a tie to both rails.
+
+A first form started from 0 V with uic instead of the tied optran start. It took 715 s at tt, with
+1628 time points between 10 and 30 us of the ramp, and was dropped. The short form reads each unit
+in its first live phase, earlier than the filter's promise, so it is the harder test (the plan,
+section Verification). Unit B is read at the end of its first live phase rather than 5 RC after its
+edge, because at that point OUT still carried 0.72 and 0.84 mV at tt of the excursion that unit A
+made with its empty hold node. B's probe step ends 350 us before A's auto-zero does. A probe that
+ended 10 us before it moved A's stored offset by 0.13 mV at tt and 0.67 mV at ss_cold through the
+shared bias, which is a real sensitivity of the auto-zero to the live unit's input that has not been
+studied further. The long form, powerup_long, reads unit A two periods plus 5 RC after the ramp and
+unit B half a period later.
+
+Whether a hold node can stay away from its auto-zero point after power-up is taken up on one unit
+in doc/hold_latch.md. On the present unit all 120 starts of that study settled, the slowest 32.2 us
+after release, and the filter rows startup, startup_mc_hot and startup_mc_cold_4v2 hold the whole
+filter to 1 mV from both rails.
+
+### Linearity
+
+The linearity bench holds OUT at VREF with a 0 V source, whose current is the live unit's output
+current, and ramps INP from 0 V to VDD and back at g = 64 with CLK held, first for unit B and then
+for unit A after its own auto-zero. The current at each input is the mean of the rising and the
+falling ramp, which takes out the unit's lag behind a 300 us ramp, and each ramp starts and ends 6 %
+of VDD past the rails so that the lag has settled to a fixed shift at 0 V and VDD. A ramp that
+started at 0 V put a 16 nA (-48 dB) step at its start at tt. gm_nonlinearity_db is the largest
+deviation from the least-squares line over the line's own full-scale span, 20 log10, of the worse
+unit. The bench also prints each unit's gm, the input at the largest deviation and the widest input
+window that stays within -67 dB.
+
+tests/test_linearity.py checks the reading against a straight line with a known parabolic bow, whose
+deviation is a hand value, and one case runs the bench at tt and holds gm to K(64) / R1 from the
+segment counts within 3 %.
+
+### Step resolution
+
+gain_step_vv is the gain step at the mid-scale carry of g, 64 to 63, at b = 128. A change of g alone
+moves OUT by the part of the unit's raw imbalance that the held correction no longer matches, about
+3 mV at b = 128 at tt, so a first form that read the step from one level at each code gave -0.27 and
+0.35 V/V for the two units at tt. The bench therefore takes a low and a high level at each code, in the same order, and
+gets the gain at each code from the pair. It does this at b = 0, where a level settles within 60 us,
+and scales the relative step to b = 128 with that unit's gain there, because R(b) / R1 does not
+depend on g. A second form that took the pairs at b = 128, where the response has 160 us to settle,
+read 0.044 to 0.095 V/V over the two units and three corners, against 0.053 to 0.070 V/V from the
+pairs at b = 0, because the two codes' extrapolations there did not err alike.
+
+bw_step_hz is the largest fc step between adjacent band codes that both lie inside 1 to 5 kHz. R(b)
+and C are shared by both units, so unit B alone runs the ladder. R(b) grows by one segment per
+code, so adjacent codes differ by about fc / (15 + b) and the largest step inside the band is at the
+lowest code under 5 kHz. The ladder holds that code and its neighbour at every sign-off corner and at
+ff_hot with scaled segments: b = 8 and 9 at ss_cold, 14 and 15 at tt, 23 and 24 at ff_hot and 32
+and 33 at ff_hot scaled. At ss, 4.2 V, -40 C with scaled segments fc(0) is 6.5 kHz and the
+boundary lies at b = 5, below the ladder, so the figure there would be the (7, 8) step, not the
+largest. The post step fails a run in which no ladder pair lies inside the band.
+
+Both figures were checked once against a hand value or a second simulation on the present
+schematic, in runs of the step bench outside sign-off (build/spice/gmc_lpf.spice of ee48f64, one run
+per corner):
+
+| Corner | gain_step_vv A / B | Unit bench, gm(63) / gm(64) scaled to b = 128 | K(g) hand LSB, G / 136 | bw_step_hz (pair) | fc(b) / (15 + b) |
+|---|---|---|---|---|---|
+| tt | 0.0647 / 0.0631 | 0.0621 | 0.0725 | 172.2 (14, 15) | 168.8 |
+| ss_cold | 0.0704 / 0.0633 | 0.0662 | 0.0728 | 206.2 (8, 9) | 209.7 |
+| ff_hot | 0.0530 / 0.0533 | 0.0523 | 0.0718 | 131.1 (23, 24) | 129.1 |
+
+The second simulation is the unit bench's gm at g = 63 and 64 on one unit, each after its own
+auto-zero, with the relative step scaled by the filter's gain at b = 128. It agrees with the step
+bench within 6 %. Both lie 3 to 27 % below the hand LSB of K(g) = (72 + g) / 36, which is the
+carry's own error: bit 6 of the mirror banks carries less than one cell more than bits 0 to 5
+together. The cause of that error has not been run down.
+
+bw_step_hz is far from its 32 Hz. At 5 kHz a 32 Hz step needs fc / (15 + b) of 32 Hz, so at least 155
+segments in R(b) at the code that gives 5 kHz, while this string has 23 to 47 there. The row stays
+pending with its figure, and meeting it needs finer steps in R(b) near the fast end, not a new size.
+
+## Temperature-scaled run
+
+ngspice-45 ignores the xhigh_po tc1 and tc2, so the sign-off corners read R * C and the bias
+currents at 27 C. `make scaled` (aucgmc/scaledrun.py) runs the step and supply benches at ss_cold
+and ff_hot with every segment's length scaled by the model card's body temperature factor, holds
+bw_fastest, bw_slowest and supply to their limits and prints SCALED PASS, OPEN or FAIL as its last
+line. A missed figure fails the run unless signoff/pending lists it as scaled:ROW with its figure.
+One segment at each corner, with the scale that its step run printed, is set against the model
+card's hand value (sheet resistance times L / W times the body factor plus both heads) and fails
+beyond 0.2 %. CI runs it beside sign-off.
+
 ## Results on the schematic
 
 The figures below are from the sign-off runs of the CI run of 6d5e4f0 (its spec check), tabulated
