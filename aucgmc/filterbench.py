@@ -386,11 +386,24 @@ def deck(bench: str, code: int = 64, netlist: Path | None = None, corner: str | 
     settings["tstop"], settings["tmax"] = f"{settings.pop('length'):g}", f"{tmax or settings['tmax']:g}"
     settings.update(mark_pwl=_marks(marks(bench)), first_at=f"{FIRST_AT:g}",
                     last_at=f"{float(settings['tstop']) - LAST_BEFORE:g}")
-    return render.render("benches/lpf.sp.j2", bench=bench, gain_code=code, header=header,
+    return saving_read_vectors(render.render("benches/lpf.sp.j2", bench=bench, gain_code=code, header=header,
                          netlist=Path(netlist).resolve() if netlist else "", vref=VREF, load=LOAD,
                          tscale=tscale, scaled=_scaled(scaled_corner), ramp=_ramp(ramp or RAMP), inner_nodes=inner_nodes(), margin=state.RAIL_MARGIN, files=FILES,
                          columns=POWERUP_COLUMNS if "powerup" in settings else COLUMNS, tstep="0.1u",
-                         **{"powerup": None, **settings})
+                         **{"powerup": None, **settings}))
+
+
+def saving_read_vectors(text: str) -> str:
+    """The deck with a .save of exactly the vectors that its control section reads. ngspice otherwise keeps
+    every node of the filter at every time point, and a powerup run at tt took 91 s against 77 s with the
+    save, with the same record and state files."""
+    if text.count("\n.control\n") != 1:
+        raise BenchError("a bench deck needs exactly one .control section")
+    head, control = text.split("\n.control\n")
+    vectors = sorted(set(re.findall(r"\b([vi])\(([^()\s]+)\)", control)))
+    if not vectors:
+        raise BenchError("the control section of the deck reads no vector")
+    return f"{head}\n.save {' '.join(f'{kind}({name})' for kind, name in vectors)}\n.control\n{control}"
 
 
 # FIGURES

@@ -84,7 +84,7 @@ def deck(code: int = 64, netlist: Path | None = None, corner: str | None = None,
     ramp = ramp or filterbench.RAMP
     scaled = corners.CORNERS[filterbench.SCALED_CORNER]
     header = corners.header(corner or "tt", mismatch=seed is not None, seed=seed) if netlist else ""
-    return render.render(
+    return filterbench.saving_read_vectors(render.render(
         "benches/linearity.sp.j2", gain_code=code, sweep_us=f"{sweep / US:g}", header=header,
         netlist=Path(netlist).resolve() if netlist else "", vref=filterbench.VREF, tscale=tscale,
         scaled=dict(temp=scaled.temp, res=scaled.res, factor=segments.body_factor(scaled.temp, scaled.res)),
@@ -92,7 +92,7 @@ def deck(code: int = 64, netlist: Path | None = None, corner: str | None = None,
         ramp=dict(steps=[f"{step:g}" for step in ramp["steps"]], stop=f"{ramp['stop']:g}", rise=f"{ramp['rise']:g}"),
         inner_nodes=filterbench.inner_nodes(), margin=state.RAIL_MARGIN, files=filterbench.FILES, columns=COLUMNS,
         first_at=f"{filterbench.FIRST_AT:g}", last_at=f"{p['length'] - filterbench.LAST_BEFORE:g}",
-        tstep=largest_step, tstop=f"{p['length']:g}", tmax=largest_step)
+        tstep=largest_step, tstop=f"{p['length']:g}", tmax=largest_step))
 
 
 # FIGURES

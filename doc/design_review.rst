@@ -76,7 +76,9 @@ filter's own benches, and are faults of the filter and of its simulation.
        on the extracted netlist and holds the same limits.
      - row bw_fastest on the schematic (doc/filter.md); the segment-length scale and one
        segment against the model card's hand value at -40 C and 125 C in tests/test_segments.py;
-       the temperature-scaled CI run on the extracted filter not built yet
+       the temperature-scaled run `make scaled` in CI on the schematic, with one segment against
+       the model card at each corner (doc/filter.md, "Temperature-scaled run"); on the extracted
+       filter when it is laid out
    * - DR6
      - M4 drove at least 1.8 pF of bank gates and had no line in the supply budget. With every
        current drawn from (VDD - Vgs) / Rb, which rises 2.1 times at ff_hot, the total came to 62
@@ -89,7 +91,8 @@ filter's own benches, and are faults of the filter and of its simulation.
        on the schematic), not 1.8 pF, so M4, the loop crossover and the step 4 delay are set again
        from that figure in the unit design.
      - unit bench: supply breakdown at g = 127; supply bench, row supply on the schematic
-       (doc/filter.md); the temperature-scaled run not built yet
+       (doc/filter.md); the temperature-scaled run `make scaled` holds supply at ss_cold and ff_hot
+       on the schematic in CI
    * - DR7
      - After power-up Ch is at 0 V, so a- sits about 1 V below VREF. A current-cancelling quad with
        equal tails gives no current at full steer, and in about half the samples the bank imbalance
@@ -99,7 +102,8 @@ filter's own benches, and are faults of the filter and of its simulation.
      - The quad has unequal tails, so its full-steer current keeps its sign and exceeds the
        3 sigma bank imbalance. The unit bench sweeps a- at DC, and a powerup bench starts with both
        hold nodes at 0 V under a locked startup row.
-     - unit bench: a- sweep; row startup not run yet, added with the powerup bench
+     - unit bench: a- sweep; powerup bench with both hold nodes tied to VSS, rows startup (every
+       corner), startup_mc_hot and startup_mc_cold_4v2 on the schematic (doc/filter.md, "Power-up")
    * - DR8
      - spec:offset runs without mismatch, so a unit with swapped hold-switch phases shows only its
        systematic offset. A well-matched design keeps that below 1 mV, and the fault could pass.
@@ -270,7 +274,11 @@ filter's own benches, and are faults of the filter and of its simulation.
      - may block offset in silicon
      - A bench switch ties each hold node to VDD during the ramp and releases it afterwards, and the
        high start also runs with mismatch at the ss, 4.2 V, -40 C crossing.
-     - powerup bench, rows startup_mc_hot and the crossing start; not built yet
+     - powerup bench, whose post step fails a run with a hold node more than 20 mV from its tie rail
+       when the switch opens (tests/test_powerup.py); rows startup_mc_hot and startup_mc_cold_4v2,
+       30 samples each with hold_start = 0 and 1, on the schematic (doc/filter.md); one-unit starts
+       from VDD and from 0 V at ss_cold_4v2 and ff_hot, seeds 1 to 30, all settled
+       (doc/hold_latch.md), where the 3.14 V hold of seed 201 on 9eeb6d1 was not reproduced
    * - F4
      - Cc's plate. Putting Cc's bottom plate on the unit output, as the area lever had it, does not
        match the unit, whose Cc runs from the M3 drain to VSS, and six plates over metal2 would add

@@ -1,11 +1,3 @@
-"""Tables of the filter's figures from one `signoff run signoff/gmc_lpf.toml`, for doc/filter.md.
-
-Usage: python studies/filter_results.py [build/signoff/gmc_lpf]
-
-Reads the post step's figures of every run under spec/ and prints, in Markdown, the figures of each
-bench at each corner, the worst of each sample set, every sample of the ss, 4.2 V, -40 C set, and
-each run that gave no figure with the last line of its post step.
-"""
 import re
 import sys
 from pathlib import Path
@@ -16,9 +8,18 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 COLUMNS = {
     "pingpong": ["offset_a_mv", "offset_b_mv", "offset_mv", "gain_a", "gain_b", "glitch_mv", "glitch_step_v"],
     "pingpong_g0": ["offset_mv", "gain_a", "gain_b", "glitch_mv", "glitch_step_v"],
+    "offset": ["offset_a_mv", "offset_b_mv", "offset_mv"],
     "step": ["gain_a", "gain_b", "gain_mid", "fc_fastest_a_khz", "fc_fastest_b_khz", "fc_slowest_a_khz",
-             "fc_slowest_b_khz"],
+             "fc_slowest_b_khz", "gain_step_a_vv", "gain_step_b_vv", "gain_step_vv", "bw_step_hz", "bw_step_code"],
     "supply": ["idd_ua", "idd_clk_high_ua", "idd_clk_low_ua"],
+    "powerup": ["startup_offset_a_mv", "startup_offset_b_mv", "startup_offset_mv"],
+    "linearity": ["gm_a_ua_v", "gm_b_ua_v", "gm_nonlinearity_db", "worst_inp_a_v", "linear_to_a_v", "linear_to_b_v"],
+}
+# The worst of each sample set, as (largest or smallest, figure)
+WORST = {
+    "pingpong": [("largest", "offset_mv"), ("largest", "glitch_mv"), ("smallest", "glitch_step_v")],
+    "offset": [("largest", "offset_mv")],
+    "powerup": [("largest", "startup_offset_mv")],
 }
 SAMPLE = re.compile(r"^(.*)_sample_(\d+)$")
 
@@ -50,24 +51,24 @@ def sample_sets(found: dict) -> str:
     sets = {}
     for (bench, run), values in found.items():
         match = SAMPLE.match(run)
-        if match and bench == "pingpong":
-            sets.setdefault(match.group(1), []).append(values)
+        if match and bench in WORST:
+            sets.setdefault((bench, match.group(1)), []).append(values)
     rows = []
-    for name, runs in sorted(sets.items()):
-        rows.append({"set": name, "samples": len(runs),
-                     "largest offset_mv": f"{max(run['offset_mv'] for run in runs):.3f}",
-                     "largest glitch_mv": f"{max(run['glitch_mv'] for run in runs):.3f}",
-                     "smallest glitch_step_v": f"{min(run['glitch_step_v'] for run in runs):.4f}"})
-    return measure.table(rows, list(rows[0])) if rows else ""
+    for (bench, name), runs in sorted(sets.items()):
+        pick = dict(largest=max, smallest=min)
+        worst = {f"{side} {figure}": f"{pick[side](run[figure] for run in runs):.4g}" for side, figure in WORST[bench]}
+        rows.append({"bench": bench, "set": name, "samples": len(runs), **worst})
+    columns = ["bench", "set", "samples"] + sorted({key for row in rows for key in row} - {"bench", "set", "samples"})
+    return measure.table([{column: row.get(column, "") for column in columns} for row in rows], columns) if rows else ""
 
 
-def crossing(found: dict, prefix: str = "ss_cold_vdd_4.2") -> str:
+def crossing(found: dict, prefix: str = "ss_cold_vdd_4.2", bench_name: str = "offset") -> str:
     rows = []
     for (bench, run), values in found.items():
         match = SAMPLE.match(run)
-        if bench == "pingpong" and match and match.group(1) == prefix:
+        if bench == bench_name and match and match.group(1) == prefix:
             rows.append({"sample": int(match.group(2)), "offset A (mV)": f"{values['offset_a_mv']:.3f}",
-                         "offset B (mV)": f"{values['offset_b_mv']:.3f}", "glitch (mV)": f"{values['glitch_mv']:.2f}"})
+                         "offset B (mV)": f"{values['offset_b_mv']:.3f}"})
     rows.sort(key=lambda row: row["sample"])
     return measure.table(rows, list(rows[0])) if rows else ""
 

@@ -72,3 +72,20 @@ def test_step_bandwidth_against_r_and_c(forms, figure, band):
     hand = 1e-3 / (2 * math.pi * hand_r(fixed + band) * hand_c())
     for name in "ab":
         assert forms["step"][f"{figure}_{name}_khz"] == pytest.approx(hand, rel=0.03)
+
+
+# The carry step of g at b = 128 measured 0.063 and 0.065 V/V at tt against the hand LSB of 0.0725, an
+# error of the carry itself, so the bound is loose but still catches a factor of 2.
+def test_gain_step_against_the_lsb_of_k(forms):
+    for name in "ab":
+        hand = forms["step"][f"gain_{name}"] / (72 + 64)
+        assert forms["step"][f"gain_step_{name}_vv"] == pytest.approx(hand, rel=0.25)
+
+
+# Adjacent codes differ by one segment of R(b), so fc(b) - fc(b + 1) = fc(b) / (15 + b) for fixed = 14,
+# before the switches' share of R(b).
+def test_band_step_against_one_segment_of_r(forms):
+    code = int(forms["step"]["bw_step_code"])
+    fixed = lpf.load()["strings"]["fixed"]
+    hand = 1e3 * forms["step"][f"fc_b{code}_khz"] / (fixed + code + 1)
+    assert forms["step"]["bw_step_hz"] == pytest.approx(hand, rel=0.05)

@@ -68,8 +68,8 @@ def test_figures_and_failed_runs_are_told_apart(tmp_path):
 
     # the worst of a set whichever sample holds it, and the samples in their order
     table = filter_results.sample_sets(found)
-    assert "| ss_cold_vdd_4.2 | 2 | 0.700 | 2.500 | 0.5100 |" in table
-    rows = filter_results.crossing(found).splitlines()[2:]
+    assert "| pingpong | ss_cold_vdd_4.2 | 2 | 2.5 | 0.7 | 0.51 |" in table
+    rows = filter_results.crossing(found, bench_name="pingpong").splitlines()[2:]
     assert rows[0].startswith("| 1 | -0.700 | 0.100 |") and rows[1].startswith("| 2 | 0.200 | -0.400 |")
 
 

@@ -563,3 +563,25 @@ def test_time_that_falls_fails():
     table["x"][10], table["x"][11] = t[11], t[10]
     with pytest.raises(filterbench.BenchError, match="time falls"):
         filterbench._columns(table)
+
+
+# SAVED VECTORS
+@pytest.mark.parametrize("bench", ["pingpong", "offset", "step", "supply", "powerup"])
+def test_deck_saves_every_vector_its_control_section_reads(bench):
+    text = filterbench.deck(bench)
+    saves = [line for line in text.splitlines() if line.startswith(".save ")]
+    assert len(saves) == 1
+    saved = set(saves[0].split()[1:])
+    control = text.split("\n.control\n")[1]
+    assert {f"{kind}({name})" for kind, name in re.findall(r"\b([vi])\(([^()\s]+)\)", control)} == saved
+    assert {"v(out)", "v(xf.hold_a)", "v(xf.hold_b)", "i(vdd)"} <= saved
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* deck\nR1 a 0 1\n.end\n", "exactly one .control"),
+    ("* deck\n.control\nrun\n.endc\n.control\nrun\n.endc\n", "exactly one .control"),
+    ("* deck\nR1 a 0 1\n.control\nrun\n.endc\n.end\n", "reads no vector"),
+])
+def test_saved_vectors_of_a_garbled_deck_fail(text, message):
+    with pytest.raises(filterbench.BenchError, match=message):
+        filterbench.saving_read_vectors(text)

@@ -18,8 +18,9 @@ On a fresh machine, from the clone:
 
 Each of them makes a virtual environment in .venv on first use (Python 3.11, jinja2, numpy and pytest).
 `make PYTHON=...` takes another interpreter. CI runs `.ci/run`, which installs what is missing,
-builds the views, then runs `make test` and `make` side by side (`make -k -j 4 test all`, with signoff on
-twice the machine's cores) and prints signoff/pending.
+builds the views, then runs `make test` and `make` side by side (`make -k -j 4 test all`) and prints
+signoff/pending. `make signoff-startup` runs the filter's power-up Monte Carlo
+(signoff/gmc_lpf_startup.toml), which CI leaves out for its time.
 
 ## Sign-off
 

@@ -187,6 +187,11 @@ in doc/hold_latch.md. On the present unit all 120 starts of that study settled, 
 after release, and the filter rows startup, startup_mc_hot and startup_mc_cold_4v2 hold the whole
 filter to 1 mV from both rails.
 
+The 120 runs of startup_mc_hot and startup_mc_cold_4v2 do not fit in CI beside the rest (see "CI
+time"), so they have a sign-off configuration of their own, signoff/gmc_lpf_startup.toml, which
+`make signoff-startup` runs and CI does not. Both rows stay on signoff/pending under
+gmc_lpf-startup until CI holds them. The locked row startup runs in CI at every corner.
+
 ### Linearity
 
 The linearity bench holds OUT at VREF with a 0 V source, whose current is the live unit's output
@@ -198,6 +203,14 @@ started at 0 V put a 16 nA (-48 dB) step at its start at tt. gm_nonlinearity_db 
 deviation from the least-squares line over the line's own full-scale span, 20 log10, of the worse
 unit. The bench also prints each unit's gm, the input at the largest deviation and the widest input
 window that stays within -67 dB.
+
+At tt the unit's gm rises smoothly from 1.2715 uA/V at INP = 0 V to 1.2929 uA/V at VDD, a bow with its
+largest deviation at VDD, and the window within -67 dB runs from 0 to 2.0 V (0 to 2.48 V of 4.2 V at
+ff_hot), in runs of the bench outside sign-off on ee48f64. The output does not clip. One R1 string
+alone, from INP to INN = 1.0 V with its body on VSS and swept the same way, gives -71.4 dB, so most
+of the bow comes from elsewhere in the unit, and its cause has not been found. At g = 63 the same
+run gives -54.3 dB at tt and -48.8 dB at ff_hot, against -57.0 and -56.2 dB at g = 64, which was not
+studied further.
 
 tests/test_linearity.py checks the reading against a straight line with a known parabolic bow, whose
 deviation is a hand value, and one case runs the bench at tt and holds gm to K(64) / R1 from the
@@ -339,9 +352,14 @@ so CI does not end within 60 minutes on two cores, and F2 and DR10 of the design
 
 - Nothing of the filter is laid out, so every row stays pending as not laid out, and its schematic
   item holds the schematic.
-- The powerup and linearity benches, the step-resolution figures, our own temperature-scaled CI run
-  and the crossings come with the next issue. The own rows offset_inn, glitch_inn and gain_inn run
-  with INN at 1.0 V and at VDD - 1.6 V (inn_high = 0 and 1), but not at 0.8 V.
+- gm_nonlinearity and bw_step are not met (see "Linearity" and "Step resolution"). The cause of the
+  bow in gm and of the small carry step of g are not found.
+- The temperature-scaled run and the crossings run on the schematic. Their extracted halves come
+  with the layout.
+- The sensitivity of a unit's stored offset to a step of the live unit's input late in the
+  auto-zero (0.67 mV at ss_cold, "Power-up") is not studied.
+- bw_step_hz at the ss, 4.2 V, -40 C crossing would not be the largest step, because the ladder
+  starts at b = 7. No row runs it there.
 - A transient of a filter bench is bounded by signoff's limit of 30 minutes per run, not by a count
   of time points, and the start ramp has no count of its own, as in the unit bench.
 - studies/filter_merged.py, which runs the step and supply benches with segmented and merged strings,
