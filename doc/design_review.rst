@@ -128,8 +128,9 @@ filter's own benches, and are faults of the filter and of its simulation.
      - A two-core time table lists every stage. Fault builds remake only the filter, the ring fault
        stops at its GDS and the KLayout check, and a bench run takes at most 30 s and a Monte Carlo
        run at most 20 s.
-     - CI time reported by every issue that changes the filter (doc/filter.md, "CI time"); the
-       runs of the filter schematic alone need more than 60 minutes on two cores
+     - CI time reported by every issue that changes the filter (doc/filter.md, "CI time"); CI took
+       55.8 min on eight cores at 8b9b48c with the power-up Monte Carlo outside it, and the filter's
+       runs alone come to about three hours on two cores
    * - DR11
      - At ff_hot and 4.2 V the raw offset is 70 mV at 3 sigma, Vs sits 0.33 V off VREF and
        dV = 0.83 V. With Cpar = 0.2 pF the glitch reached 9.9 mV.
@@ -266,7 +267,8 @@ filter's own benches, and are faults of the filter and of its simulation.
        nodes started from their auto-zero operating points with one hand-over each way,
        breakpoints at the clock steps, and powerup at b = 0 read after the first live phase.
      - CI time table of the filter issues (doc/filter.md, "CI time"); the short forms are built,
-       but the measured runs need more than 60 minutes on two cores, so this case is not met
+       but the measured runs need about three hours on two cores and the 120 power-up Monte Carlo
+       runs do not fit in CI on eight, so this case is not met
    * - F3
      - The high hold start. With VDD ramped from 0 V a hold node set to VDD drains through S1's
        pfet junction into its n-well, to 1.35 V within 10 ns and 0.80 V within 1 us at ff_hot, so

@@ -192,6 +192,17 @@ time"), so they have a sign-off configuration of their own, signoff/gmc_lpf_star
 `make signoff-startup` runs and CI does not. Both rows stay on signoff/pending under
 gmc_lpf-startup until CI holds them. The locked row startup runs in CI at every corner.
 
+| Row | Corner | Runs | Largest startup_offset_mv | s per run |
+|---|---|---|---|---|
+| startup_mc_hot | ff_hot | 30 samples, hold_start 0 and 1 | 0.218 | 65 |
+| startup_mc_cold_4v2 | ss, 4.2 V, -40 C | 30 samples, hold_start 0 and 1 | 0.263 | 80 to 84 |
+
+These come from `signoff run signoff/gmc_lpf_startup.toml` on the working tree that became 8b9b48c,
+eight runs at once, tabulated by `python studies/filter_results.py build/signoff/gmc_lpf-startup`.
+Its powerup deck lacked only the .save line, which gives the same record and state files. Every
+run gave a figure, and every tied hold node sat within 20 mV of its rail at the release. The 120
+runs took 147 CPU minutes.
+
 ### Linearity
 
 The linearity bench holds OUT at VREF with a 0 V source, whose current is the live unit's output
@@ -237,21 +248,27 @@ and 33 at ff_hot scaled. At ss, 4.2 V, -40 C with scaled segments fc(0) is 6.5 k
 boundary lies at b = 5, below the ladder, so the figure there would be the (7, 8) step, not the
 largest. The post step fails a run in which no ladder pair lies inside the band.
 
-Both figures were checked once against a hand value or a second simulation on the present
-schematic, in runs of the step bench outside sign-off (build/spice/gmc_lpf.spice of ee48f64, one run
-per corner):
+Both figures were set once against a hand value or a second simulation. The step bench figures
+are from the sign-off runs of the CI run of 8b9b48c:
 
 | Corner | gain_step_vv A / B | Unit bench, gm(63) / gm(64) scaled to b = 128 | K(g) hand LSB, G / 136 | bw_step_hz (pair) | fc(b) / (15 + b) |
 |---|---|---|---|---|---|
-| tt | 0.0647 / 0.0631 | 0.0621 | 0.0725 | 172.2 (14, 15) | 168.8 |
-| ss_cold | 0.0704 / 0.0633 | 0.0662 | 0.0728 | 206.2 (8, 9) | 209.7 |
+| tt | 0.0647 / 0.0632 | 0.0621 | 0.0725 | 172.2 (14, 15) | 168.8 |
+| ss_cold | 0.0699 / 0.0633 | 0.0662 | 0.0728 | 206.2 (8, 9) | 209.7 |
 | ff_hot | 0.0530 / 0.0533 | 0.0523 | 0.0718 | 131.1 (23, 24) | 129.1 |
 
 The second simulation is the unit bench's gm at g = 63 and 64 on one unit, each after its own
-auto-zero, with the relative step scaled by the filter's gain at b = 128. It agrees with the step
-bench within 6 %. Both lie 3 to 27 % below the hand LSB of K(g) = (72 + g) / 36, which is the
+auto-zero, with the relative step scaled by the filter's gain at b = 128. The unit bench runs were made
+outside sign-off on the unit netlist of ee48f64, which 8b9b48c keeps. It agrees with the step bench
+within 6 %. Both lie 4 to 27 % below the hand LSB of K(g) = (72 + g) / 36, which is the
 carry's own error: bit 6 of the mirror banks carries less than one cell more than bits 0 to 5
 together. The cause of that error has not been run down.
+
+The same CI run also printed the step figures with INN at 0.8 V and at VDD - 1.6 V. At ss_cold unit
+A's carry step read 0.089 and 0.097 V/V there, against 0.070 V/V at INN = 1.0 V and 0.059 to 0.063
+V/V for unit B, while tt and ff_hot moved by less than 0.002 V/V. The row gain_step runs at INN =
+1.0 V only. Whether unit A's larger step at ss_cold is the carry itself or an error of the reading has
+not been found.
 
 bw_step_hz is far from its 32 Hz. At 5 kHz a 32 Hz step needs fc / (15 + b) of 32 Hz, so at least 155
 segments in R(b) at the code that gives 5 kHz, while this string has 23 to 47 there. The row stays
@@ -270,36 +287,46 @@ beyond 0.2 %. CI runs it beside sign-off.
 
 ## Results on the schematic
 
-The figures below are from the sign-off runs of the CI run of 6d5e4f0 (its spec check), tabulated
-by `python studies/filter_results.py`. The circuit, the netlist and the benches are the same in the
-commit that adds this note. Every row is also pending as not laid out.
+The figures below are from the sign-off runs of the CI run of 8b9b48c (its spec check), tabulated
+by `python studies/filter_results.py`. Every row is also pending as not laid out.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain (gain_mid, V/V) | 9.5 to 10.5 | 9.857 | 9.900 | 9.767 |
-| bw_fastest (kHz) | at least 5 | 9.83 | 7.51 | 12.99 |
-| bw_slowest (kHz) | at most 1 | 0.520 | 0.401 | 0.699 |
+| gain (gain_mid, V/V) | 9.5 to 10.5 | 9.857 | 9.900 | 9.768 |
+| bw_fastest (kHz) | at least 5 | 9.82 | 7.54 | 12.99 |
+| bw_slowest (kHz) | at most 1 | 0.518 | 0.401 | 0.696 |
 | supply (uA, g = 127) | at most 60 | 33.22 | 25.28 | 45.82 |
 | offset (mV) | at most 1 | 0.0048 | 0.0222 | 0.0311 |
 | glitch (mV) | at most 10 | 1.96 | 1.87 | 2.59 |
 | glitch_step (V) | at least 0.5 | 0.5190 | 0.5155 | 0.5195 |
-| glitch_g0, INN 1.0 V / VDD - 1.6 V (mV) | at most 10 | 2.36 / 2.46 | 3.64 / 3.57 | 2.53 / 2.37 |
+| startup (mV) | at most 1 | 0.030 | 0.025 | 0.049 |
+| glitch_g0, INN 1.0 V / VDD - 1.6 V (mV) | at most 10 | 2.36 / 2.46 | 3.64 / 3.57 | 2.53 / 2.43 |
 | glitch_step_g0, INN 1.0 V / VDD - 1.6 V (V) | at least 0.5 | 0.5191 / 0.5196 | 0.5157 / 0.5156 | 0.5194 / 0.5194 |
-| gain_inn at VDD - 1.6 V (V/V) | 9.5 to 10.5 | 9.856 | 9.899 | 9.771 |
-| offset_inn at VDD - 1.6 V (mV) | at most 1 | 0.0007 | 0.0229 | 0.0243 |
-| glitch_inn at VDD - 1.6 V (mV) | at most 10 | 1.99 | 1.80 | 2.51 |
+| gain_inn, INN 0.8 V / VDD - 1.6 V (V/V) | 9.5 to 10.5 | 9.856 / 9.856 | 9.901 / 9.899 | 9.767 / 9.772 |
+| offset_inn, INN 0.8 V / VDD - 1.6 V (mV) | at most 1 | 0.0058 / 0.0007 | 0.0208 / 0.0229 | 0.0307 / 0.0243 |
+| glitch_inn, INN 0.8 V / VDD - 1.6 V (mV) | at most 10 | 2.11 / 1.99 | 1.89 / 1.80 | 2.63 / 2.51 |
+| gm_nonlinearity (dB, stretch) | at most -67 | -57.0 | -59.3 | -56.2 |
+| gain_step (V/V, stretch) | at most 0.075 | 0.065 | 0.070 | 0.053 |
+| bw_step (Hz, stretch) | at most 32 | 172 | 206 | 131 |
 
-The rows with inn_high = 0 run at INN = 1.0 V and give the figures of the plain rows. The supply at
+gm_nonlinearity and bw_step are missed and stay pending with their figures. The scaled run of the
+same CI run (`make scaled`) gave bw_fastest 6.389 and 16.34 kHz, bw_slowest 0.3401 and 0.8709 kHz
+and supply 21.43 and 57.51 uA at ss_cold and ff_hot, all within their limits, and its segment at
+each corner equals the model card's 74,605.1 and 37,130.7 Ohm.
+
+The plain rows run at INN = 1.0 V, and inn_high = 0 now puts INN at 0.8 V. The supply at
 ff_hot is the sign-off corner's, without the segments' temperature coefficient, and the clock
 generator's own share is in "Supply of the clock generator".
 
 | Sample set (30 samples each) | Largest offset (mV) | Largest glitch (mV) | Smallest step (V) |
 |---|---|---|---|
 | tt (offset_mc, glitch_mc) | 0.131 | 2.31 | 0.5187 |
-| ss, 4.2 V, -40 C (offset_mc_cold_4v2) | 0.330 | 2.45 | 0.5173 |
+| ss, 4.2 V, -40 C (offset_mc_cold_4v2, offset form) | 0.330 | | |
 | ff_hot, scaled segments (offset_mc_hot, glitch_mc_hot), 29 of 30 | 0.255 | 2.96 | 0.5188 |
 
-The 30 samples of the ss, 4.2 V, -40 C crossing, offset of each unit in mV:
+The 30 samples of the ss, 4.2 V, -40 C crossing, offset of each unit in mV, from the offset form.
+Every one equals, to the printed digit, the offset that the whole pingpong bench gave the same
+sample in the CI run of 6d5e4f0, since the two transients are the same up to unit A's reading:
 
 | Samples | Offset A | Offset B |
 |---|---|---|
@@ -324,29 +351,39 @@ layout.
 
 ## CI time
 
-Each run prints its ngspice time, and `python studies/filter_ci_time.py` sums them by sample set.
-The figures are from the spec check of the CI run of 6d5e4f0 on this eight-core machine, with eight
-runs at once, and the fault runs from the sign-off run before it. The two-core and eight-core
-columns divide the summed run time by the cores, so the two-core column carries the eight-run load
-and reads somewhat high.
+CI builds the views and then runs `make test`, the prims sign-off, the gmc_lpf sign-off and the
+temperature-scaled run side by side (`make -k -j 4 test all`). signoff keeps its own count of
+cores, eight on this machine, because a filter run holds about 1.2 GB. A trial with sixteen at once beside the tests
+and twelve probe runs of ours ran the machine's 23 GB out, and runs were killed for memory. Each bench deck saves only the vectors that its
+control section reads, which took a powerup run at tt from 91 to 77 s with the same record.
+
+The whole CI run of 8b9b48c on this eight-core machine took 55.8 min. `make test` (959 tests) took
+13.7 min beside the rest, the scaled run 6.1 min, the gmc_lpf spec check 36.3 min and its faults
+19.1 min. The table sums each sample set's ngspice times from that run, tabulated by
+`python studies/filter_ci_time.py`. The times carry the load of the tests and of eight runs at
+once, and the two-core and eight-core columns divide the summed time by the cores.
 
 | Sample set | Runs | s per run | min on 2 cores | min on 8 cores |
 |---|---|---|---|---|
-| pingpong, tt, offset_mc and glitch_mc | 30 | 115 | 28.6 | 7.2 |
-| pingpong, ss, 4.2 V, -40 C | 30 | 135 | 33.6 | 8.4 |
-| pingpong, ff_hot with scaled segments | 30 | 111 | 27.8 | 6.9 |
-| pingpong, three corners and INN at both ends | 9 | 88 to 119 | 7.8 | 2.0 |
-| pingpong_g0, three corners and INN at both ends | 6 | 85 to 115 | 5.3 | 1.3 |
-| step, three corners and INN at both ends | 9 | 65 to 88 | 5.4 | 1.4 |
-| supply, three corners | 3 | 52 to 66 | 1.4 | 0.4 |
-| fault swapped_hold_phases, pingpong at tt | 30 | 93 | 23.2 | 5.8 |
-| fault missized_mirror_unit, step | 3 | 56 | 1.4 | 0.4 |
-| all | 150 | | 135 | 34 |
+| pingpong, tt, offset_mc and glitch_mc | 30 | 188 | 47.0 | 11.8 |
+| pingpong, ff_hot with scaled segments | 30 | 147 | 36.8 | 9.2 |
+| offset form, ss, 4.2 V, -40 C | 30 | 84 | 21.0 | 5.2 |
+| pingpong, three corners and INN at both ends | 9 | 124 to 173 | 11.0 | 2.8 |
+| pingpong_g0, three corners and INN at both ends | 6 | 100 to 165 | 6.8 | 1.7 |
+| step, three corners and INN at both ends | 9 | 148 to 182 | 12.6 | 3.2 |
+| supply, three corners | 3 | 71 to 87 | 1.9 | 0.5 |
+| powerup, three corners | 3 | 73 to 87 | 1.9 | 0.5 |
+| linearity, three corners | 3 | 76 to 93 | 2.1 | 0.5 |
+| fault swapped_hold_phases, pingpong at tt | 30 | 144 | 36.0 | 9.0 |
+| fault missized_mirror_unit, step | 3 | 161 to 193 | 4.3 | 1.1 |
+| all in CI | 156 | | 181.8 | 45.4 |
+| startup_mc_hot and startup_mc_cold_4v2, outside CI | 120 | 65 to 84 | 73.5 | 18.4 |
 
-The spec check of that CI run took 28.1 min and `make test` 6.6 min (692 tests, of which
-tests/test_filter_forms.py runs three benches at once for about 2.5 min). The whole CI run is in
-the closing record of this change. On two cores the filter's runs alone come to about 2.2 hours,
-so CI does not end within 60 minutes on two cores, and F2 and DR10 of the design review stay open.
+The power-up Monte Carlo would add about 18 min on eight cores, and a first CI run that held it
+was stopped after 57 min with the spec check not finished, so it has its own configuration (see
+"Power-up"). The faults take 19 min because signoff splits the cores between them, and the 30
+swapped-phase runs get four. On two cores the filter's runs in CI come to about three hours, so CI
+does not end within 60 minutes on two cores, and F2 and DR10 of the design review stay open.
 
 ## Not done
 
