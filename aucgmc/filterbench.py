@@ -608,9 +608,10 @@ def farther(values: dict[str, float], target: float) -> tuple[str, float]:
 
 
 def step_figures(table: dict, vdd: float, timeline: dict = STEP) -> dict:
-    """fc at b = 0 and 255, the gain at b = 128 on both sides of the carry of g, and fc over the band ladder,
-    each from three samples of a first-order response. The row figures are the worse unit of each, and the
-    largest fc step between ladder neighbours that both lie inside BAND_RANGE."""
+    """fc at b = 0 and 255, the gain at b = 128, the gain step at the carry of g from the level pairs at b = 0
+    scaled by that gain, and fc over the band ladder, each from three samples of a first-order response. The
+    row figures are the worse unit of each, and the largest fc step between ladder neighbours that both lie
+    inside BAND_RANGE."""
     p = timeline
     t, c = _columns(table)
     samples = [sample for group in STEP_GROUPS for sample in p[group].values()]
