@@ -1,6 +1,5 @@
 PYTHON ?= .venv/bin/python
-# The power-up Monte Carlo has a configuration of its own, run by signoff-startup outside CI
-CONFIGS := $(filter-out %.limits.toml signoff/gmc_lpf_startup.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(shell find aucgmc -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
 .PHONY: all views netlists gds filter check-rings signoff scaled test clean
@@ -33,15 +32,12 @@ check-rings: views
 # One target per configuration, so that make -j runs them side by side; with -k every configuration runs
 # whole and the target fails if any of them fails. SIGNOFF_JOBS sets signoff's cores.
 SIGNOFFS := $(CONFIGS:signoff/%.toml=signoff-%)
-.PHONY: $(SIGNOFFS) signoff-startup
+.PHONY: $(SIGNOFFS)
 
 signoff: $(SIGNOFFS)
 
 $(SIGNOFFS): signoff-%: views
 	signoff run signoff/$*.toml $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS))
-
-signoff-startup: views
-	signoff run signoff/gmc_lpf_startup.toml $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS))
 
 # TEMPERATURE-SCALED RUN
 # The step and supply benches at ss_cold and ff_hot with every xhigh_po segment scaled for temperature.

@@ -11,10 +11,24 @@ import filter_results  # noqa: E402
 from aucgmc import measure  # noqa: E402
 
 
-def log(folder: Path, path: str, seconds: float | None) -> None:
+RUSAGE = """Total elapsed time (seconds) = {seconds} 
+Total iterations = {iterations}
+Transient iterations = {transient}
+Transient iterations for the last time point = 0
+Transient timepoints = 601
+Accepted timepoints = 447
+Rejected timepoints = 250
+Total analysis time (seconds) = {analysis}
+Transient analysis time = {transient_s}
+"""
+
+
+def log(folder: Path, path: str, seconds: float | None, iterations: int = 4740) -> None:
     target = folder / path / "run.log"
     target.parent.mkdir(parents=True)
-    target.write_text("Circuit: x\n" + (f"Total elapsed time (seconds) = {seconds} \n" if seconds is not None else ""))
+    lines = RUSAGE.format(seconds=seconds, iterations=iterations, transient=iterations - 1000,
+                          analysis=0.9 * (seconds or 0), transient_s=0.6 * (seconds or 0))
+    target.write_text("Circuit: x\n" + (lines if seconds is not None else ""))
 
 
 def test_runs_are_grouped_into_sample_sets(tmp_path):
@@ -23,19 +37,45 @@ def test_runs_are_grouped_into_sample_sets(tmp_path):
     log(tmp_path, "spec/pingpong/tt", 40.0)
     log(tmp_path, "faults/swapped/run/spec/pingpong/tt_sample_1", 20.0)
     sets = filter_ci_time.runs(tmp_path)
-    assert sets == {("pingpong", "tt x samples"): [30.0, 50.0], ("pingpong", "tt"): [40.0],
-                    ("fault swapped: pingpong", "tt x samples"): [20.0]}
+    assert {key: [cost["elapsed_s"] for cost in costs] for key, costs in sets.items()} == {
+        ("pingpong", "tt x samples"): [30.0, 50.0], ("pingpong", "tt"): [40.0],
+        ("fault swapped: pingpong", "tt x samples"): [20.0]}
     rows, total = filter_ci_time.table(sets)
     assert total == 140.0
     samples = [row for row in rows if row["set"] == "tt x samples" and row["bench"] == "pingpong"][0]
     assert samples["runs"] == 2
     assert samples["s per run"] == "40"
+    assert samples["largest s"] == "50"
+    assert samples["start share"] == f"{1000 / 4740:.0%}"
+    assert samples["points (rejected)"] == "447 (250)"
     assert samples["min on 2 cores"] == f"{80 / 2 / 60:.1f}"
 
 
-def test_a_run_without_its_elapsed_time_fails(tmp_path):
+@pytest.mark.parametrize("order", [(30.0, 50.0), (50.0, 30.0)])
+def test_the_largest_run_is_found_in_either_order(tmp_path, order):
+    for k, seconds in enumerate(order, 1):
+        log(tmp_path, f"spec/pingpong/tt_sample_{k}", seconds)
+    costs = filter_ci_time.runs(tmp_path)[("pingpong", "tt x samples")]
+    assert filter_ci_time.largest(costs) == 50.0
+
+
+def test_a_run_without_rusage_fails(tmp_path):
     log(tmp_path, "spec/step/tt", None)
-    with pytest.raises(measure.MeasureError, match="did not finish"):
+    with pytest.raises(measure.MeasureError, match="no rusage or did not finish"):
+        filter_ci_time.runs(tmp_path)
+    assert filter_ci_time.main([str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("line, garbled", [("Total iterations = 4740", "Total iterations = 47x0"),
+                                           ("Rejected timepoints = 250", "Rejected timepoints = "),
+                                           ("Transient iterations = 3740", "Transient iterations = 9740")])
+def test_a_garbled_rusage_line_fails(tmp_path, line, garbled):
+    log(tmp_path, "spec/step/tt", 40.0)
+    path = tmp_path / "spec/step/tt/run.log"
+    text = path.read_text()
+    assert line in text
+    path.write_text(text.replace(line, garbled))
+    with pytest.raises(measure.MeasureError, match="garbled|larger than the run"):
         filter_ci_time.runs(tmp_path)
 
 
@@ -77,3 +117,35 @@ def test_a_folder_without_runs_has_no_result_tables(tmp_path):
     with pytest.raises(measure.MeasureError, match="no runs"):
         filter_results.figures(tmp_path)
     assert filter_results.main([str(tmp_path)]) == 1
+
+
+# EXTRACTION COST PROJECTION
+import filter_extraction_cost  # noqa: E402
+
+SMALL = """.subckt inv a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.0 L=0.5
+XMP y a mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.0 l=0.5
+XR mid vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=17.4
+.ends inv
+"""
+
+
+def test_junctions_and_wiring_follow_the_hand_values():
+    text, devices, capacitors = filter_extraction_cost.loaded(SMALL, 0.5, "10f")
+    assert (devices, capacitors) == (2, 1)
+    assert "W=2.0 L=0.5 ad=1 as=1 pd=5 ps=5" in text
+    assert "w=4.0 l=0.5 ad=2 as=2 pd=9 ps=9" in text
+    assert "CWIRE_mid mid 0 10f" in text
+    assert "CWIRE_a " not in text and "CWIRE_y " not in text
+
+
+@pytest.mark.parametrize("text, message", [
+    (SMALL.replace(" W=2.0", ""), "without its width"),
+    (SMALL.replace(".subckt inv a y vdd vss\n", ""), "without its .subckt"),
+    (SMALL.replace(".ends inv\n", ""), "no .ends"),
+    (SMALL.replace("XMN y a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2.0 L=0.5\n", "").replace(
+        "XMP y a mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=4.0 l=0.5\n", ""), "no g5v0d10v5 transistor"),
+])
+def test_a_garbled_netlist_fails(text, message):
+    with pytest.raises(filter_extraction_cost.LoadError, match=message):
+        filter_extraction_cost.loaded(text, 0.5, "10f")

@@ -18,9 +18,8 @@ On a fresh machine, from the clone:
 
 Each of them makes a virtual environment in .venv on first use (Python 3.11, jinja2, numpy and pytest).
 `make PYTHON=...` takes another interpreter. CI runs `.ci/run`, which installs what is missing,
-builds the views, then runs `make test` and `make` side by side (`make -k -j 4 test all`) and prints
-signoff/pending. `make signoff-startup` runs the filter's power-up Monte Carlo
-(signoff/gmc_lpf_startup.toml), which CI leaves out for its time.
+builds the views, then runs `make test` and `make` side by side (`make -k -j 4 test all`) on the
+cores that it may use, and prints signoff/pending. Every row of the filter runs in CI.
 
 ## Sign-off
 
