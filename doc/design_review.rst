@@ -16,7 +16,9 @@ unit schematic, by a reader who had the request, the plan, the unit characterisa
 earlier cases and worked cases on copies of the unit's decks. Cases G1 to G3 come from a review of
 the unit at d8f0e0f on new mismatch seeds and crossings, and are faults of the unit and its bench.
 Cases H1 to H3 were found while the filter schematic and its benches were built, in runs of the
-filter's own benches, and are faults of the filter and of its simulation.
+filter's own benches, and are faults of the filter and of its simulation. Cases L1 to L5 come from a
+review of the filter schematic of efccd5d before its layout, by a reader who had no part in it and
+looked for what breaks when the rows move from the schematic to the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +111,11 @@ filter's own benches, and are faults of the filter and of its simulation.
        systematic offset. A well-matched design keeps that below 1 mV, and the fault could pass.
      - fault not caught
      - The fault entry must fail spec:offset_mc, where the patched unit shows its raw offset in
-       almost every sample.
-     - [[fault]] swapped_hold_phases, caught by spec:offset_mc on the schematic (doc/filter.md)
+       almost every sample. On the filter schematic the nominal patched unit also carries 3.47,
+       1.26 and 2.13 mV at tt, ss_cold and ff_hot, because its hold node follows OUT, so the
+       entry now fails spec:offset, which catches it at every corner in 3 runs in place of 30.
+     - [[fault]] swapped_hold_phases, caught by spec:offset on the schematic (doc/filter.md,
+       "CI time"); 1.85 to 104.5 mV over the 30 samples of offset_mc at tt
    * - DR9
      - With CLK held after one auto-zero, the gain of only one unit was measured, so a mis-sized
        reference cell in the other unit went unseen. The fault also rails the unit (0.3 uA of DC
@@ -128,9 +133,9 @@ filter's own benches, and are faults of the filter and of its simulation.
      - A two-core time table lists every stage. Fault builds remake only the filter, the ring fault
        stops at its GDS and the KLayout check, and a bench run takes at most 30 s and a Monte Carlo
        run at most 20 s.
-     - CI time reported by every issue that changes the filter (doc/filter.md, "CI time"); CI took
-       55.8 min on eight cores at 8b9b48c with the power-up Monte Carlo outside it, and the filter's
-       runs alone come to about three hours on two cores
+     - CI time reported by every issue that changes the filter (doc/filter.md, "CI time"). Every
+       row, the power-up Monte Carlo included, now runs in CI, which ends within 60 min on eight
+       cores but not on two (see F2), so this case is not met
    * - DR11
      - At ff_hot and 4.2 V the raw offset is 70 mV at 3 sigma, Vs sits 0.33 V off VREF and
        dV = 0.83 V. With Cpar = 0.2 pF the glitch reached 9.9 mV.
@@ -266,9 +271,10 @@ filter's own benches, and are faults of the filter and of its simulation.
      - Short forms by design: offset and glitch from one run, rows that share their samples, hold
        nodes started from their auto-zero operating points with one hand-over each way,
        breakpoints at the clock steps, and powerup at b = 0 read after the first live phase.
-     - CI time table of the filter issues (doc/filter.md, "CI time"); the short forms are built,
-       but the measured runs need about three hours on two cores and the 120 power-up Monte Carlo
-       runs do not fit in CI on eight, so this case is not met
+     - CI time table of the filter issues (doc/filter.md, "CI time"). The short forms are built and
+       the power-up Monte Carlo runs in CI. Of the solver, start and step-limit forms measured
+       against today's, none kept every figure within its tolerance at a lower cost, and the filter's
+       runs still need about three hours on two cores, so this case is not met
    * - F3
      - The high hold start. With VDD ramped from 0 V a hold node set to VDD drains through S1's
        pfet junction into its n-well, to 1.35 V within 10 ns and 0.80 V within 1 us at ff_hot, so
@@ -368,3 +374,46 @@ filter's own benches, and are faults of the filter and of its simulation.
        constants from three samples of a first-order response.
      - tests/test_filter.py (a merged string of 54 against the segments at three corners);
        studies/filter_merged.py (the step and supply benches with both forms)
+   * - L1
+     - Every deck places the filter with seg_scale={seg_scale}, while signoff writes the extraction
+       as a subcircuit with its ports only, so ngspice stops on a parameter count and every row is
+       void. Drawn segments have fixed lengths, so offset_mc_hot, glitch_mc_hot and the scaled run
+       lose their temperature scale, and the ff_hot supply would read 45.8 uA where the scaled run
+       gives 57.5 uA.
+     - blocks every row after layout
+     - The filter is signed off on our own extraction, written from Magic's flat netlist with every
+       capacitance kept and each drawn string merged into one device whose length carries the scale
+       through a global parameter. The decks pass no parameter to the cell.
+     - open: issue "Our own extraction"; a test that runs every bench deck to 1 ns on the netlist
+       that sign-off simulates
+   * - L2
+     - The start check reads 132 inner nodes of the schematic's merged strings, which an extraction
+       names otherwise, so the vectors are missing and the run is void.
+     - blocks every row after layout
+     - The list of string nodes is taken from the netlist that sign-off simulates.
+     - open: issue "Our own extraction"; a test that every probed and saved vector exists in it
+   * - L3
+     - A drawn 17.4 um segment falls from 54.9 kOhm at 1 V to 1.3 kOhm at 150 V, while a merged string
+       of 54 holds 2.56 MOhm at 1 kV, so drawn segments bring the resistor's false solutions about 50
+       times nearer, and a 30-sample row survives one CI run with a chance of about 0.21.
+     - blocks CI
+     - The merged extraction of L1. A string that stays segmented gets start retries down to 0.1
+       and 0.05 us.
+     - open: issue "Our own extraction"; false starts counted on 30 samples at the ss, 4.2 V, -40 C
+       crossing on the extraction
+   * - L4
+     - Cost. CI took 44.8 min on eight idle cores on the schematic with the 120 power-up runs outside
+       it, and a segmented extraction would put back the three to four times that merging removed.
+       Device evaluation takes 69 % of a supply run's time, and KLU was more than three times slower.
+     - blocks CI
+     - The merged extraction, a measured cost table per bench, and each cost lever kept only where
+       every figure of its rows stays within a stated tolerance of today's form at the hardest seeds.
+     - doc/filter.md, "CI time": the cost table, the lever study (studies/filter_levers.py) and the
+       projection for the extraction; not met on two cores
+   * - L5
+     - Both filter faults patch netlist sources only, so on the extraction the patched copy
+       simulates an unchanged circuit and the faults check fails.
+     - blocks CI after layout
+     - Each filter fault patches the layout generator and the schematic alike, and its build
+       remakes and re-extracts the filter.
+     - open: issue "Our own extraction"

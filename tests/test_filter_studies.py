@@ -149,3 +149,38 @@ def test_junctions_and_wiring_follow_the_hand_values():
 def test_a_garbled_netlist_fails(text, message):
     with pytest.raises(filter_extraction_cost.LoadError, match=message):
         filter_extraction_cost.loaded(text, 0.5, "10f")
+
+
+# LEVER STUDY
+import filter_levers  # noqa: E402
+
+
+def lever_run(folder: Path, case: str, form: str, post: str, iterations: int = 4740) -> None:
+    target = folder / case / form
+    target.mkdir(parents=True)
+    (target / "post.log").write_text(post)
+    (target / "run.log").write_text(RUSAGE.format(seconds=40.0, iterations=iterations, transient=iterations - 1000,
+                                                  analysis=36.0, transient_s=24.0))
+
+
+def test_a_form_whose_text_the_deck_lacks_fails(monkeypatch):
+    monkeypatch.setitem(filter_levers.FORMS, "nowhere", [("no such line in any deck", "x")])
+    with pytest.raises(measure.MeasureError, match="has no"):
+        filter_levers.deck_text(filter_levers.CASES["supply_tt"], "nowhere")
+
+
+def test_the_summary_holds_each_form_to_today(tmp_path, capsys):
+    lever_run(tmp_path, "supply_tt", "today", "idd_ua = 33.20\n")
+    lever_run(tmp_path, "supply_tt", "gear", "idd_ua = 33.21\n", iterations=3555)
+    lever_run(tmp_path, "offset_tt", "today", "offset_mv = 0.10\n")
+    lever_run(tmp_path, "offset_tt", "gear", "offset_mv = 0.13\n", iterations=3555)
+    lever_run(tmp_path, "offset_tt", "trap_trtol3", "filterbench: node 2 of unit A sits at 4.9 V\n")
+    assert filter_levers.summary(tmp_path, "today") == 0
+    printed = capsys.readouterr().out
+    assert "| gear | 2 | 0.750 | offset_tt (1) | none |" in printed
+    assert "| trap_trtol3 | 0 |  | none | offset_tt |" in printed
+
+
+def test_a_lever_folder_without_runs_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no runs"):
+        filter_levers.collect(tmp_path)
