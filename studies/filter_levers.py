@@ -7,13 +7,12 @@ Usage:
 
 run writes one folder per case and form under OUT, each with the deck that sign-off would run (the
 corner's model header, the built filter netlist and the built bench deck with its parameters), runs
-ngspice and the bench's post step there and keeps the figures and the run's own rusage lines in
-OUT/results.json. The forms are text changes of the deck, so every form runs the same circuit.
-compare holds every figure of each form against today's within the tolerances of aucgmc.levers and
-prints the cost of each form from the rusage lines.
+ngspice and the bench's post step there. The forms are text changes of the deck, so every form runs
+the same circuit. compare reads every folder under OUT again, holds every figure of each form against
+today's within the tolerances of aucgmc.levers and prints the cost of each run from its rusage lines;
+summary gives one line per form.
 """
 import argparse
-import json
 import os
 import shlex
 import subprocess
@@ -140,13 +139,8 @@ def run_one(out: Path, name: str, form: str, netlist: Path = NETLIST) -> dict:
 def run(out: Path, forms: list[str], names: list[str], jobs: int, netlist: Path = NETLIST) -> int:
     out.mkdir(parents=True, exist_ok=True)
     work = [(name, form) for name in names for form in forms]
-    results_path = out / "results.json"
-    results = json.loads(results_path.read_text()) if results_path.exists() else []
     with ThreadPoolExecutor(jobs) as pool:
         for record in pool.map(lambda item: run_one(out, *item, netlist=netlist), work):
-            results = [old for old in results if (old["case"], old["form"]) != (record["case"], record["form"])]
-            results.append(record)
-            results_path.write_text(json.dumps(results, indent=1))
             cost = record["cost"] or {}
             print(f"{record['case']} {record['form']}: {cost.get('elapsed_s', 'no time')} s"
                   f"{'' if not record['error'] else ', ' + record['error'].splitlines()[-1]}", flush=True)

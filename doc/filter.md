@@ -426,7 +426,7 @@ nonlinearity within 0.5 dB (aucgmc/levers.py). `python studies/filter_levers.py 
 | | trapezoidal, trtol = 3 | 4 and 1 failed | 0.651 | not kept: ff_hot scaled sample 1 ended with a Miller string at 7.6 kV, and glitches moved by up to 1.05 mV |
 | | device bypass | 2 | 1.106 | not kept: a pingpong gain moved by 1.15 % |
 | start | optran to 80 or 60 us | 6 each | 0.984, 1.001 | within, but no cheaper: the start's iterations are spent in the ramp and not in its tail |
-| | optran at a 2 us step | 6 | 0.950 | within on the six, not run on the hardest seeds |
+| | optran at a 2 us step | 16 | 0.988 | not kept: gain_a past 0.1 % (0.21 and 0.16 %) at ss, 4.2 V samples 17 and 18, and ff_hot scaled sample 29 ends on the same false solution as today's form |
 | | optran at a 2 us step to 60 us | 6 | 1.009 | not kept: gains past 0.1 % at ss, 4.2 V seeds 14 and 18, with no fewer iterations there |
 | | ramp of 10 or 20 us | 2 each | 1.000 | the same run to the digit (see "Start") |
 | step limit | 10 us for pingpong, offset and powerup | 6 | 0.999 | not kept: no cheaper, and gain_b of two powerup runs past 0.1 % |
@@ -495,5 +495,5 @@ extraction lands, by fewer runs or by cheaper runs that this study has not found
 - CI on two cores does not end within 60 minutes (see "CI time"). No solver, start or step-limit
   form that was measured kept every figure within its tolerance at a lower cost, and the filter's
   runs alone come to 378 CPU minutes, 189 min on two cores.
-- The optran step of 2 us was within its tolerances on six cases (5 % fewer iterations) but was not
-  run on the hardest seeds, and it is not used.
+- ff_hot scaled sample 29 ends on a false solution of the Miller string at -8.4 kV in today's form
+  and at a 2 us start step alike, and gave figures only with gear integration, which is not kept.
