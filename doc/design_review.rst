@@ -134,8 +134,9 @@ looked for what breaks when the rows move from the schematic to the extracted la
        stops at its GDS and the KLayout check, and a bench run takes at most 30 s and a Monte Carlo
        run at most 20 s.
      - CI time reported by every issue that changes the filter (doc/filter.md, "CI time"). Every
-       row, the power-up Monte Carlo included, now runs in CI, which ends within 60 min on eight
-       cores but not on two (see F2), so this case is not met
+       row, the power-up Monte Carlo included, now runs in CI, which took 49.1 min on eight cores
+       at 31d4884 and had finished 83 of 243 filter runs after 60 min on two (see F2), so this case
+       is not met
    * - DR11
      - At ff_hot and 4.2 V the raw offset is 70 mV at 3 sigma, Vs sits 0.33 V off VREF and
        dV = 0.83 V. With Cpar = 0.2 pF the glitch reached 9.9 mV.

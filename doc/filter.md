@@ -366,10 +366,12 @@ about 1.2 GB. Each bench deck saves only the vectors that its control section re
 | Run | Cores | Wall time | Result |
 |---|---|---|---|
 | .ci/run on a clean clone of 31d4884, empty HOME, idle machine | 8 | 49.1 min | passed: make test 1003 passed in 11.4 min, prims and gmc_lpf OPEN, both faults caught, SCALED PASS |
-| the same under `taskset -c 0,1` | 2 | RESULT2 | RESULT2B |
+| the same under `taskset -c 0,1`, stopped at 60 min | 2 | more than 60 min | not ended: make test 1003 passed in 18.8 min, prims OPEN and SCALED PASS, the gmc_lpf spec check at 83 of 243 runs and no fault run yet |
 
 The gmc_lpf spec check ended 46 min after the start of the eight-core run, and its faults took
-146 s after it. Four of our own lever runs shared the machine for the first few minutes of it.
+146 s after it. The 83 runs that the two-core run finished took 118 CPU minutes there against 153
+in the eight-core run, where more runs shared the memory. At that rate the remaining 160 runs and
+6 fault runs need about 87 min more, so CI on two cores would take about 2.5 hours. Four of our own lever runs shared the machine for the first few minutes of it.
 
 ### Cost of each sample set
 
