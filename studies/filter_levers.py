@@ -24,11 +24,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from aucgmc import corners, levers, measure  # noqa: E402
+from aucgmc import corners, levers, measure, ngspice  # noqa: E402
 
 CONFIG = ROOT / "signoff/gmc_lpf.toml"
 NETLIST = ROOT / "build/spice/gmc_lpf.spice"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+# The project's start-up file with the two lines that sign-off's adds.
+SPICEINIT = ngspice.SPICEINIT + "set norefvalue\nset numdgt=10\n"
 TODAY_OPTIONS = ".options trtol=1"
 TODAY_RAMP = "optran 0 0 0 "
 
@@ -127,41 +128,38 @@ def run_one(out: Path, name: str, form: str, netlist: Path = NETLIST) -> dict:
     post[0] = sys.executable if post[0].endswith("python") else post[0]
     done = subprocess.run(post, cwd=ROOT, env=environment, capture_output=True, text=True)
     (folder / "post.log").write_text(done.stdout + done.stderr)
-    record = dict(case=name, form=form, figures=levers.read_figures(done.stdout) if done.returncode == 0 else {},
-                  error=None if done.returncode == 0 else (done.stdout + done.stderr).strip()[-400:])
+    return record(folder)
+
+
+def record(folder: Path) -> dict:
+    """The figures, cost and error of one run, read from its folder."""
+    text = (folder / "post.log").read_text()
+    result = dict(case=folder.parent.name, form=folder.name, figures={}, error=None, cost=None)
     try:
-        record["cost"] = levers.read_rusage((folder / "run.log").read_text(errors="replace"), str(folder / "run.log"))
+        result["figures"] = levers.read_figures(text)
+    except measure.MeasureError:
+        result["error"] = text.strip()[-400:] or "the post step printed nothing"
+    try:
+        result["cost"] = levers.read_rusage((folder / "run.log").read_text(errors="replace"), str(folder / "run.log"))
     except measure.MeasureError as error:
-        record["cost"], record["error"] = None, str(error)
-    return record
+        result["error"] = result["error"] or str(error)
+    return result
 
 
 def run(out: Path, forms: list[str], names: list[str], jobs: int, netlist: Path = NETLIST) -> int:
     out.mkdir(parents=True, exist_ok=True)
     work = [(name, form) for name in names for form in forms]
     with ThreadPoolExecutor(jobs) as pool:
-        for record in pool.map(lambda item: run_one(out, *item, netlist=netlist), work):
-            cost = record["cost"] or {}
-            print(f"{record['case']} {record['form']}: {cost.get('elapsed_s', 'no time')} s"
-                  f"{'' if not record['error'] else ', ' + record['error'].splitlines()[-1]}", flush=True)
+        for result in pool.map(lambda item: run_one(out, *item, netlist=netlist), work):
+            cost = result["cost"] or {}
+            print(f"{result['case']} {result['form']}: {cost.get('elapsed_s', 'no time')} s"
+                  f"{'' if not result['error'] else ', ' + result['error'].splitlines()[-1]}", flush=True)
     return 0
 
 
 def collect(out: Path) -> list[dict]:
     """The record of every run under OUT, read again from its folder."""
-    results = []
-    for folder in sorted(path.parent for path in out.glob("*/*/post.log")):
-        text = (folder / "post.log").read_text()
-        record = dict(case=folder.parent.name, form=folder.name, figures={}, error=None, cost=None)
-        try:
-            record["figures"] = levers.read_figures(text)
-        except measure.MeasureError:
-            record["error"] = text.strip()[-400:] or "the post step printed nothing"
-        try:
-            record["cost"] = levers.read_rusage((folder / "run.log").read_text(errors="replace"), str(folder / "run.log"))
-        except measure.MeasureError as error:
-            record["error"] = record["error"] or str(error)
-        results.append(record)
+    results = [record(folder) for folder in sorted(path.parent for path in out.glob("*/*/post.log"))]
     if not results:
         raise levers.LeverError(f"{out}: no runs")
     return results
