@@ -85,9 +85,12 @@ LADDER_PERIOD = 32 * US
 LADDER_SAMPLE = Sample(6 * US, 12 * US)  # after each code change
 # The gain on both sides of the mid-scale carry of g comes from a low and a high level at each code, in the
 # same order, so that the two codes see the same transitions and the extrapolations err alike. It is taken
-# at b = 0, where a level settles within 60 us, and the step is scaled to b = 128 by the gain there, because
-# R(b) / R1 does not depend on g. A change of g alone moves OUT by the part of the unit's raw imbalance that
-# the held correction no longer matches (about 3 mV at b = 128 at tt), which the level pairs take out.
+# at b = 0, where a level settles within 60 us, and the step is scaled to b = 128 by the gain there. The
+# scaling takes the relative step to be the same at every b: R(b) / R1 does not depend on g, but the mirror
+# banks' output resistance, in parallel with R(b) and not the same at g = 63 and 64, weighs more against
+# R(128) than against R(0) and is left out (doc/filter.md, "Step resolution"). A change of g alone moves OUT
+# by the part of the unit's raw imbalance that the held correction no longer matches (about 3 mV at b = 128
+# at tt), which the level pairs take out.
 CARRY = (64, 63)
 CARRY_LEVEL = 60 * US
 CARRY_SAMPLE = Sample(20 * US, 12 * US)  # after each level change

@@ -18,7 +18,8 @@ the unit at d8f0e0f on new mismatch seeds and crossings, and are faults of the u
 Cases H1 to H3 were found while the filter schematic and its benches were built, in runs of the
 filter's own benches, and are faults of the filter and of its simulation. Cases L1 to L5 come from a
 review of the filter schematic of efccd5d before its layout, by a reader who had no part in it and
-looked for what breaks when the rows move from the schematic to the extracted layout.
+looked for what breaks when the rows move from the schematic to the extracted layout. Case D1 comes
+from a review of the documents against runs of the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -418,3 +419,9 @@ looked for what breaks when the rows move from the schematic to the extracted la
      - Each filter fault patches the layout generator and the schematic alike, and its build
        remakes and re-extracts the filter.
      - open: issue "Our own extraction"
+   * - D1
+     - gain_step was called met from a b = 0 reading omitting the banks' output resistance; no
+       document said what INP takes.
+     - minor
+     - gain_step missed, 0.095 V/V at b = 128; INP takes the sense voltage, not the switch node.
+     - doc/filter.md

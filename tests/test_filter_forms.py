@@ -74,8 +74,8 @@ def test_step_bandwidth_against_r_and_c(forms, figure, band):
         assert forms["step"][f"{figure}_{name}_khz"] == pytest.approx(hand, rel=0.03)
 
 
-# The carry step of g at b = 128 measured 0.063 and 0.065 V/V at tt against the hand LSB of 0.0725, an
-# error of the carry itself, so the bound is loose but still catches a factor of 2.
+# The carry step of g, read at b = 0 and scaled to b = 128, measured 0.063 and 0.065 V/V at tt against the
+# hand LSB of 0.0725, an error of the carry itself, so the bound is loose but still catches a factor of 2.
 def test_gain_step_against_the_lsb_of_k(forms):
     for name in "ab":
         hand = forms["step"][f"gain_{name}"] / (72 + 64)

@@ -6,6 +6,11 @@ primitive takes one set of parameters and gives two views that are made apart fr
 SPICE subcircuit rendered from a Jinja2 template, and a Magic Tcl script that paints the layout.
 Magic runs in batch to write .mag and GDS under build/, and the benches are plain ngspice decks.
 
+The filter's INP and INN take the buck's sense voltage, across a sense resistor or across the
+inductor's DCR through its RC network, with INN from 0.8 V to VDD - 1.6 V. Its offset figures are
+read with a DC input. INP is not to be driven from the switch node: a 0 to VDD square wave on INP at
+100 kHz to 1 MHz was seen failing the 1 mV offset limit on the output's average (doc/filter.md).
+
 ## Use
 
 On a fresh machine, from the clone:

@@ -8,6 +8,16 @@ units and the bias cell, into views/gmc_lpf.spice, which sign-off holds equal to
 
     OUT = VREF - G * (INP - INN) / (1 + s R(b) C),   G = K(g) R(b) / R1
 
+INP and INN take the buck's sense voltage, across a sense resistor or across the inductor's DCR
+through its RC network, with INN from 0.8 V to VDD - 1.6 V. The offset figures are read with a DC
+input. INP is not to be driven from the switch node, which the reference does (section IV, Table 2:
+Vin+ rail to rail) and the plan leaves to a later study: in review runs of this schematic outside
+the project's benches, a 0 to VDD square wave on INP at 100 kHz to 1 MHz, averaging INN, was seen
+failing the 1 mV offset limit on the output's average, through the unit's large-signal transfer (the
+bow in gm of "Linearity"). The same runs kept the average within 0.006 mV at tt, ss_cold and ff_hot
+for a +-10 mV, 1 MHz triangle around zero with INN at 1.0 V, as the inductor's ripple gives across a
+sense resistor.
+
 ## Circuit
 
 | Block | Contents |
@@ -93,7 +103,7 @@ INP, INN, VREF, CLK, node 2 and the hold node of both units and the VDD current,
 |---|---|---|
 | pingpong | g = 64 (pingpong_g0: g = 0), b = 0 | offset_mv of the worse unit, glitch_mv the largest of four hand-overs, glitch_step_v the smallest OUT - VREF across them, gain_a and gain_b |
 | offset | g = 64, b = 0 | offset_mv, from the pingpong bench cut after unit A's reading, for offset rows without a glitch row |
-| step | g = 64 and 63, b = 0, 255, 128 and a ladder around 5 kHz | bw_fastest_khz (the slower unit at b = 0), bw_slowest_khz (the faster unit at b = 255), gain_mid (the unit farther from 10 V/V), gain_step_vv (the larger step at the carry of g), bw_step_hz (the largest step between adjacent ladder codes inside 1 to 5 kHz), and each unit's own figures |
+| step | g = 64 and 63, b = 0, 255, 128 and a ladder around 5 kHz | bw_fastest_khz (the slower unit at b = 0), bw_slowest_khz (the faster unit at b = 255), gain_mid (the unit farther from 10 V/V), gain_step_vv (the larger step at the carry of g, read at b = 0 and scaled to b = 128), bw_step_hz (the largest step between adjacent ladder codes inside 1 to 5 kHz), and each unit's own figures |
 | supply | g = 127, b = 128 | idd_ua, the mean VDD current over one CLK period |
 | powerup | g = 64, b = 0 | startup_offset_mv of the worse unit after a power-up with both hold nodes on a rail |
 | linearity | g = 64, b = 0 | gm_nonlinearity_db of the worse unit, and each unit's gm and input range within -67 dB |
@@ -237,10 +247,16 @@ moves OUT by the part of the unit's raw imbalance that the held correction no lo
 3 mV at b = 128 at tt, so a first form that read the step from one level at each code gave -0.27 and
 0.35 V/V for the two units at tt. The bench therefore takes a low and a high level at each code, in the same order, and
 gets the gain at each code from the pair. It does this at b = 0, where a level settles within 60 us,
-and scales the relative step to b = 128 with that unit's gain there, because R(b) / R1 does not
-depend on g. A second form that took the pairs at b = 128, where the response has 160 us to settle,
-read 0.044 to 0.095 V/V over the two units and three corners, against 0.053 to 0.070 V/V from the
-pairs at b = 0, because the two codes' extrapolations there did not err alike.
+and scales the relative step to b = 128 with that unit's gain there. The scaling takes the relative
+step to be the same at every b. R(b) / R1 does not depend on g, but the output resistance of the two
+mirror banks, in parallel with R(b), changes with the set of bit cells that conduct (bits 0 to 5 at
+g = 63, bit 6 alone at g = 64) and weighs more against R(128) than against R(0), and the reading at
+b = 0 leaves it out. Read at b = 128, the carry step fails 0.075 V/V: a second form of the bench that
+took the pairs at b = 128, where the response has 160 us to settle, read up to 0.095 V/V (0.044 to
+0.095 V/V over the two units and three corners, in runs outside sign-off while the bench was built
+for ee48f64), against 0.053 to 0.070 V/V from the pairs at b = 0. How much of that form's wider
+spread is the settling of its extrapolations has not been separated. The row therefore misses 0.075
+V/V, and the table below gives the reading at b = 0.
 
 bw_step_hz is the largest fc step between adjacent band codes that both lie inside 1 to 5 kHz. R(b)
 and C are shared by both units, so unit B alone runs the ladder. R(b) grows by one segment per
@@ -263,15 +279,16 @@ are from the sign-off runs of the CI run of 8b9b48c:
 The second simulation is the unit bench's gm at g = 63 and 64 on one unit, each after its own
 auto-zero, with the relative step scaled by the filter's gain at b = 128. The unit bench runs were made
 outside sign-off on the unit netlist of ee48f64, which 8b9b48c keeps. It agrees with the step bench
-within 6 %. Both lie 4 to 27 % below the hand LSB of K(g) = (72 + g) / 36, which is the
-carry's own error: bit 6 of the mirror banks carries less than one cell more than bits 0 to 5
+within 6 %. Neither reads the step with R(128) on OUT, so their agreement does not cover the banks'
+output resistance against R(b). Both lie 4 to 27 % below the hand LSB of K(g) = (72 + g) / 36, which
+is the carry's own error: bit 6 of the mirror banks carries less than one cell more than bits 0 to 5
 together. The cause of that error has not been run down.
 
 The same CI run also printed the step figures with INN at 0.8 V and at VDD - 1.6 V. At ss_cold unit
-A's carry step read 0.089 and 0.097 V/V there, against 0.070 V/V at INN = 1.0 V and 0.059 to 0.063
-V/V for unit B, while tt and ff_hot moved by less than 0.002 V/V. The row gain_step runs at INN =
-1.0 V only. Whether unit A's larger step at ss_cold is the carry itself or an error of the reading has
-not been found.
+A's carry step read 0.089 and 0.097 V/V there, past 0.075 V/V in the reading at b = 0 as well,
+against 0.070 V/V at INN = 1.0 V and 0.059 to 0.063 V/V for unit B, while tt and ff_hot moved by
+less than 0.002 V/V. The row gain_step runs at INN = 1.0 V only. Whether unit A's larger step at
+ss_cold is the carry itself or an error of the reading has not been found.
 
 bw_step_hz is far from its 32 Hz. At 5 kHz a 32 Hz step needs fc / (15 + b) of 32 Hz, so at least 155
 segments in R(b) at the code that gives 5 kHz, while this string has 23 to 47 there. The row stays
@@ -310,13 +327,15 @@ again to the printed digit. Every row is also pending as not laid out.
 | offset_inn, INN 0.8 V / VDD - 1.6 V (mV) | at most 1 | 0.0058 / 0.0007 | 0.0208 / 0.0229 | 0.0307 / 0.0243 |
 | glitch_inn, INN 0.8 V / VDD - 1.6 V (mV) | at most 10 | 2.11 / 1.99 | 1.89 / 1.80 | 2.63 / 2.51 |
 | gm_nonlinearity (dB, stretch) | at most -67 | -57.0 | -59.3 | -56.2 |
-| gain_step (V/V, stretch) | at most 0.075 | 0.065 | 0.070 | 0.053 |
+| gain_step (V/V, stretch), read at b = 0 and scaled | at most 0.075 | 0.065 | 0.070 | 0.053 |
 | bw_step (Hz, stretch) | at most 32 | 172 | 206 | 131 |
 
-gm_nonlinearity and bw_step are missed and stay pending with their figures. The scaled run of the
-same CI run (`make scaled`) gave bw_fastest 6.389 and 16.34 kHz, bw_slowest 0.3401 and 0.8709 kHz
-and supply 21.43 and 57.51 uA at ss_cold and ff_hot, all within their limits, and its segment at
-each corner equals the model card's 74,605.1 and 37,130.7 Ohm.
+gm_nonlinearity, gain_step and bw_step are missed and stay pending with their figures. The table's
+gain_step is the reading at b = 0, which leaves out the banks' output resistance against R(b); read
+at b = 128 the carry step is past 0.075 V/V ("Step resolution"). The scaled run of the same CI run
+(`make scaled`) gave bw_fastest 6.389 and 16.34 kHz, bw_slowest 0.3401 and 0.8709 kHz and supply
+21.43 and 57.51 uA at ss_cold and ff_hot, all within their limits, and its segment at each corner
+equals the model card's 74,605.1 and 37,130.7 Ohm.
 
 The plain rows run at INN = 1.0 V, and inn_high = 0 now puts INN at 0.8 V. The supply at
 ff_hot is the sign-off corner's, without the segments' temperature coefficient, and the clock
@@ -479,8 +498,8 @@ extraction lands, by fewer runs or by cheaper runs that this study has not found
 
 - Nothing of the filter is laid out, so every row stays pending as not laid out, and its schematic
   item holds the schematic.
-- gm_nonlinearity and bw_step are not met (see "Linearity" and "Step resolution"). The cause of the
-  bow in gm and of the small carry step of g are not found.
+- gm_nonlinearity, gain_step and bw_step are not met (see "Linearity" and "Step resolution"). The
+  cause of the bow in gm and of the small carry step of g are not found.
 - The temperature-scaled run and the crossings run on the schematic. Their extracted halves come
   with the layout.
 - The sensitivity of a unit's stored offset to a step of the live unit's input late in the
